@@ -4,8 +4,8 @@ export PDK := ihp-sg13g2
 
 CELLS := npn_cell guard_ring nmos_pair pmos_pair nmos_mirror pmos_mirror mos_cap varactor rppd_string mim_array spiral_ct
 # cells whose schematics the sizing writes, netlisted like the test cells but with no layout yet
-SIZED := schmitt spike uwb_pulser
-CONFIGS := signoff/primitives.toml
+SIZED := schmitt spike uwb_pulser tune_dac
+CONFIGS := signoff/primitives.toml signoff/pulser.toml
 XSCHEM := xschem --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 

@@ -35,7 +35,7 @@ def test_every_npn_is_probed_on_a_named_net():
     devices = [device.name.lower() for device in pulser.schematic().devices if device.model == "npn13G2"]
     assert sorted(names) == sorted([f"c_{name}" for name in devices] + [f"e_{name}" for name in devices])
     deck = pulse.deck("long_high")
-    assert "set wr_vecnames" in deck and "vvt vtune 0 {vdd * 0.966667}" in deck and "vlong long 0 {vdd}" in deck
+    assert "set wr_vecnames" in deck and "vvt vtune 0 {vdd * 0.96875}" in deck and "vlong long 0 {vdd}" in deck
 
 
 def test_unknown_case_fails():

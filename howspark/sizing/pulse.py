@@ -7,7 +7,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from howspark import sim
-from howspark.sizing import bench, pulser, schematics
+from howspark.sizing import bench, dac, pulser, schematics
 
 ROOT = Path(__file__).resolve().parents[2]
 PERIOD_NS = 10.0
@@ -38,7 +38,7 @@ def deck(case, solver=bench.CHOSEN_SOLVER, tank=pulser.CHOSEN, periods=SETTLE + 
     if case not in CASES:
         raise PulseError(f"no pulse case {case!r}; known: {', '.join(CASES)}")
     mode, code = CASES[case]
-    share = pulser.VTUNE_SHARE[0] + (pulser.VTUNE_SHARE[1] - pulser.VTUNE_SHARE[0]) * code / 31
+    share = dac.share(code)
     stop = EDGE_NS + periods * PERIOD_NS
     lines = [f"* uwb_pulser pulse deck, {case}: {mode} mode at code {code}, {SETTLE} settling and "
              f"{RECORDED} recorded periods",

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from howspark import sim, spiral
-from howspark.sizing import equations, pulser
+from howspark.sizing import dac, equations, pulser
 
 ROOT = Path(__file__).resolve().parents[2]
 OPERATING = ROOT / "benches" / "tank_op.sp"
@@ -40,7 +40,7 @@ class Estimate:
 
 
 def vtune(corner, code):
-    share = pulser.VTUNE_SHARE[0] + (pulser.VTUNE_SHARE[1] - pulser.VTUNE_SHARE[0]) * code / 31
+    share = dac.share(code)
     return sim.corner(corner)["vdd"] * share
 
 

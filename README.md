@@ -57,7 +57,9 @@ script run outside make needs `PDK=ihp-sg13g2` in front.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list, which is not a sign-off. The primitives
-configuration passes; the pulser has no configuration yet, and its rows stand in `signoff/pending`.
+configuration passes. The pulser configuration (`signoff/pulser.toml`) holds uwb_pulser and
+tune_dac by their schematics until they are drawn; it runs the DAC's static rows, and every item
+it cannot pass yet stands in `signoff/pending`, so it ends in `SIGNOFF OPEN`.
 
 ## Commands
 
@@ -67,7 +69,9 @@ configuration passes; the pulser has no configuration yet, and its rows stand in
 | `make signoff` | the main job: `make`, then `signoff run` on every configuration in signoff/, whole |
 | `make test` | the tests: `make`, then pytest and the own checks (`make check-guards`) |
 | `make check-guards` | requires every npn13G2 and every matched MOS pair in the built GDS to sit in a closed ring of its tap |
-| `python3 -m howspark.sizing schematics` | writes the sized schematics into xschem/ and the spike bench into benches/ |
+| `python3 -m howspark.sizing schematics` | writes the sized schematics (schmitt, spike, uwb_pulser, tune_dac) into xschem/ and the spike and static benches into benches/ |
+| `python3 -m howspark.sizing.dac switches` | runs one tune_dac switch at every tap's voltage at the three corners, prints the on-resistance table and the switch choice it gives |
+| `python3 -m howspark.sizing.dac static` | runs the static bench (`benches/static.sp`) on the tune_dac netlist at the three corners |
 | `python3 -m howspark.sizing report` | runs the sizing studies (solver, trigger, spike schemes, CB3, timing) and writes doc/sizing.md |
 | `python3 -m howspark.sim DECK [NETLIST ...] --corner tt` | runs one bench deck at a locked corner and prints its figures, for characterisation outside signoff |
 | `python3 -m howspark.sizing.cb3` | runs the CB3 study (`benches/cb3.sp`) at the three corners and prints each candidate's charge over T3's base swing and its charging time through RB |
