@@ -74,3 +74,34 @@ def test_each_fault_plants_in_a_copy(tmp_path, name):
 def test_unknown_fault_fails(tmp_path):
     with pytest.raises(faults.FaultError, match="no fault"):
         faults.planted("nothing", tmp_path)
+
+
+def figures(peak=7.3, vpp=500.0):
+    return {"peak_ghz": peak, "band_low_ghz": 6.9, "band_high_ghz": 7.6, "vpp_min_mv": vpp, "fwhm_max_ps": 2000.0,
+            "power_mw": 3.9, "seconds": 40.0}
+
+
+@pytest.mark.parametrize("fine, verdict", [
+    (figures(peak=7.4), "holds"),               # one spectral line apart, in floating point just over 1
+    (figures(peak=7.5), "fails"),               # two lines
+    (figures(vpp=500 / 1.0199), "holds"),       # just inside 2 percent
+    (figures(vpp=500 / 1.0201), "fails"),       # just past it
+])
+def test_solver_check_at_its_limits(fine, verdict):
+    results = {("short", "tt", False): figures(), ("short", "tt", True): fine}
+    row = [line for line in report.pulse_solver_section(results).splitlines() if line.startswith("| short | tt |")]
+    assert row and f"| {verdict} |" in row[0]
+
+
+def test_solver_check_of_a_missing_or_failed_run_says_failed():
+    text = report.pulse_solver_section({("long_low", "tt", False): figures(),
+                                        ("long_low", "tt", True): {"failed": "ngspice exited with 1"}})
+    assert "| long_low | tt | failed |" in text and "| short | tt | failed |" in text
+
+
+def test_short_high_rows_are_the_stretch_rows_at_tt():
+    names = [row[0] for row in report.stretch_rows()]
+    assert names == ["short_high_band_low", "short_high_band_high", "short_high_fwhm"]
+    text = report.high_section({("short_high", "tt", False): {"band_low_ghz": 7.0, "band_high_ghz": 10.9,
+                                                               "fwhm_max_ps": 313.0}})
+    assert "| short_high_band_high | tt | <= 10.6 | 10.9 | -3 % |" in text

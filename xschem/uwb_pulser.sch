@@ -120,17 +120,17 @@ C {lab_pin.sym} 620 600 2 0 {name=l_SQ4b_S lab=vss}
 C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=SREb model=rppd spiceprefix=X w=20e-6 l=0.65e-6 body=vss b=0 m=1}
 C {lab_pin.sym} 800 570 3 1 {name=l_SREb_P lab=s_e4b}
 C {lab_pin.sym} 800 630 1 1 {name=l_SREb_M lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1000 600 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1000 600 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 1020 570 3 1 {name=l_Q5_C lab=ta}
 C {lab_pin.sym} 980 600 0 0 {name=l_Q5_B lab=tb}
 C {lab_pin.sym} 1020 630 1 1 {name=l_Q5_E lab=tail}
 C {lab_pin.sym} 1020 600 2 0 {name=l_Q5_S lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 20 770 3 1 {name=l_Q6_C lab=tb}
 C {lab_pin.sym} -20 800 0 0 {name=l_Q6_B lab=ta}
 C {lab_pin.sym} 20 830 1 1 {name=l_Q6_E lab=tail}
 C {lab_pin.sym} 20 800 2 0 {name=l_Q6_S lab=vss}
-C {sg13g2_pr/inductor3.sym} 200 800 0 0 {name=L1 model=inductor3 spiceprefix=X w=8e-6 s=3e-6 d=155e-6 nr_r=2 format="@spiceprefix@name @pinlist @model w=@w s=@s d=@d nr_r=@nr_r"}
+C {sg13g2_pr/inductor3.sym} 200 800 0 0 {name=L1 model=inductor3 spiceprefix=X w=8e-6 s=3e-6 d=161e-6 nr_r=2 format="@spiceprefix@name @pinlist @model w=@w s=@s d=@d nr_r=@nr_r"}
 C {lab_pin.sym} 200 770 3 1 {name=l_L1_LA lab=ta}
 C {lab_pin.sym} 160 800 0 0 {name=l_L1_LC lab=vdd}
 C {lab_pin.sym} 200 830 1 1 {name=l_L1_LB lab=tb}

@@ -97,18 +97,29 @@ def _case(args):
         solver = replace(solver, max_step_ps=solver.max_step_ps / 10)
     where = Path(folder) / f"{case}{'_fine' if fine else ''}" / corner
     try:
-        return (case, corner, fine), run(case, corner, where, solver, tank)
+        return run(case, corner, where, solver, tank)
     except PulseError as error:
-        return (case, corner, fine), {"failed": str(error).splitlines()[0]}
+        return {"failed": str(error).splitlines()[0]}
+
+
+def batch(jobs, workers=6):
+    """Figures of each (case, corner, folder, solver, tank, fine) job, in order; a failed run holds "failed"."""
+    with ProcessPoolExecutor(workers) as pool:
+        return list(pool.map(_case, jobs))
+
+
+def jobs(folder, names=("short", "long_low", "long_high"), corners=CORNERS, solver=bench.CHOSEN_SOLVER,
+         tank=pulser.CHOSEN, fine=False):
+    """The (case, corner, folder, solver, tank, fine) job of each case at each corner, and its finer run."""
+    return [(name, corner, str(folder), solver, tank, step) for name in names for corner in corners
+            for step in ((False, True) if fine else (False,))]
 
 
 def cases(folder, names=("short", "long_low", "long_high"), corners=CORNERS, workers=6,
           solver=bench.CHOSEN_SOLVER, tank=pulser.CHOSEN, fine=False):
     """{(case, corner, fine): figures} of the pulse cases; a failed run holds "failed"."""
-    jobs = [(name, corner, str(folder), solver, tank, step) for name in names for corner in corners
-            for step in ((False, True) if fine else (False,))]
-    with ProcessPoolExecutor(workers) as pool:
-        return dict(pool.map(_case, jobs))
+    listed = jobs(folder, names, corners, solver, tank, fine)
+    return {(job[0], job[1], job[5]): found for job, found in zip(listed, batch(listed, workers))}
 
 
 def main(argv=None):

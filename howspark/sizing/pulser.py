@@ -20,12 +20,12 @@ VTUNE_SHARE = (dac.share(0), dac.share(dac.CODES - 1))
 class Tank:
     """Sizes of the oscillator and its tank, lengths in um."""
 
-    spiral: tuple = (8.0, 3.0, 155.0, 2)        # w, s, d, turns
+    spiral: tuple = (8.0, 3.0, 161.0, 2)        # w, s, d, turns
     varactor_fingers: int = 58                  # 2 um by 0.2 um fingers on each side
     quench: tuple = (2.0, 1.0)                  # R2, an rppd of width and length
     output_cap: float = 9.0                     # side of each square output cap_cmim
-    t5_emitters: int = 2                        # T6, on tb, is the larger, so outp - outn starts positive
-    t6_emitters: int = 4
+    t5_emitters: int = 4                        # T6, on tb, is the larger, so outp - outn starts positive
+    t6_emitters: int = 8
     filter_resistor: tuple = (1.0, 40.0)        # vtune filter rppd
     filter_cap: tuple = (2.0, 1.0, 20)          # vtune filter nmos gate capacitor to vss
 

@@ -189,13 +189,18 @@ def cost_section(results):
 
 LIMITS = ROOT / "signoff" / "pulser.limits.toml"
 CASES = ("short", "long_low", "long_high")
+# short mode at code 31, whose rows the specification holds at tt only
+HIGH = "short_high"
+HIGH_CORNERS = ("tt",)
+# the pair of the design review's probe, which saturated in long mode (section Pair)
+EARLIER_PAIR = (2, 4)
 TANK_REASONS = {
     "spiral": "with the varactors, 7.2 GHz at code 0 and 8.5 to 8.7 GHz at code 31 at tt (equation (3), then the pulse runs)",
     "varactor_fingers": "the tuning range: the varactors' ratio against the fixed capacitance around them",
     "quench": "R2, about 165 ohm, at least two thirds of the tank's loss at every corner",
     "output_cap": "swing into the 50 ohm loads against the fixed capacitance they add to the tank",
-    "t5_emitters": "the smaller device of the pair",
-    "t6_emitters": "the larger device, on tb, so that every pulse starts with a positive lobe of outp - outn",
+    "t5_emitters": "the smaller device of the pair; twice the probe's 2, so that the pair stays out of saturation in long mode (section Pair)",
+    "t6_emitters": "the larger device, on tb, so that every pulse starts with a positive lobe of outp - outn; the ratio 2 sets the first lobe",
     "filter_resistor": "the vtune filter's rppd, about 10 kohm",
     "filter_cap": "the vtune filter's gate capacitor, about 10 ns with the rppd",
 }
@@ -244,20 +249,65 @@ def rows_section(results):
 
 def pulse_solver_section(results):
     lines = []
-    for case in CASES:
-        for corner in study.CORNERS:
-            coarse, fine = results.get((case, corner, False), {}), results.get((case, corner, True), {})
-            if "failed" in coarse or "failed" in fine or not coarse or not fine:
-                lines.append([case, corner, "failed", "", "", "", f"{coarse.get('seconds', 0):.0f}"])
-                continue
-            deviations = [abs(coarse[name] / fine[name] - 1) for name in ("vpp_min_mv", "fwhm_max_ps", "power_mw")]
-            lines_apart = [abs(coarse[name] - fine[name]) / (1 / pulse.PERIOD_NS)
-                           for name in ("peak_ghz", "band_low_ghz", "band_high_ghz")]
-            verdict = "holds" if max(deviations) <= study.ACCURACY and max(lines_apart) <= 1 else "fails"
-            lines.append([case, corner, f"{max(deviations) * 100:.2f} %", f"{max(lines_apart):.2f}", verdict,
-                          f"{fine['seconds']:.0f}", f"{coarse['seconds']:.0f}"])
+    checked = [(case, corner) for case in CASES for corner in study.CORNERS]
+    checked += [(HIGH, corner) for corner in HIGH_CORNERS]
+    for case, corner in checked:
+        coarse, fine = results.get((case, corner, False), {}), results.get((case, corner, True), {})
+        if "failed" in coarse or "failed" in fine or not coarse or not fine:
+            lines.append([case, corner, "failed", "", "", "", f"{coarse.get('seconds', 0):.0f}"])
+            continue
+        deviations = [abs(coarse[name] / fine[name] - 1) for name in ("vpp_min_mv", "fwhm_max_ps", "power_mw")]
+        lines_apart = [abs(coarse[name] - fine[name]) / (1 / pulse.PERIOD_NS)
+                       for name in ("peak_ghz", "band_low_ghz", "band_high_ghz")]
+        # a peak one line away is 1.0000000000000009 lines in floating point
+        verdict = "holds" if max(deviations) <= study.ACCURACY and max(lines_apart) <= 1 + 1e-9 else "fails"
+        lines.append([case, corner, f"{max(deviations) * 100:.2f} %", f"{max(lines_apart):.2f}", verdict,
+                      f"{fine['seconds']:.0f}", f"{coarse['seconds']:.0f}"])
     return table(["case", "corner", "worst of vpp, FWHM, power", "spectral lines apart", "2 percent, one line",
                   "seconds at a tenth of the step", "seconds, one transient"], lines)
+
+
+def stretch_rows(path=LIMITS, case=None):
+    """(row, case, figure, min, max) of every stretch row of the short_high bench."""
+    case = case or HIGH
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"{path}: cannot read the rows ({error})") from None
+    rows = [(row["name"], case, row["figure"].partition(".")[2], row.get("min"), row.get("max"))
+            for row in table.get("spec", []) if row["figure"].partition(".")[0] == case]
+    if not rows:
+        raise ReportError(f"{path}: no row of the bench {case}")
+    return rows
+
+
+def high_section(results):
+    lines = []
+    for name, case, figure, low, high in stretch_rows():
+        for corner in HIGH_CORNERS:
+            found = results.get((case, corner, False), {})
+            value = "failed" if "failed" in found or figure not in found else f"{found[figure]:.4g}"
+            share = "" if value == "failed" else f"{margin(found[figure], low, high) * 100:+.0f} %"
+            lines.append([name, corner, f">= {low:g}" if low is not None else f"<= {high:g}", value, share])
+    return table(["stretch row", "corner", "limit", "value", "margin"], lines)
+
+
+PAIR_FIGURES = ("peak_ghz", "band_low_ghz", "band_high_ghz", "fwhm_max_ps", "vpp_min_mv", "power_mw")
+
+
+def pair_section(earlier, chosen):
+    """The long_high case at slow for the earlier pair and the chosen one, each at both steps."""
+    lines = []
+    for label, results in ((f"{EARLIER_PAIR[0]} and {EARLIER_PAIR[1]}", earlier),
+                           (f"{pulser.CHOSEN.t5_emitters} and {pulser.CHOSEN.t6_emitters}", chosen)):
+        for fine in (False, True):
+            found = results.get(("long_high", "slow", fine), {})
+            step = bench.CHOSEN_SOLVER.max_step_ps / (10 if fine else 1)
+            if "failed" in found or not found:
+                lines.append([label, f"{step:g}", "failed"] + [""] * (len(PAIR_FIGURES) - 1))
+                continue
+            lines.append([label, f"{step:g}"] + [f"{found[name]:.4g}" for name in PAIR_FIGURES])
+    return table(["T5 and T6 emitters", "maximum step (ps)", *PAIR_FIGURES], lines)
 
 
 def tank_section(folder, results):
@@ -293,7 +343,7 @@ def faults_section(found, clean):
     return table(["fault", "case", "corner", *names], lines)
 
 
-def write(path, folder=ROOT / "build" / "sizing", workers=6):
+def write(path, folder=ROOT / "build" / "sizing", workers=8):
     head = commit()
     folder = Path(folder)
     solvers = study.solvers(folder / "solver", workers)
@@ -303,7 +353,15 @@ def write(path, folder=ROOT / "build" / "sizing", workers=6):
     trigger = schmitt.study(folder / "schmitt")
     cost = {corner: study.run_bench(spike.CHOSEN, corner, folder / "cost" / corner, periods=18)
             for corner in study.CORNERS}
-    pulses = pulse.cases(folder / "pulse", CASES, workers=workers, fine=True)
+    # every pulse run in one pool: the cases at the corners, short_high at tt, and the earlier pair
+    listed = (pulse.jobs(folder / "pulse", CASES, fine=True)
+              + pulse.jobs(folder / "pulse", (HIGH,), HIGH_CORNERS, fine=True)
+              + pulse.jobs(folder / "pair", ("long_high",), ("slow",), fine=True,
+                           tank=pulser.variant(t5_emitters=EARLIER_PAIR[0], t6_emitters=EARLIER_PAIR[1])))
+    found = pulse.batch(listed, workers)
+    pulses, earlier = {}, {}
+    for job, figures in zip(listed, found):
+        (earlier if Path(job[2]).name == "pair" else pulses)[(job[0], job[1], job[5])] = figures
     failed = {key: value["failed"] for key, value in pulses.items() if "failed" in value and not key[2]}
     if failed:
         raise ReportError(f"pulse runs failed: {failed}")
@@ -318,6 +376,7 @@ def write(path, folder=ROOT / "build" / "sizing", workers=6):
                                                            TANK_REASONS.get(item.name, "")]
                                                           for item in fields(pulser.CHOSEN)]),
         tank=tanks, rows=rows_section(pulses), pulse_solver=pulse_solver_section(pulses),
+        high=high_section(pulses), pair=pair_section(earlier, pulses),
         faults=faults_section(planted, pulses))
     Path(path).write_text(text)
     return path
@@ -404,8 +463,8 @@ pair T5 and T6 on the tank. The tank is the spiral with its centre tap on vdd, a
 each side to the filtered vtune, R2 across it, and a cap_cmim from each side into its 50 ohm
 load. The varactors are the repair unit's devices of 2 um by 0.2 um fingers with rfmode=1,
 written as one instance of m fingers, which the kit's model takes as that many fingers side by
-side, each with its own gate resistance. vtune is a share of vdd: 0 at code 0 and 1.16 / 1.2 of
-vdd at code 31, the range the DAC is to give.
+side, each with its own gate resistance. vtune is a share of vdd: k / 32 of vdd at code k, the
+tap of tune_dac's string that the code selects (vss at code 0, 31 / 32 of vdd at code 31).
 
 {tank_values}
 
@@ -429,6 +488,25 @@ recorded periods, and `python3 -m howspark.analysis` reads the figures. power_mw
 count tune_dac's current, and the rows with mismatch samples are not run here.
 
 {rows}
+
+### Short mode at code 31
+
+The specification holds short mode at code 31 at tt only, in stretch rows.
+
+{high}
+
+### Pair
+
+With the probe's pair of 2 and 4 emitters, the long-mode envelope at the slow corner rose and
+fell several times within each pulse, and its figures moved with the time step (the table). At
+1.08 V the tail sits one VBE below the tank's peaks, so T4's collector runs near saturation: the
+larger the swing, the more the tail dips, T4 loses current and the swing falls again. A larger
+pair at the same ratio carries the spike at half the current density, with less VBE and less
+charge per emitter, and the envelope rises and falls less. A smaller spike current did the same
+in a trial run, but it shortened the envelope and raised the frequency, so we kept the spike. The
+table is the long_high case at slow for both pairs, at the chosen step and a tenth of it.
+
+{pair}
 
 ### Solver on the whole schematic
 
