@@ -30,8 +30,32 @@ BAND_DB = -10.0
 SEARCH_GHZ = (0.1, 25.0)
 EDGE_POINTS = 20
 FLOOR = 1e-30
+NEAR = 1e-9
 FIGURES = ("band_low_ghz", "band_high_ghz", "peak_ghz", "fwhm_max_ps", "fwhm_min_ps", "vpp_min_mv",
            "power_mw", "energy_pj", "vce_max_v", "polarity", "first_lobe_min")
+
+# Emission masks as (from GHz, to GHz, EIRP density limit in dBm/MHz)
+MASK_GHZ = (0.96, 20.0)
+MASKS = {
+    # 47 CFR 15.517(c), indoor UWB systems, average limits in 1 MHz
+    "fcc": ((0.96, 1.61, -75.3),
+            (1.61, 1.99, -53.3),
+            (1.99, 3.1, -51.3),
+            (3.1, 10.6, -41.3),
+            (10.6, math.inf, -51.3)),
+    # Commission Decision 2009/343/EC, Annex, section 1.1, maximum mean e.i.r.p. density. From 4.2 to
+    # 4.8 GHz we take -70 dBm/MHz, the level beyond 31 December 2010, not the -41.3 allowed until then.
+    "ecc": ((0.0, 1.6, -90.0),
+            (1.6, 2.7, -85.0),
+            (2.7, 3.4, -70.0),
+            (3.4, 3.8, -80.0),
+            (3.8, 4.2, -70.0),
+            (4.2, 4.8, -70.0),
+            (4.8, 6.0, -70.0),
+            (6.0, 8.5, -41.3),
+            (8.5, 10.6, -65.0),
+            (10.6, math.inf, -85.0)),
+}
 
 
 class AnalysisError(RuntimeError):
@@ -155,6 +179,60 @@ def crossing(lower, upper):
     """Frequency at which the dB line between two (frequency, dB) points meets the band level."""
     (f0, d0), (f1, d1) = lower, upper
     return f0 + (BAND_DB - d0) / (d1 - d0) * (f1 - f0)
+
+
+def mask_rows(name):
+    if name not in MASKS:
+        raise AnalysisError(f"no mask {name!r}; the masks are {', '.join(MASKS)}")
+    return MASKS[name]
+
+
+def lines_of(values, what):
+    """values as a 1-D array of finite floats."""
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise AnalysisError(f"the {what} are not numbers") from None
+    if values.ndim != 1:
+        raise AnalysisError(f"the {what} are not a flat list")
+    if not np.isfinite(values).all():
+        raise AnalysisError(f"the {what} hold a value that is no finite number")
+    return values
+
+
+def mask_db(frequency, name):
+    """Level in dB of the named mask at frequencies in GHz, its band at 0 dB."""
+    rows = mask_rows(name)
+    top = max(limit for *_, limit in rows)
+    scalar = np.ndim(frequency) == 0
+    frequency = lines_of(np.atleast_1d(frequency), "frequencies")
+
+    # A line on a corner takes the lower of the two levels.
+    level = np.full(frequency.shape, np.inf)
+    for low, high, limit in rows:
+        on = (frequency >= low * (1 - NEAR)) & (frequency <= high * (1 + NEAR))
+        level[on] = np.minimum(level[on], limit - top)
+
+    outside = np.flatnonzero(np.isinf(level))
+    if outside.size:
+        raise AnalysisError(f"the {name} mask sets no limit at {frequency[outside[0]]:g} GHz")
+    return float(level[0]) if scalar else level
+
+
+def margin_db(frequency, level, name):
+    """Least distance in dB of the named mask above a normalised PSD, over its lines from 0.96 to 20 GHz."""
+    mask_rows(name)
+    frequency = lines_of(frequency, "frequencies")
+    level = lines_of(level, "levels")
+    if not frequency.size:
+        raise AnalysisError("no lines")
+    if frequency.size != level.size:
+        raise AnalysisError(f"{frequency.size} frequencies and {level.size} levels")
+    low, high = MASK_GHZ
+    inside = (frequency >= low * (1 - NEAR)) & (frequency <= high * (1 + NEAR))
+    if not inside.any():
+        raise AnalysisError(f"no line from {low:g} to {high:g} GHz for the {name} mask")
+    return float(np.min(mask_db(frequency[inside], name) - level[inside]))
 
 
 def spectrum(samples, periods, period_ns):

@@ -160,6 +160,111 @@ def test_second_spectral_lobe(tmp_path, time, main, second, amplitude):
         assert found["band_low_ghz"] < 3.1
 
 
+# emission masks
+
+MASK_CORNERS = [
+    ("fcc", 0.96, None, -34.0, -34.0),
+    ("fcc", 1.61, -34.0, -34.0, -12.0),
+    ("fcc", 1.99, -12.0, -12.0, -10.0),
+    ("fcc", 3.1, -10.0, -10.0, 0.0),
+    ("fcc", 10.6, 0.0, -10.0, -10.0),
+    ("fcc", 20.0, -10.0, -10.0, -10.0),
+    ("ecc", 0.96, -48.7, -48.7, -48.7),
+    ("ecc", 1.6, -48.7, -48.7, -43.7),
+    ("ecc", 2.7, -43.7, -43.7, -28.7),
+    ("ecc", 3.4, -28.7, -38.7, -38.7),
+    ("ecc", 3.8, -38.7, -38.7, -28.7),
+    ("ecc", 4.2, -28.7, -28.7, -28.7),
+    ("ecc", 4.8, -28.7, -28.7, -28.7),
+    ("ecc", 6.0, -28.7, -28.7, 0.0),
+    ("ecc", 8.5, 0.0, -23.7, -23.7),
+    ("ecc", 10.6, -23.7, -43.7, -43.7),
+    ("ecc", 20.0, -43.7, -43.7, -43.7),
+]
+
+
+@pytest.mark.parametrize("mask, corner, below, at, above", MASK_CORNERS)
+def test_mask_levels_at_the_corners(mask, corner, below, at, above):
+    if below is not None:
+        assert analysis.mask_db(corner - 1e-3, mask) == pytest.approx(below, abs=1e-9)
+    assert analysis.mask_db(corner, mask) == pytest.approx(at, abs=1e-9)
+    assert analysis.mask_db(corner + 1e-3, mask) == pytest.approx(above, abs=1e-9)
+    levels = analysis.mask_db(np.array([corner, corner + 1e-3]), mask)
+    assert levels == pytest.approx([at, above], abs=1e-9)
+
+
+LINES_GHZ = np.arange(1, 251) / 10
+
+
+@pytest.mark.parametrize("mask, lowest", [("fcc", -34.0), ("ecc", -48.7)])
+@pytest.mark.parametrize("step", [-0.01, 0.01])
+def test_flat_spectrum_on_the_lowest_step(mask, lowest, step):
+    level = np.full(LINES_GHZ.size, lowest + step)
+    assert analysis.margin_db(LINES_GHZ, level, mask) == pytest.approx(-step, abs=1e-9)
+
+
+@pytest.mark.parametrize("mask, line, limit", [
+    ("fcc", 1.0, -34.0), ("fcc", 1.8, -12.0), ("fcc", 3.1, -10.0), ("fcc", 3.2, 0.0), ("fcc", 10.5, 0.0),
+    ("fcc", 10.6, -10.0), ("fcc", 20.0, -10.0),
+    ("ecc", 1.6, -48.7), ("ecc", 2.7, -43.7), ("ecc", 3.0, -28.7), ("ecc", 3.4, -38.7), ("ecc", 4.5, -28.7),
+    ("ecc", 6.0, -28.7), ("ecc", 6.1, 0.0), ("ecc", 8.5, -23.7), ("ecc", 9.0, -23.7), ("ecc", 10.6, -43.7),
+    ("ecc", 20.0, -43.7),
+])
+@pytest.mark.parametrize("step", [-0.01, 0.01])
+def test_one_line_at_the_mask(mask, line, limit, step):
+    level = np.full(LINES_GHZ.size, -80.0)
+    level[np.flatnonzero(np.isclose(LINES_GHZ, line))] = limit + step
+    assert analysis.margin_db(LINES_GHZ, level, mask) == pytest.approx(-step, abs=1e-9)
+
+
+@pytest.mark.parametrize("mask, lines, margin", [
+    ("fcc", ((5.0, -2.0), (12.0, -13.0)), 2.0),
+    ("fcc", ((5.0, -4.0), (12.0, -13.0)), 3.0),
+    ("ecc", ((7.0, -2.0), (9.0, -26.7)), 2.0),
+    ("ecc", ((7.0, -4.0), (9.0, -26.7)), 3.0),
+])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_of_two_margins(mask, lines, margin, reverse):
+    frequency, level = zip(*(lines[::-1] if reverse else lines))
+    assert analysis.margin_db(frequency, level, mask) == pytest.approx(margin, abs=1e-9)
+
+
+@pytest.mark.parametrize("mask, inside, low, high", [("fcc", 5.0, -34.0, -10.0), ("ecc", 7.0, -48.7, -43.7)])
+def test_mask_span(mask, inside, low, high):
+    outside = analysis.margin_db([0.95, inside, 20.01], [10.0, -1.0, 10.0], mask)
+    assert outside == pytest.approx(1.0, abs=1e-9)
+    assert analysis.margin_db([0.96, inside], [low + 0.01, -1.0], mask) == pytest.approx(-0.01, abs=1e-9)
+    assert analysis.margin_db([inside, 20.0], [-1.0, high + 0.01], mask) == pytest.approx(-0.01, abs=1e-9)
+
+
+@pytest.mark.parametrize("frequency, level, mask, message", [
+    ([5.0], [-1.0], "etsi", "no mask 'etsi'"),
+    (None, None, "fcc", "frequencies are not a flat list"),
+    ([], [], "fcc", "no lines"),
+    ([5.0, 6.0], [-1.0], "fcc", "2 frequencies and 1 levels"),
+    ([5.0, 6.0], [-1.0, math.nan], "fcc", "levels hold a value that is no finite number"),
+    ([5.0, math.nan], [-1.0, -1.0], "ecc", "frequencies hold a value that is no finite number"),
+    ([5.0, "6.O"], [-1.0, -1.0], "ecc", "frequencies are not numbers"),
+    ([[5.0, 6.0]], [[-1.0, -1.0]], "ecc", "frequencies are not a flat list"),
+    ([0.5, 25.0], [-1.0, -1.0], "ecc", "no line from 0.96 to 20 GHz"),
+], ids=["name", "missing", "empty", "mismatched", "nan level", "nan frequency", "garbled", "table",
+        "outside"])
+def test_bad_lines_fail(frequency, level, mask, message):
+    with pytest.raises(analysis.AnalysisError, match=message):
+        analysis.margin_db(frequency, level, mask)
+
+
+@pytest.mark.parametrize("frequency, mask, message", [
+    (5.0, "FCC", "no mask 'FCC'"),
+    (0.5, "fcc", "the fcc mask sets no limit at 0.5 GHz"),
+    (math.nan, "ecc", "no finite number"),
+    ("five", "ecc", "not numbers"),
+])
+def test_bad_mask_frequency_fails(frequency, mask, message):
+    with pytest.raises(analysis.AnalysisError, match=message):
+        analysis.mask_db(frequency, mask)
+
+
 # the worst pulse first and last
 
 @pytest.mark.parametrize("odd", [0, COUNT - 1])
