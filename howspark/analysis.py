@@ -32,7 +32,7 @@ EDGE_POINTS = 20
 FLOOR = 1e-30
 NEAR = 1e-9
 FIGURES = ("band_low_ghz", "band_high_ghz", "peak_ghz", "fwhm_max_ps", "fwhm_min_ps", "vpp_min_mv",
-           "power_mw", "energy_pj", "vce_max_v", "polarity", "first_lobe_min")
+           "power_mw", "energy_pj", "vce_max_v", "polarity", "first_lobe_min", "fcc_margin_db", "ecc_margin_db")
 
 # Emission masks as (from GHz, to GHz, EIRP density limit in dBm/MHz)
 MASK_GHZ = (0.96, 20.0)
@@ -236,7 +236,7 @@ def margin_db(frequency, level, name):
 
 
 def spectrum(samples, periods, period_ns):
-    """(band low, band high, peak) in GHz of the coherent FFT of whole periods."""
+    """Band edges and peak in GHz and mask margins in dB of the coherent FFT of whole periods."""
     # Over whole periods of a periodic train only every periods-th bin, a multiple of the PRF,
     # holds a line. The bins between hold the pulse-to-pulse variation and are left out.
     lines = np.abs(np.fft.rfft(samples)[::periods]) ** 2
@@ -254,7 +254,8 @@ def spectrum(samples, periods, period_ns):
         band_low = crossing((frequency[first - 1], level[first - 1]), (frequency[first], level[first]))
     if last < lines.size - 1:
         band_high = crossing((frequency[last], level[last]), (frequency[last + 1], level[last + 1]))
-    return band_low, band_high, frequency[np.argmax(lines)]
+    return {"band_low_ghz": band_low, "band_high_ghz": band_high, "peak_ghz": frequency[np.argmax(lines)],
+            **{f"{name}_margin_db": margin_db(frequency, level, name) for name in MASKS}}
 
 
 def analyse(path, vdd, period_ns=PERIOD_NS, periods=PERIODS):
@@ -272,7 +273,7 @@ def analyse(path, vdd, period_ns=PERIOD_NS, periods=PERIODS):
                                       for number, samples in enumerate(output.reshape(periods, points))))
 
         # spectrum
-        band_low, band_high, peak = spectrum(output, periods, period_ns)
+        spectral = spectrum(output, periods, period_ns)
 
         # power
         current = np.interp(grid, time, supply).mean()
@@ -284,8 +285,7 @@ def analyse(path, vdd, period_ns=PERIOD_NS, periods=PERIODS):
         # devices, over the whole record
         vce = max((collector - emitter).max() for collector, emitter in npn.values())
 
-        found = {"band_low_ghz": band_low, "band_high_ghz": band_high, "peak_ghz": peak,
-                 "fwhm_max_ps": max(widths) * 1e12, "fwhm_min_ps": min(widths) * 1e12,
+        found = {**spectral, "fwhm_max_ps": max(widths) * 1e12, "fwhm_min_ps": min(widths) * 1e12,
                  "vpp_min_mv": min(swings) * 1e3, "power_mw": power, "energy_pj": power * period_ns,
                  "vce_max_v": vce, "polarity": float(all(lobe > 0 for lobe in lobes)),
                  "first_lobe_min": min(abs(lobe) for lobe in lobes)}

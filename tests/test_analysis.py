@@ -162,6 +162,11 @@ def test_second_spectral_lobe(tmp_path, time, main, second, amplitude):
 
 # emission masks
 
+def drop_db(offset_ghz, fwhm):
+    """How far a Gaussian burst's PSD lies below its centre at offset_ghz from it."""
+    return 10 / math.log(10) * (math.pi * offset_ghz * 1e9 * fwhm) ** 2 / (2 * math.log(2))
+
+
 MASK_CORNERS = [
     ("fcc", 0.96, None, -34.0, -34.0),
     ("fcc", 1.61, -34.0, -34.0, -12.0),
@@ -235,6 +240,23 @@ def test_mask_span(mask, inside, low, high):
     assert outside == pytest.approx(1.0, abs=1e-9)
     assert analysis.margin_db([0.96, inside], [low + 0.01, -1.0], mask) == pytest.approx(-0.01, abs=1e-9)
     assert analysis.margin_db([inside, 20.0], [-1.0, high + 0.01], mask) == pytest.approx(-0.01, abs=1e-9)
+
+
+@pytest.mark.parametrize("centre, fcc, ecc", [(7.25, 0.0, 0.0), (9.0, 0.0, -23.7), (2.5, -10.0, -43.7)])
+def test_narrow_burst_margins(tmp_path, time, centre, fcc, ecc):
+    # The largest line is 0 dB and so is each mask in its band, so a pulse inside the band and
+    # under the mask elsewhere reads exactly 0, never more.
+    found = run(tmp_path, time, train(time, lambda tau, k: burst(tau, 1e-9, centre * 1e9)))
+    assert found["fcc_margin_db"] == pytest.approx(fcc, abs=1e-6)
+    assert found["ecc_margin_db"] == pytest.approx(ecc, abs=1e-6)
+
+
+def test_wide_burst_over_the_ecc_mask(tmp_path, time):
+    # 300 ps at 7.25 GHz spills past 6 GHz; the line on the corner takes the stricter level
+    found = run(tmp_path, time, train(time, lambda tau, k: burst(tau, 300e-12, 7.25e9)))
+    assert found["fcc_margin_db"] == 0
+    expected = -28.7 + drop_db(1.25, 300e-12) - drop_db(0.05, 300e-12)
+    assert found["ecc_margin_db"] == pytest.approx(expected, abs=0.02)
 
 
 @pytest.mark.parametrize("frequency, level, mask, message", [
