@@ -1,0 +1,330 @@
+"""Estimate check: each pulse bench's FFT peak and 10 dB band against the closed forms of its tank and envelope."""
+
+import argparse
+import csv
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from howspark import spiral
+from howspark.extract import ExtractError, lines, number
+
+CELL = "uwb_pulser"
+MODEL = "inductor3"
+CORNERS = ("tt", "slow", "fast")
+BENCHES = {"short": CORNERS, "long_low": CORNERS, "long_high": CORNERS, "short_high": ("tt",)}
+# long-mode benches and the prefix of their band rows
+BANDS = {"long_low": "low", "long_high": "high"}
+COLUMNS = ("row", "where", "value", "unit", "netlist")
+# signoff writes 'layout' for figures simulated on an extracted netlist
+NETLISTS = {"schematic": "schematic", "layout": "extracted", "extracted": "extracted"}
+CORNER = re.compile(r"[A-Za-z0-9_.-]+")
+SAMPLE = re.compile(r"\S+ sample \d+")
+
+# 10 dB bandwidth times envelope FWHM of a Gaussian pulse, 2 sqrt(2 ln 2 ln 10) / pi
+GAUSSIAN = 2 * math.sqrt(2 * math.log(2) * math.log(10)) / math.pi
+
+# Windows
+#
+# A comparison passes when r = estimate / measured lies in [1/k, k]. With r_tt the ratio of the
+# real design at tt, k must hold r_tt, k >= max(r_tt, 1/r_tt), and must reject a factor 2 in any
+# one input in either direction:
+#   peak, FWHM, band edges   r moves by 2            k < 2 min(r_tt, 1/r_tt)
+#   tank cap, L1 + L2        f_est moves by sqrt(2)  k < sqrt(2) min(r_tt, 1/r_tt)
+# The band window must also reject a long pulse shaped like the short one, whose band is 1.48
+# times the Gaussian estimate (r_tt / 1.48), and a one-sided exponential burst, 0.58 times
+# (r_tt / 0.58):                                     k < 1.48 / r_tt and k < r_tt / 0.58
+# Both r_tt below are placeholders until the design is measured at tt; revisit k with them.
+PEAK_RATIO_TT = 1.05
+BAND_RATIO_TT = 1.05
+PEAK_WINDOW = 1.2   # holds 1.05 and stays under sqrt(2) / 1.05 = 1.35
+BAND_WINDOW = 1.3   # holds 1.05 and stays under 1.48 / 1.05 = 1.41
+
+
+class EstimateError(RuntimeError):
+    def __init__(self, *problems):
+        super().__init__("; ".join(problems))
+        self.problems = list(problems)
+
+
+@dataclass(frozen=True)
+class Figure:
+    row: str
+    unit: str
+    positive: bool = True
+
+
+@dataclass(frozen=True)
+class Comparison:
+    bench: str
+    corner: str
+    what: str
+    vtune: float
+    measured: float
+    estimate: float
+    window: float
+
+    @property
+    def ratio(self):
+        return self.estimate / self.measured
+
+    @property
+    def passed(self):
+        return 1 / self.window <= self.ratio <= self.window
+
+    def line(self):
+        return (f"{self.bench:<10} {self.corner:<5} {self.what:<9} vtune {self.vtune:6.3f} V  "
+                f"measured {self.measured:7.3f} GHz  estimate {self.estimate:7.3f} GHz  "
+                f"ratio {self.ratio:.3f}  window {1 / self.window:.3f} to {self.window:.3f}  "
+                f"{'pass' if self.passed else 'FAIL'}")
+
+
+def figures(bench):
+    """{role: Figure} that a bench needs at each corner it ran at."""
+    # vtune is 0 V at code 0, so it only has to be a number
+    found = {"peak": Figure(f"{bench}_peak", "GHz"),
+             "tank_cap": Figure(f"{bench}_tank_cap", "fF"),
+             "vtune": Figure(f"{bench}_vtune", "V", positive=False)}
+    if bench in BANDS:
+        prefix = BANDS[bench]
+        found["band_low"] = Figure(f"{prefix}_band_low", "GHz")
+        found["band_high"] = Figure(f"{prefix}_band_high", "GHz")
+        found["fwhm"] = Figure(f"{prefix}_fwhm_max", "ps")
+    return found
+
+
+def required_rows():
+    return {figure.row: figure for bench in BENCHES for figure in figures(bench).values()}
+
+
+def read_text(path):
+    if not path.exists():
+        raise EstimateError(f"{path}: no such file")
+    if not path.is_file():
+        raise EstimateError(f"{path}: not a file")
+    try:
+        return path.read_text()
+    except UnicodeDecodeError as error:
+        raise EstimateError(f"{path}: not a text file (byte {error.start} is not UTF-8)") from None
+    except OSError as error:
+        raise EstimateError(f"{path}: cannot read ({error.strerror})") from None
+
+
+# netlist
+
+def tank_inductance(path):
+    """(L1 + L2 in H, the instance it came from) of the one inductor3 in .subckt uwb_pulser."""
+    cell, inside, found = False, False, []
+    for line in lines(read_text(path)):
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == CELL
+            cell |= inside
+        elif head == ".ends":
+            inside = False
+        elif inside and not head.startswith("."):
+            names = [word for word in words if "=" not in word]
+            if len(names) > 1 and names[-1].lower() == MODEL:
+                found.append(words)
+    if not cell:
+        raise EstimateError(f"{path}: no .subckt {CELL}")
+    if len(found) != 1:
+        names = ", ".join(instance[0] for instance in found) or "none"
+        raise EstimateError(f"{path}: {len(found)} {MODEL} instances in .subckt {CELL} ({names}), "
+                            f"where the tank has one")
+
+    words = found[0]
+    given = {}
+    for word in words:
+        key, _, value = word.partition("=")
+        if value and key.lower() in spiral.SIZES:
+            given[key.lower()] = value
+    missing = [key for key in spiral.SIZES if key not in given]
+    if missing:
+        raise EstimateError(f"{path}: {words[0]} has no {', '.join(missing)}")
+    try:
+        sizes = {key: number(given[key], f"{path}: {key} of {words[0]}") for key in spiral.SIZES}
+        inductance = spiral.inductance(**sizes)
+    except ExtractError as error:
+        raise EstimateError(str(error)) from None
+    except ValueError as error:
+        raise EstimateError(f"{path}: {words[0]}: {error}") from None
+    return inductance, f"{words[0]} ({' '.join(f'{key}={given[key]}' for key in spiral.SIZES)})"
+
+
+# values.csv
+
+def read_records(path):
+    """[(line, {column: text})] of every line after the header."""
+    text = read_text(path)
+    if not text.strip():
+        raise EstimateError(f"{path}: empty file, not even a header")
+    table = csv.reader(text.splitlines())
+    header = [name.strip() for name in next(table)]
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise EstimateError(f"{path}: the header {','.join(header)} has no column {', '.join(missing)}")
+    index = {name: header.index(name) for name in COLUMNS}
+
+    records = []
+    for fields in table:
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise EstimateError(f"{path}, line {table.line_num}: {len(fields)} fields "
+                                f"where the header has {len(header)}")
+        records.append((table.line_num, {name: fields[index[name]].strip() for name in COLUMNS}))
+    return records
+
+
+def read_values(path, kind):
+    """{(row, corner): value} of the rows the check reads from one kind of netlist, and the rows of the other."""
+    wanted = required_rows()
+    values, elsewhere, problems = {}, set(), []
+    for line, record in read_records(path):
+        figure = wanted.get(record["row"])
+        if figure is None or SAMPLE.fullmatch(record["where"]):
+            continue
+        place, where = f"{path}, line {line}: {figure.row}", record["where"]
+        if not CORNER.fullmatch(where):
+            problems.append(f"{place} is at {where!r}, which is neither a corner nor a mismatch sample")
+            continue
+        netlist = NETLISTS.get(record["netlist"])
+        if netlist is None:
+            problems.append(f"{place} is from netlist {record['netlist']!r}, neither schematic nor layout")
+            continue
+        if netlist != kind:
+            elsewhere.add(figure.row)
+            continue
+        if record["unit"] != figure.unit:
+            problems.append(f"{place} is in {record['unit']!r}, where the check reads {figure.unit}")
+            continue
+        try:
+            value = float(record["value"])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            problems.append(f"{place} at {where} has the value {record['value']!r}, which is not a finite number")
+            continue
+        if figure.positive and value <= 0:
+            problems.append(f"{place} at {where} is {value:g} {figure.unit}, not above zero")
+            continue
+        key = (figure.row, where)
+        if key in values and values[key] != value:
+            problems.append(f"{place} at {where} is both {values[key]:g} and {value:g} {figure.unit}")
+            continue
+        values[key] = value
+    if problems:
+        raise EstimateError(*problems)
+    return values, elsewhere
+
+
+def ordered(corners):
+    return sorted(corners, key=lambda corner: (CORNERS.index(corner) if corner in CORNERS else len(CORNERS), corner))
+
+
+def read_points(path, kind):
+    """[(bench, corner, {role: value})] of every corner where a bench ran."""
+    values, elsewhere = read_values(path, kind)
+    points, problems = [], []
+    for bench, expected in BENCHES.items():
+        wanted = figures(bench)
+        rows = {figure.row for figure in wanted.values()}
+        corners = ordered(set(expected) | {corner for row, corner in values if row in rows})
+
+        for figure in wanted.values():
+            lacking = [corner for corner in corners if (figure.row, corner) not in values]
+            if len(lacking) == len(corners):
+                problem = f"{path}: no {kind} figure of row {figure.row}"
+                if figure.row in elsewhere:
+                    other = "schematic" if kind == "extracted" else "extracted"
+                    problem += f" (it has {other} ones; see --kind)"
+                problems.append(problem)
+            elif lacking:
+                problems.append(f"{path}: row {figure.row} has no {kind} figure at {', '.join(lacking)}")
+
+        for corner in corners:
+            if all((figure.row, corner) in values for figure in wanted.values()):
+                found = {role: values[figure.row, corner] for role, figure in wanted.items()}
+                if bench in BANDS and found["band_high"] <= found["band_low"]:
+                    problems.append(f"{path}: {wanted['band_high'].row} ({found['band_high']:g} GHz) is not above "
+                                    f"{wanted['band_low'].row} ({found['band_low']:g} GHz) at {corner}")
+                points.append((bench, corner, found))
+    if problems:
+        raise EstimateError(*problems)
+    return points
+
+
+# estimates
+
+def peak_estimate(inductance, tank_cap_ff):
+    """GHz from L1 + L2 in H and C_tank in fF, by equation (3) of "Si/SiGe HBT UWB Impulse Generator
+    Tunable to FCC, ECC and Japanese Spectral Masks", section III."""
+    return 1 / (2 * math.pi * math.sqrt(inductance * tank_cap_ff * 1e-15)) / 1e9
+
+
+def band_estimate(fwhm_ps):
+    """GHz from the envelope's FWHM in ps."""
+    return GAUSSIAN / (fwhm_ps / 1e3)
+
+
+def compare(points, inductance):
+    found = []
+    for bench, corner, values in points:
+        found.append(Comparison(bench, corner, "peak", values["vtune"], values["peak"],
+                                peak_estimate(inductance, values["tank_cap"]), PEAK_WINDOW))
+        if bench in BANDS:
+            found.append(Comparison(bench, corner, "bandwidth", values["vtune"],
+                                    values["band_high"] - values["band_low"],
+                                    band_estimate(values["fwhm"]), BAND_WINDOW))
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m howspark.checks.estimate",
+        description="Compare each pulse bench's FFT peak with 1 / (2 pi sqrt((L1 + L2) C_tank)) and each "
+                    "long-mode bench's 10 dB band with the Gaussian 1.137 / FWHM, corner by corner.")
+    parser.add_argument("values", nargs="?", type=Path, default=Path("build/signoff/pulser/spec/values.csv"),
+                        metavar="VALUES_CSV", help="values.csv of signoff run signoff/pulser.toml")
+    parser.add_argument("--netlist", type=Path, default=Path("build/spice/uwb_pulser.spice"),
+                        help=f"the netlist signoff simulated, whose {MODEL} gives L1 + L2")
+    parser.add_argument("--kind", choices=("schematic", "extracted"), default="schematic",
+                        help="read the figures simulated on this kind of netlist (signoff writes 'layout' "
+                             "for extracted); it must match --netlist")
+    args = parser.parse_args(argv)
+
+    problems = []
+    try:
+        inductance, instance = tank_inductance(args.netlist)
+    except EstimateError as error:
+        problems += error.problems
+    try:
+        points = read_points(args.values, args.kind)
+    except EstimateError as error:
+        problems += error.problems
+    if problems:
+        for problem in problems:
+            print(f"estimate: error: {problem}", file=sys.stderr)
+        count = "1 problem" if len(problems) == 1 else f"{len(problems)} problems"
+        print(f"estimate: cannot run ({count} in the input)", file=sys.stderr)
+        return 2
+
+    print(f"estimate: L1 + L2 = {inductance * 1e9:.4g} nH from {instance} in {args.netlist}, "
+          f"{args.kind} figures of {args.values}")
+    comparisons = compare(points, inductance)
+    for comparison in comparisons:
+        print(comparison.line())
+    failed = sum(not comparison.passed for comparison in comparisons)
+    if failed:
+        print(f"estimate: FAIL ({failed} of {len(comparisons)} comparisons outside their window)")
+        return 1
+    print("estimate: PASS")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,490 @@
+"""Tests of the estimate check on written values.csv files and a cut-down pulser netlist."""
+
+import csv
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from howspark import spiral
+from howspark.checks import estimate
+
+NETLIST = Path(__file__).parent / "cases" / "estimate_pulser.spice"
+INDUCTANCE = spiral.inductance(8e-6, 3e-6, 161e-6, 2)
+RATIO = 1.05
+CORNERS = ("tt", "slow", "fast")
+# the corners differ enough that a swap of two of them moves every estimate well past its window
+CAPS = {"tt": 300.0, "slow": 400.0, "fast": 220.0}
+FWHMS = {"tt": 1200.0, "slow": 1500.0, "fast": 900.0}
+VDD = {"tt": 1.2, "slow": 1.08, "fast": 1.32}
+BENCHES = {"short": CORNERS, "long_low": CORNERS, "long_high": CORNERS, "short_high": ("tt",)}
+BANDS = {"long_low": "low", "long_high": "high"}
+UNITS = {"peak": "GHz", "tank_cap": "fF", "vtune": "V", "band_low": "GHz", "band_high": "GHz", "fwhm_max": "ps"}
+LINE = re.compile(r"(\S+) +(\S+) +(peak|bandwidth) +vtune +(-?[\d.]+) V +measured +([\d.]+) GHz +"
+                  r"estimate +([\d.]+) GHz +ratio ([\d.]+) +window ([\d.]+) to ([\d.]+) +(pass|FAIL)")
+
+
+def peak(cap):
+    return 1 / (2 * math.pi * math.sqrt(INDUCTANCE * cap * 1e-15)) / 1e9
+
+
+def gaussian(fwhm):
+    return 1.137 / (fwhm / 1e3)
+
+
+def design():
+    """{(row, corner): value} of a clean design whose estimates are all 1.05 times the measured figure."""
+    values = {}
+    for bench, corners in BENCHES.items():
+        high = bench.endswith("high")
+        for corner in corners:
+            cap = CAPS[corner] * (0.72 if high else 1.0)
+            centre = peak(cap) / RATIO
+            values[f"{bench}_peak", corner] = centre
+            values[f"{bench}_tank_cap", corner] = cap
+            values[f"{bench}_vtune", corner] = 31 / 32 * VDD[corner] if high else 0.0
+            if bench in BANDS:
+                fwhm = FWHMS[corner] * (0.8 if high else 1.0)
+                set_band(values, bench, corner, gaussian(fwhm) / RATIO, fwhm)
+    return values
+
+
+def set_band(values, bench, corner, width, fwhm=None):
+    prefix = BANDS.get(bench, bench)
+    centre = values[f"{bench}_peak", corner]
+    values[f"{prefix}_band_low", corner] = centre - width / 2
+    values[f"{prefix}_band_high", corner] = centre + width / 2
+    if fwhm is not None:
+        values[f"{prefix}_fwhm_max", corner] = fwhm
+
+
+def unit(row):
+    return next(unit for suffix, unit in UNITS.items() if row.endswith(suffix))
+
+
+def write(folder, values, netlist="schematic", extra=(), name="values.csv"):
+    path = folder / name
+    with path.open("w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["row", "where", "value", "unit", "netlist"])
+        table.writerow(["low_vpp", "tt", 412.0, "mV", netlist])
+        for (row, corner), value in values.items():
+            table.writerow([row, corner, value, unit(row), netlist])
+        # mismatch samples, far off, which the check ignores
+        table.writerow(["long_low_peak", "tt sample 3", 99.0, "GHz", netlist])
+        table.writerow(["long_low_tank_cap", "tt sample 3", "", "fF", netlist])
+        table.writerows(extra)
+    return path
+
+
+def run(capsys, values, *options, netlist=NETLIST):
+    code = estimate.main([str(values), "--netlist", str(netlist), *options])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def comparisons(out):
+    found = {}
+    for line in out.splitlines():
+        match = LINE.fullmatch(line)
+        if match:
+            bench, corner, what = match.group(1, 2, 3)
+            found[bench, corner, what] = match
+    return found
+
+
+def failed(out):
+    return sorted(key for key, match in comparisons(out).items() if match.group(10) == "FAIL")
+
+
+# clean design
+
+def test_clean_design_passes(tmp_path, capsys):
+    code, out, err = run(capsys, write(tmp_path, design()))
+    assert code == 0, out + err
+    lines = out.splitlines()
+    assert lines[0].startswith("estimate: L1 + L2 = 1.491 nH from XL1 (w=8u s=3u d=161u nr_r=2)")
+    assert lines[-1] == "estimate: PASS"
+    assert len(lines) == 1 + 16 + 1
+    assert all(LINE.fullmatch(line) for line in lines[1:-1])
+    found = comparisons(out)
+    assert len(found) == 16
+    assert not [key for key in found if key[0].startswith("short") and key[2] == "bandwidth"]
+    assert [key for key in found if key[0] == "short_high"] == [("short_high", "tt", "peak")]
+    for match in found.values():
+        assert float(match.group(7)) == pytest.approx(RATIO, abs=0.002)
+        assert match.group(10) == "pass"
+
+
+def test_comparison_line(tmp_path, capsys):
+    code, out, _ = run(capsys, write(tmp_path, design()))
+    assert code == 0
+    line = next(line for line in out.splitlines() if line.startswith("long_high  slow  bandwidth"))
+    bench, corner, what, vtune, measured, estimated, ratio, low, high, verdict = LINE.fullmatch(line).groups()
+    assert (bench, corner, what, verdict) == ("long_high", "slow", "bandwidth", "pass")
+    assert float(vtune) == pytest.approx(1.046, abs=1e-3)
+    assert float(estimated) == pytest.approx(1.137 / 1.2, abs=1e-3)
+    assert float(measured) == pytest.approx(1.137 / 1.2 / RATIO, abs=1e-3)
+    assert float(ratio) == pytest.approx(RATIO, abs=1e-3)
+    assert (low, high) == (f"{1 / estimate.BAND_WINDOW:.3f}", f"{estimate.BAND_WINDOW:.3f}")
+
+
+def test_peak_estimate_by_hand(tmp_path, capsys):
+    # L1 + L2 of w = 8 um, s = 3 um, d = 161 um, 2 turns (Mohan et al., octagon):
+    #   d_out = 161 + 2 * 2 * 8 + 2 * 1 * 3 = 199 um, d_avg = 180 um, rho = 38 / 360 = 0.105556
+    #   L = mu0 n^2 d_avg c1 / 2 (ln(c2 / rho) + c3 rho + c4 rho^2)
+    #     = 4 pi 1e-7 * 4 * 180e-6 * 1.07 / 2 * (ln(21.6947) + 0 + 0.19 * 0.011142)
+    #     = 4.84058e-10 * 3.079187 = 1.49050 nH
+    # f = 1 / (2 pi sqrt(1.49050e-9 * 300e-15)) = 1 / (2 pi * 2.11459e-11) = 7.5265 GHz
+    values = design()
+    values["long_low_peak", "tt"] = 7.5
+    code, out, _ = run(capsys, write(tmp_path, values))
+    assert code == 0
+    match = comparisons(out)["long_low", "tt", "peak"]
+    assert float(match.group(5)) == 7.5
+    assert float(match.group(6)) == pytest.approx(7.5265, abs=1e-3)
+    assert float(match.group(7)) == pytest.approx(7.5265 / 7.5, abs=1e-3)
+
+
+# a factor 2 in one input
+
+def scale_band(values, bench, corner, factor):
+    prefix = BANDS[bench]
+    width = values[f"{prefix}_band_high", corner] - values[f"{prefix}_band_low", corner]
+    set_band(values, bench, corner, width * factor)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+@pytest.mark.parametrize("bench, corner, what, plant", [
+    ("short", "slow", "peak", "tank_cap"),
+    ("short_high", "tt", "peak", "tank_cap"),
+    ("long_high", "fast", "peak", "tank_cap"),
+    ("short", "tt", "peak", "peak"),
+    ("long_low", "fast", "peak", "peak"),
+    ("long_low", "tt", "bandwidth", "band"),
+    ("long_high", "slow", "bandwidth", "band"),
+    ("long_low", "slow", "bandwidth", "fwhm_max"),
+    ("long_high", "tt", "bandwidth", "fwhm_max"),
+])
+def test_factor_two_in_one_input_fails(bench, corner, what, plant, factor, tmp_path, capsys):
+    values = design()
+    if plant == "band":
+        scale_band(values, bench, corner, factor)
+    elif plant == "fwhm_max":
+        values[f"{BANDS[bench]}_fwhm_max", corner] *= factor
+    else:
+        values[f"{bench}_{plant}", corner] *= factor
+    code, out, _ = run(capsys, write(tmp_path, values))
+    assert code == 1, out
+    assert failed(out) == [(bench, corner, what)]
+    assert out.splitlines()[-1] == "estimate: FAIL (1 of 16 comparisons outside their window)"
+
+
+# pulse shapes
+
+def test_short_pulse_band_is_not_compared_on_a_short_bench(tmp_path, capsys):
+    # a real short pulse's band is 1.48 times the Gaussian estimate
+    values = design()
+    for corner in CORNERS:
+        values["short_fwhm_max", corner] = 300.0
+        set_band(values, "short", corner, 1.48 * gaussian(300.0))
+    code, out, _ = run(capsys, write(tmp_path, values))
+    assert code == 0, out
+    assert ("short", "tt", "bandwidth") not in comparisons(out)
+
+
+@pytest.mark.parametrize("bench", ["long_low", "long_high"])
+@pytest.mark.parametrize("shape", [1.48, 0.58])
+def test_pulse_shape_on_a_long_bench_fails(bench, shape, tmp_path, capsys):
+    # 1.48: a short pulse's band over the Gaussian estimate; 0.58: a one-sided exponential burst's
+    values = design()
+    fwhm = values[f"{BANDS[bench]}_fwhm_max", "tt"]
+    set_band(values, bench, "tt", shape * gaussian(fwhm))
+    code, out, _ = run(capsys, write(tmp_path, values))
+    assert code == 1, out
+    assert failed(out) == [(bench, "tt", "bandwidth")]
+    assert float(comparisons(out)[bench, "tt", "bandwidth"].group(7)) == pytest.approx(1 / shape, abs=1e-3)
+
+
+# corners paired by name
+
+@pytest.mark.parametrize("row", ["long_high_tank_cap", "long_high_peak", "high_fwhm_max"])
+def test_swapped_corners_fail(row, tmp_path, capsys):
+    values = design()
+    values[row, "slow"], values[row, "fast"] = values[row, "fast"], values[row, "slow"]
+    code, out, _ = run(capsys, write(tmp_path, values))
+    assert code == 1, out
+    what = "bandwidth" if "fwhm" in row else "peak"
+    assert failed(out) == [("long_high", "fast", what), ("long_high", "slow", what)]
+
+
+def test_line_order_does_not_matter(tmp_path, capsys):
+    values = design()
+    values["long_low_tank_cap", "fast"] *= 2
+    forward = run(capsys, write(tmp_path, values, name="forward.csv"))
+    backward = run(capsys, write(tmp_path, dict(reversed(list(values.items()))), name="backward.csv"))
+    assert forward[0] == backward[0] == 1
+    assert forward[1].splitlines()[1:] == backward[1].splitlines()[1:]
+
+
+# window edges
+
+@pytest.mark.parametrize("what, window", [("peak", estimate.PEAK_WINDOW), ("bandwidth", estimate.BAND_WINDOW)])
+@pytest.mark.parametrize("ratio, code", [(0.99, 0), (1.01, 1)])
+@pytest.mark.parametrize("side", ["above", "below"])
+def test_window_edge(what, window, ratio, code, side, tmp_path, capsys):
+    target = window * ratio if side == "above" else 1 / (window * ratio)
+    values = design()
+    if what == "peak":
+        values["long_low_peak", "slow"] = peak(values["long_low_tank_cap", "slow"]) / target
+    else:
+        set_band(values, "long_low", "slow", gaussian(values["low_fwhm_max", "slow"]) / target)
+    result, out, _ = run(capsys, write(tmp_path, values))
+    assert result == code, out
+    assert float(comparisons(out)["long_low", "slow", what].group(7)) == pytest.approx(target, abs=1e-3)
+    assert failed(out) == ([("long_low", "slow", what)] if code else [])
+
+
+@pytest.mark.parametrize("ratio, window, inputs, factor", [
+    (estimate.PEAK_RATIO_TT, estimate.PEAK_WINDOW, "peak", 2.0),
+    (estimate.PEAK_RATIO_TT, estimate.PEAK_WINDOW, "tank cap or L1 + L2", math.sqrt(2)),
+    (estimate.BAND_RATIO_TT, estimate.BAND_WINDOW, "band or FWHM", 2.0),
+    (estimate.BAND_RATIO_TT, estimate.BAND_WINDOW, "short pulse", 1.48),
+    (estimate.BAND_RATIO_TT, estimate.BAND_WINDOW, "burst", 1 / 0.58),
+])
+def test_window_holds_the_tt_ratio_and_rejects_an_error(ratio, window, inputs, factor):
+    assert 1 / window <= ratio <= window
+    assert not 1 / window <= ratio * factor <= window, inputs
+    assert not 1 / window <= ratio / factor <= window, inputs
+
+
+# figures of the chosen netlist
+
+def test_extracted_figures_are_read_with_kind(tmp_path, capsys):
+    path = write(tmp_path, design(), netlist="layout")
+    code, out, err = run(capsys, path)
+    assert code == 2
+    assert "no schematic figure of row short_peak (it has extracted ones; see --kind)" in err
+    code, out, _ = run(capsys, path, "--kind", "extracted")
+    assert code == 0, out
+    assert "extracted figures of" in out.splitlines()[0]
+
+
+def test_other_netlist_figures_are_ignored(tmp_path, capsys):
+    wrong = [["long_low_peak", "tt", 3.0, "GHz", "layout"], ["low_fwhm_max", "slow", 20.0, "ps", "layout"]]
+    code, out, _ = run(capsys, write(tmp_path, design(), extra=wrong))
+    assert code == 0, out
+
+
+def test_netlist_sizes_in_exponents(tmp_path, capsys):
+    netlist = tmp_path / "uwb_pulser.spice"
+    netlist.write_text(".subckt uwb_pulser vdd vss\n"
+                       "XL1 ta vdd tb vss inductor3 w=8e-6 s=3e-6 d=161e-6 nr_r=2\n.ends\n")
+    code, out, _ = run(capsys, write(tmp_path, design()), netlist=netlist)
+    assert code == 0, out
+    assert "L1 + L2 = 1.491 nH from XL1 (w=8e-6 s=3e-6 d=161e-6 nr_r=2)" in out
+
+
+def test_larger_spiral_in_the_netlist_fails(tmp_path, capsys):
+    netlist = tmp_path / "uwb_pulser.spice"
+    netlist.write_text(NETLIST.read_text().replace("d=161u", "d=322u"))
+    code, out, _ = run(capsys, write(tmp_path, design()), netlist=netlist)
+    assert code == 1
+    assert len(failed(out)) == 10
+
+
+# input the check cannot read
+
+def without(values, row, corners=CORNERS):
+    return {key: value for key, value in values.items() if not (key[0] == row and key[1] in corners)}
+
+
+def expect_error(capsys, path, text, *options, netlist=NETLIST):
+    code, out, err = run(capsys, path, *options, netlist=netlist)
+    assert code == 2, out + err
+    assert text in err, err
+    assert err.splitlines()[-1].startswith("estimate: cannot run (")
+    assert "Traceback" not in err
+    assert "PASS" not in out and "FAIL" not in out
+
+
+@pytest.mark.parametrize("row", ["long_high_vtune", "short_high_tank_cap", "high_fwhm_max", "low_band_low",
+                                 "short_peak"])
+def test_missing_row(row, tmp_path, capsys):
+    path = write(tmp_path, without(design(), row))
+    expect_error(capsys, path, f"{path}: no schematic figure of row {row}")
+
+
+def test_missing_corner(tmp_path, capsys):
+    path = write(tmp_path, without(design(), "short_tank_cap", ["slow"]))
+    expect_error(capsys, path, f"{path}: row short_tank_cap has no schematic figure at slow")
+
+
+def test_corner_where_a_bench_ran_is_required(tmp_path, capsys):
+    # short_high runs at tt only, but a figure at slow makes slow one of its corners
+    values = design()
+    values["short_high_tank_cap", "slow"] = 300.0
+    path = write(tmp_path, values)
+    expect_error(capsys, path, "row short_high_peak has no schematic figure at slow")
+    expect_error(capsys, path, "row short_high_vtune has no schematic figure at slow")
+
+
+def test_whole_corner_missing(tmp_path, capsys):
+    values = {key: value for key, value in design().items() if key[1] != "fast"}
+    path = write(tmp_path, values)
+    expect_error(capsys, path, "row long_low_peak has no schematic figure at fast")
+
+
+@pytest.mark.parametrize("text", ["seven", "7.3 GHz", "nan", "inf", ""])
+def test_garbled_value(text, tmp_path, capsys):
+    path = write(tmp_path, design(), extra=[["long_low_peak", "fast", text, "GHz", "schematic"]])
+    expect_error(capsys, path, f"long_low_peak at fast has the value {text!r}, which is not a finite number")
+
+
+@pytest.mark.parametrize("row, value", [("long_low_tank_cap", 0.0), ("high_fwhm_max", -900.0),
+                                        ("short_peak", -7.0)])
+def test_value_not_above_zero(row, value, tmp_path, capsys):
+    values = design()
+    values[row, "tt"] = value
+    expect_error(capsys, write(tmp_path, values), f"{row} at tt is {value:g} {unit(row)}, not above zero")
+
+
+def test_vtune_of_code_0_may_be_zero_or_just_below(tmp_path, capsys):
+    values = design()
+    values["short_vtune", "slow"] = -1e-6
+    code, out, _ = run(capsys, write(tmp_path, values))
+    assert code == 0, out
+
+
+def test_band_edges_out_of_order(tmp_path, capsys):
+    values = design()
+    low, high = values["low_band_low", "tt"], values["low_band_high", "tt"]
+    values["low_band_low", "tt"], values["low_band_high", "tt"] = high, low
+    expect_error(capsys, write(tmp_path, values), "low_band_high (")
+
+
+def test_wrong_unit(tmp_path, capsys):
+    path = write(tmp_path, design(), extra=[["long_low_tank_cap", "fast", 0.22, "pF", "schematic"]])
+    expect_error(capsys, path, "long_low_tank_cap is in 'pF', where the check reads fF")
+
+
+def test_two_values_at_one_corner(tmp_path, capsys):
+    values = design()
+    again = ["short_peak", "tt", values["short_peak", "tt"] * 1.01, "GHz", "schematic"]
+    path = write(tmp_path, values, extra=[again])
+    expect_error(capsys, path, "short_peak at tt is both")
+
+
+def test_repeated_equal_value_is_read_once(tmp_path, capsys):
+    values = design()
+    again = ["short_peak", "tt", values["short_peak", "tt"], "GHz", "schematic"]
+    code, out, _ = run(capsys, write(tmp_path, values, extra=[again]))
+    assert code == 0, out
+
+
+@pytest.mark.parametrize("where", ["tt vdd=1.1", "typical, mean of 30 samples"])
+def test_unknown_place(where, tmp_path, capsys):
+    path = write(tmp_path, design(), extra=[["short_peak", where, 7.0, "GHz", "schematic"]])
+    expect_error(capsys, path, f"short_peak is at {where!r}, which is neither a corner nor a mismatch sample")
+
+
+def test_unknown_netlist(tmp_path, capsys):
+    path = write(tmp_path, design(), extra=[["short_peak", "tt", 7.0, "GHz", "configured"]])
+    expect_error(capsys, path, "short_peak is from netlist 'configured', neither schematic nor layout")
+
+
+def test_missing_column(tmp_path, capsys):
+    path = write(tmp_path, design())
+    path.write_text("\n".join(line.rsplit(",", 1)[0] for line in path.read_text().splitlines()) + "\n")
+    expect_error(capsys, path, "the header row,where,value,unit has no column netlist")
+
+
+def test_short_line(tmp_path, capsys):
+    path = write(tmp_path, design())
+    path.write_text(path.read_text() + "short_peak,tt,7.0\n")
+    expect_error(capsys, path, "fields where the header has 5")
+
+
+def test_header_only(tmp_path, capsys):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n")
+    expect_error(capsys, path, "no schematic figure of row short_peak")
+
+
+@pytest.mark.parametrize("text", ["", "\n  \n"])
+def test_empty_file(text, tmp_path, capsys):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    expect_error(capsys, path, f"{path}: empty file")
+
+
+def test_missing_file(tmp_path, capsys):
+    path = tmp_path / "values.csv"
+    expect_error(capsys, path, f"{path}: no such file")
+    expect_error(capsys, tmp_path, f"{tmp_path}: not a file")
+
+
+def test_binary_file(tmp_path, capsys):
+    path = tmp_path / "values.csv"
+    path.write_bytes(b"row,where\xff\xfe\x00")
+    expect_error(capsys, path, "not a text file")
+
+
+# netlists without one readable inductor3
+
+def netlist_from(tmp_path, text):
+    path = tmp_path / "uwb_pulser.spice"
+    path.write_text(text)
+    return path
+
+
+def test_netlist_without_inductor3(tmp_path, capsys):
+    netlist = netlist_from(tmp_path, "\n".join(line for line in NETLIST.read_text().splitlines()
+                                               if not line.startswith(("XL1 ta", "+ w="))))
+    expect_error(capsys, write(tmp_path, design()),
+                 f"{netlist}: 0 inductor3 instances in .subckt uwb_pulser (none)", netlist=netlist)
+
+
+def test_inductor3_of_another_cell_is_not_read(tmp_path, capsys):
+    netlist = netlist_from(tmp_path, ".subckt spiral_ct LA LC LB sub\n"
+                                     "XL1 LA LC LB sub inductor3 w=8u s=3u d=161u nr_r=2\n.ends\n"
+                                     ".subckt uwb_pulser vdd vss\nXR2 ta tb vss rppd w=2e-6 l=1e-6\n.ends\n")
+    expect_error(capsys, write(tmp_path, design()), "0 inductor3 instances in .subckt uwb_pulser", netlist=netlist)
+
+
+def test_netlist_with_two_inductor3(tmp_path, capsys):
+    text = NETLIST.read_text().replace("XR2 ", "XL2 ta vdd tb vss inductor3 w=8u s=3u d=161u nr_r=2\nXR2 ")
+    netlist = netlist_from(tmp_path, text)
+    expect_error(capsys, write(tmp_path, design()), "2 inductor3 instances in .subckt uwb_pulser (XL1, XL2)",
+                 netlist=netlist)
+
+
+def test_netlist_without_the_pulser(tmp_path, capsys):
+    netlist = netlist_from(tmp_path, "XL1 ta vdd tb vss inductor3 w=8u s=3u d=161u nr_r=2\n")
+    expect_error(capsys, write(tmp_path, design()), f"{netlist}: no .subckt uwb_pulser", netlist=netlist)
+
+
+@pytest.mark.parametrize("sizes, text", [
+    ("w=8u s=3u d=161u", "XL1 has no nr_r"),
+    ("w=8u s=3u d={dia} nr_r=2", "d of XL1: '{dia}' is not a number"),
+    ("w=8x s=3u d=161u nr_r=2", "w of XL1: '8x' has an unknown unit"),
+    ("w=8u s=3u d=161u nr_r=2.5", "nr_r = 2.5 must be a whole number"),
+    ("w=8u s=0 d=161u nr_r=2", "s = 0.0 is not above zero"),
+])
+def test_netlist_with_unreadable_sizes(sizes, text, tmp_path, capsys):
+    netlist = netlist_from(tmp_path, f".subckt uwb_pulser vdd vss\nXL1 ta vdd tb vss inductor3 {sizes}\n.ends\n")
+    expect_error(capsys, write(tmp_path, design()), text, netlist=netlist)
+
+
+def test_missing_netlist_and_row_are_both_reported(tmp_path, capsys):
+    path = write(tmp_path, without(design(), "short_peak"))
+    expect_error(capsys, path, f"{tmp_path / 'none.spice'}: no such file", netlist=tmp_path / "none.spice")
+    expect_error(capsys, path, "no schematic figure of row short_peak", netlist=tmp_path / "none.spice")
+
+
+def test_bad_arguments(capsys):
+    with pytest.raises(SystemExit) as stop:
+        estimate.main(["values.csv", "--kind", "layout"])
+    assert stop.value.code == 2
+    assert "--kind" in capsys.readouterr().err
