@@ -47,7 +47,7 @@ This table is the project's record of the design review of the plan. It has one 
      - With a quarter-peak threshold, a growing burst that always starts positive at 0.1 of its peak read polarity 0.
      - medium
      - The locked threshold is a twentieth of the peak, the design aims at a first lobe of a tenth, and first_lobe_min is printed.
-     - tests/test_analysis.py (a growing burst, first lobes at 0.049 and 0.051 of the peak); on the written uwb_pulser the first lobe is 0.13 to 0.29 of the largest excursion and polarity 1 in every case at every corner (doc/sizing.md, run at 6d8df5f)
+     - tests/test_analysis.py (a growing burst, first lobes at 0.049 and 0.051 of the peak); on the written uwb_pulser the first lobe is 0.18 to 0.30 of the largest excursion and polarity 1 in every case at every corner (the sizing report at 72226fe)
      - closed
    * - L2, layout faults crash the benches
      - Under a layout fault the VCE figure probes inner npn13G2 nets, and a changed schematic would stop ``make``.
@@ -71,8 +71,8 @@ This table is the project's record of the design review of the plan. It has one 
      - With a cap_cmim CB3, tau2 moves by 1.235 and 0.80 over the corners, so 2.0 ns reaches 2.47 ns against the specification's 2.5 ns.
      - high
      - CB3 is an sg13_lv gate capacitor (tau2 moves by about 1.08 and 0.93), and the budget covers every contributor.
-     - Sizing I (issue 9): CB3 is an nmos gate capacitor, and the budget in doc/sizing.md gives every term of tau2 at three corners; on the spike bench's tank stand-in the long-mode envelope is 2.02, 2.02 and 2.14 ns at slow, tt and fast, inside 1.65 to 2.25 ns. The real tank follows in Sizing II
-     - open
+     - Sizing I (issue 9): CB3 is an nmos gate capacitor, and the budget in doc/sizing.md gives every term of tau2 at three corners; on the spike bench's tank stand-in the long-mode envelope is 2.02, 2.02 and 2.14 ns at slow, tt and fast, inside 1.65 to 2.25 ns. Sizing II (issue 10): on the whole schematic the long-mode FWHM is 2.04 to 2.12 ns at both codes and three corners (the sizing report at 72226fe)
+     - closed
    * - B1, one transient costs 60 s
      - At 60 s a run, the 90 mismatch runs alone take 45 minutes on 2 cores.
      - medium
@@ -173,13 +173,13 @@ This table is the project's record of the design review of the plan. It has one 
      - Trapezoidal integration stopped at tt and fast, only backward Euler ran, and a 20 ps step put vpp 6 percent high.
      - high
      - Method, tolerances and step are chosen on purpose and checked at every corner against a ten times finer step.
-     - Sizing I (issue 9): gear of order 2 at a 2 ps step holds 2 percent on the spike bench at every corner. Sizing II (issue 10): on the whole uwb_pulser schematic the same setting misses the finer run in 6 of 9 cases (doc/sizing.md); the setting must change
-     - open
+     - Sizing I (issue 9): gear of order 2 at a 2 ps step holds 2 percent on the spike bench at every corner. Sizing II (issue 10): with the pair of 2 and 4 emitters the whole schematic missed the finer run in 6 of 9 cases, because T4 ran into saturation in long mode. With 4 and 8 emitters the same setting holds in all 10 cases (short, long_low and long_high at three corners, short_high at tt): at most 1.93 percent and one spectral line, in the sizing report at 72226fe
+     - closed
    * - P6, drawn spiral too small, inductance reads high
      - At 1.05 nH the tank needs about 900 fF a side, and a partial-inductance sum put the current-sheet value 5 to 7 percent high at two turns.
      - medium
      - A second inductance method over the drawn segments checks the model. The sizing picks the geometry.
-     - repair unit (issue 8): the partial-inductance sum and its tests. Sizing II (issue 10): the tank's spiral is 2 turns of 8 um at 3 um round 155 um, 1.43 nH in the model
+     - repair unit (issue 8): the partial-inductance sum and its tests. Sizing II (issue 10): the tank's spiral is 2 turns of 8 um at 3 um round 161 um, 1.49 nH in the model
      - closed
    * - P7, skin factor wrong at low frequency
      - x / (1 - exp(-x)) is 1.28 at one skin depth, where a slab rises by about 1 percent, so R read 30 percent high at 1 to 3 GHz.
@@ -215,7 +215,7 @@ This table is the project's record of the design review of the plan. It has one 
      - With equal T5 and T6 the sign is mostly lost within 40 ps, and a tenfold R2 adds about 80 ps to a 350 ps pulse.
      - medium
      - Sizing II simulates both patches at three corners and records which rows move. A miss is listed.
-     - Sizing II (issue 10): both patches studied on planted copies at three corners (doc/sizing.md). Equal T5 and T6 leave short mode with no swing and polarity 0; a tenfold R2 takes short-mode FWHM to 523 ps at slow and moves the long-mode band below 6 GHz. They become [[fault]] entries with the post-layout benches
+     - Sizing II (issue 10): both patches studied on planted copies at three corners (the sizing report at 72226fe). Equal T5 and T6 give polarity 0 in short mode at every corner, but long mode keeps polarity 1 at five of six corner runs; a tenfold R2 takes short-mode FWHM to 516 ps at slow and moves the long-mode band below 6 GHz. They become [[fault]] entries with the post-layout benches
      - open
    * - U5, corner study before a working solver
      - Only backward Euler ran at fast in the probe, and it understates the swing that the tail node and VCE figures need.

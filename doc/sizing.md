@@ -1,7 +1,7 @@
 <!-- Written by `python3 -m howspark.sizing report` from howspark/sizing; do not edit. -->
 # Sizing of the trigger and spike stages
 
-Every figure on this page comes from one run of `python3 -m howspark.sizing report` at commit 6d8df5f, on the written
+Every figure on this page comes from one run of `python3 -m howspark.sizing report` at commit 72226fe, on the written
 schematics of the trigger and the spike circuit with the kit's models at the three locked
 corners. The spike bench (`benches/spike.sp`, written by the sizing code) drives the trigger with
 the 100 MHz square wave of the pulse benches and loads the spike circuit with the oscillator pair
@@ -42,24 +42,24 @@ than the 20 s aimed at for 18 periods (see Cost), and accuracy stays.
 
 | setting | corner | worst deviation from a ten times finer step | 2 percent | seconds, both modes, 3 periods |
 |---|---|---|---|---|
-| gear 2, 2 ps, reltol 1e-4 | slow | +1.72 % (long_vpp_mv) | holds | 15.0 |
-| gear 2, 2 ps, reltol 1e-4 | tt | -1.86 % (long_fwhm_ps) | holds | 15.2 |
-| gear 2, 2 ps, reltol 1e-4 | fast | -0.80 % (short_vpp_mv) | holds | 15.9 |
-| gear 2, 2 ps, reltol 1e-3 | slow | +1.72 % (long_vpp_mv) | holds | 15.2 |
-| gear 2, 2 ps, reltol 1e-3 | tt | -1.87 % (long_fwhm_ps) | holds | 14.3 |
-| gear 2, 2 ps, reltol 1e-3 | fast | -0.94 % (short_vpp_mv) | holds | 15.8 |
-| gear 2, 4 ps, reltol 1e-3 | slow | -2.13 % (short_vpp_mv) | fails | 7.7 |
-| gear 2, 4 ps, reltol 1e-3 | tt | -3.11 % (short_vpp_mv) | fails | 7.3 |
-| gear 2, 4 ps, reltol 1e-3 | fast | -3.22 % (short_vpp_mv) | fails | 5.8 |
-| gear 2, 20 ps, reltol 1e-3 | slow | failed | ngspice exited with 1; see /work/main/build/sizing/solver/gear_2_20_ps_reltol_1e-3/slow/ru |  |
-| gear 2, 20 ps, reltol 1e-3 | tt | -10.88 % (short_vpp_mv) | fails | 2.6 |
-| gear 2, 20 ps, reltol 1e-3 | fast | failed | ngspice exited with 1; see /work/main/build/sizing/solver/gear_2_20_ps_reltol_1e-3/fast/ru |  |
-| trapezoidal, 1 ps, reltol 1e-3 | slow | +4.32 % (long_vpp_mv) | fails | 21.2 |
-| trapezoidal, 1 ps, reltol 1e-3 | tt | +3.03 % (long_vpp_mv) | fails | 21.5 |
-| trapezoidal, 1 ps, reltol 1e-3 | fast | +1.91 % (long_peak_ma) | holds | 22.0 |
-| backward Euler, 1 ps, reltol 1e-3 | slow | -6.21 % (short_vpp_mv) | fails | 23.0 |
-| backward Euler, 1 ps, reltol 1e-3 | tt | -6.12 % (short_vpp_mv) | fails | 21.8 |
-| backward Euler, 1 ps, reltol 1e-3 | fast | -6.11 % (long_vpp_mv) | fails | 23.1 |
+| gear 2, 2 ps, reltol 1e-4 | slow | +1.72 % (long_vpp_mv) | holds | 11.7 |
+| gear 2, 2 ps, reltol 1e-4 | tt | -1.86 % (long_fwhm_ps) | holds | 12.8 |
+| gear 2, 2 ps, reltol 1e-4 | fast | -0.80 % (short_vpp_mv) | holds | 13.0 |
+| gear 2, 2 ps, reltol 1e-3 | slow | +1.72 % (long_vpp_mv) | holds | 10.7 |
+| gear 2, 2 ps, reltol 1e-3 | tt | -1.87 % (long_fwhm_ps) | holds | 11.6 |
+| gear 2, 2 ps, reltol 1e-3 | fast | -0.94 % (short_vpp_mv) | holds | 11.8 |
+| gear 2, 4 ps, reltol 1e-3 | slow | -2.13 % (short_vpp_mv) | fails | 6.5 |
+| gear 2, 4 ps, reltol 1e-3 | tt | -3.11 % (short_vpp_mv) | fails | 5.9 |
+| gear 2, 4 ps, reltol 1e-3 | fast | -3.22 % (short_vpp_mv) | fails | 5.7 |
+| gear 2, 20 ps, reltol 1e-3 | slow | failed | ngspice exited with 1; see /work/wt-report/build/sizing/solver/gear_2_20_ps_reltol_1e-3/sl |  |
+| gear 2, 20 ps, reltol 1e-3 | tt | -10.88 % (short_vpp_mv) | fails | 2.4 |
+| gear 2, 20 ps, reltol 1e-3 | fast | failed | ngspice exited with 1; see /work/wt-report/build/sizing/solver/gear_2_20_ps_reltol_1e-3/fa |  |
+| trapezoidal, 1 ps, reltol 1e-3 | slow | +4.32 % (long_vpp_mv) | fails | 20.9 |
+| trapezoidal, 1 ps, reltol 1e-3 | tt | +3.03 % (long_vpp_mv) | fails | 21.6 |
+| trapezoidal, 1 ps, reltol 1e-3 | fast | +1.91 % (long_peak_ma) | holds | 19.6 |
+| backward Euler, 1 ps, reltol 1e-3 | slow | -6.21 % (short_vpp_mv) | fails | 17.6 |
+| backward Euler, 1 ps, reltol 1e-3 | tt | -6.12 % (short_vpp_mv) | fails | 17.8 |
+| backward Euler, 1 ps, reltol 1e-3 | fast | -6.11 % (long_vpp_mv) | fails | 17.6 |
 
 ## Trigger
 
@@ -196,9 +196,9 @@ The chosen solver on the spike bench, 18 periods in each mode, one core each.
 
 | corner | seconds for both modes, 18 periods each | seconds a transient |
 |---|---|---|
-| slow | 65.0 | 32.5 |
-| tt | 65.5 | 32.8 |
-| fast | 57.0 | 28.5 |
+| slow | 54.5 | 27.2 |
+| tt | 57.6 | 28.8 |
+| fast | 55.7 | 27.9 |
 
 ## The oscillator and the whole pulser
 
@@ -207,17 +207,17 @@ pair T5 and T6 on the tank. The tank is the spiral with its centre tap on vdd, a
 each side to the filtered vtune, R2 across it, and a cap_cmim from each side into its 50 ohm
 load. The varactors are the repair unit's devices of 2 um by 0.2 um fingers with rfmode=1,
 written as one instance of m fingers, which the kit's model takes as that many fingers side by
-side, each with its own gate resistance. vtune is a share of vdd: 0 at code 0 and 1.16 / 1.2 of
-vdd at code 31, the range the DAC is to give.
+side, each with its own gate resistance. vtune is a share of vdd: k / 32 of vdd at code k, the
+tap of tune_dac's string that the code selects (vss at code 0, 31 / 32 of vdd at code 31).
 
 | value | chosen | set by |
 |---|---|---|
-| spiral | (8.0, 3.0, 155.0, 2) | with the varactors, 7.2 GHz at code 0 and 8.5 to 8.7 GHz at code 31 at tt (equation (3), then the pulse runs) |
+| spiral | (8.0, 3.0, 161.0, 2) | with the varactors, 7.2 GHz at code 0 and 8.5 to 8.7 GHz at code 31 at tt (equation (3), then the pulse runs) |
 | varactor_fingers | 58 | the tuning range: the varactors' ratio against the fixed capacitance around them |
 | quench | (2.0, 1.0) | R2, about 165 ohm, at least two thirds of the tank's loss at every corner |
 | output_cap | 9.0 | swing into the 50 ohm loads against the fixed capacitance they add to the tank |
-| t5_emitters | 2 | the smaller device of the pair |
-| t6_emitters | 4 | the larger device, on tb, so that every pulse starts with a positive lobe of outp - outn |
+| t5_emitters | 4 | the smaller device of the pair; twice the probe's 2, so that the pair stays out of saturation in long mode (section Pair) |
+| t6_emitters | 8 | the larger device, on tb, so that every pulse starts with a positive lobe of outp - outn; the ratio 2 sets the first lobe |
 | filter_resistor | (1.0, 40.0) | the vtune filter's rppd, about 10 kohm |
 | filter_cap | (2.0, 1.0, 20) | the vtune filter's gate capacitor, about 10 ns with the rppd |
 
@@ -233,12 +233,12 @@ counted and the pair off (`benches/tank_loss.sp`).
 
 | corner | code | C1 = C2 (fF) | varactor Q | pair (fF) | loads (fF) | spiral (fF) | L1 + L2 (nH) | equation (3) (GHz) | FFT peak, long mode (GHz) | ratio | R2's share of the loss | R2 at the frequency (ohm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow | 0 | 413 | 30 | 24.4 | 60.6 | 12.7 | 1.425 | 7.64 | 7.40 | 1.033 | 0.725 | 177 |
-| slow | 31 | 219 | 45 | 24.4 | 60.6 | 12.7 | 1.425 | 9.26 | 8.70 | 1.065 | 0.725 | 177 |
-| tt | 0 | 431 | 34 | 22.4 | 56.1 | 12.7 | 1.425 | 7.61 | 7.20 | 1.058 | 0.778 | 164 |
-| tt | 31 | 224 | 47 | 22.4 | 56.1 | 12.7 | 1.425 | 9.36 | 8.60 | 1.088 | 0.773 | 164 |
-| fast | 0 | 446 | 39 | 20.4 | 51.4 | 12.7 | 1.425 | 7.60 | 7.00 | 1.086 | 0.823 | 152 |
-| fast | 31 | 230 | 47 | 20.4 | 51.4 | 12.7 | 1.425 | 9.43 | 8.30 | 1.137 | 0.814 | 152 |
+| slow | 0 | 413 | 30 | 33.6 | 60.6 | 13.2 | 1.491 | 7.36 | 7.20 | 1.022 | 0.733 | 177 |
+| slow | 31 | 219 | 45 | 33.6 | 60.6 | 13.2 | 1.491 | 8.85 | 8.40 | 1.054 | 0.735 | 177 |
+| tt | 0 | 431 | 34 | 30.7 | 56.1 | 13.2 | 1.491 | 7.34 | 7.30 | 1.006 | 0.786 | 164 |
+| tt | 31 | 224 | 47 | 30.7 | 56.1 | 13.2 | 1.491 | 8.96 | 8.60 | 1.041 | 0.783 | 164 |
+| fast | 0 | 446 | 39 | 27.8 | 51.4 | 13.2 | 1.491 | 7.34 | 7.20 | 1.019 | 0.829 | 152 |
+| fast | 31 | 230 | 47 | 27.8 | 51.4 | 13.2 | 1.491 | 9.05 | 8.70 | 1.040 | 0.823 | 152 |
 
 ### Every binding row on the schematic
 
@@ -249,29 +249,57 @@ count tune_dac's current, and the rows with mismatch samples are not run here.
 
 | row | limit | slow | tt | fast | least margin |
 |---|---|---|---|---|---|
-| short_band_low | >= 3.1 | 6.071 | 5.853 | 5.555 | +79 % |
-| short_band_high | <= 10.6 | 9.24 | 9.54 | 9.702 | +8 % |
-| short_fwhm | <= 500 | 365.4 | 319.5 | 271.4 | +27 % |
-| short_vpp | >= 200 | 414.9 | 455.8 | 458.9 | +107 % |
-| short_power | <= 6 | 1.708 | 2.496 | 3.436 | +43 % |
-| short_vce | <= 1.5 | 1.208 | 1.331 | 1.336 | +11 % |
+| short_band_low | >= 3.1 | 5.864 | 5.793 | 5.616 | +81 % |
+| short_band_high | <= 10.6 | 9.005 | 9.507 | 9.864 | +7 % |
+| short_fwhm | <= 500 | 385.3 | 324.7 | 266.3 | +23 % |
+| short_vpp | >= 200 | 427.3 | 452 | 454.3 | +114 % |
+| short_power | <= 6 | 1.712 | 2.498 | 3.436 | +43 % |
+| short_vce | <= 1.5 | 1.165 | 1.268 | 1.259 | +15 % |
 | short_polarity | >= 1 | 1 | 1 | 1 | +0 % |
-| low_band_low | >= 6 | 6.926 | 6.854 | 6.615 | +10 % |
-| low_band_high | <= 8.5 | 7.65 | 7.912 | 7.603 | +7 % |
-| low_fwhm_min | >= 1500 | 2086 | 2035 | 2113 | +36 % |
-| low_fwhm_max | <= 2500 | 2087 | 2037 | 2116 | +15 % |
-| low_vpp | >= 200 | 462.2 | 502 | 510.9 | +131 % |
-| low_power | <= 6 | 3.022 | 3.914 | 5.246 | +13 % |
-| low_vce | <= 1.5 | 1.208 | 1.331 | 1.336 | +11 % |
+| low_band_low | >= 6 | 6.814 | 6.896 | 6.848 | +14 % |
+| low_band_high | <= 8.5 | 7.472 | 7.6 | 7.518 | +11 % |
+| low_fwhm_min | >= 1500 | 2098 | 2037 | 2118 | +36 % |
+| low_fwhm_max | <= 2500 | 2100 | 2038 | 2120 | +15 % |
+| low_vpp | >= 200 | 471.6 | 501.6 | 512.1 | +136 % |
+| low_power | <= 6 | 3.033 | 3.917 | 5.25 | +12 % |
+| low_vce | <= 1.5 | 1.165 | 1.267 | 1.259 | +16 % |
 | low_polarity | >= 1 | 1 | 1 | 1 | +0 % |
-| high_band_low | >= 7.25 | 8.19 | 8.189 | 7.91 | +9 % |
-| high_band_high | <= 10.25 | 9.374 | 9.336 | 9.005 | +9 % |
-| high_fwhm_min | >= 1500 | 2044 | 2036 | 2114 | +36 % |
-| high_fwhm_max | <= 2500 | 2045 | 2038 | 2117 | +15 % |
-| high_vpp | >= 200 | 574.4 | 641.2 | 673.8 | +187 % |
-| high_power | <= 6 | 3.024 | 3.914 | 5.245 | +13 % |
-| high_vce | <= 1.5 | 1.208 | 1.331 | 1.337 | +11 % |
+| high_band_low | >= 7.25 | 7.99 | 8.246 | 8.312 | +10 % |
+| high_band_high | <= 10.25 | 8.707 | 8.946 | 9.001 | +12 % |
+| high_fwhm_min | >= 1500 | 2097 | 2039 | 2103 | +36 % |
+| high_fwhm_max | <= 2500 | 2098 | 2041 | 2105 | +16 % |
+| high_vpp | >= 200 | 579 | 628.9 | 663.8 | +189 % |
+| high_power | <= 6 | 3.034 | 3.916 | 5.248 | +13 % |
+| high_vce | <= 1.5 | 1.165 | 1.268 | 1.26 | +15 % |
 | high_polarity | >= 1 | 1 | 1 | 1 | +0 % |
+
+### Short mode at code 31
+
+The specification holds short mode at code 31 at tt only, in stretch rows.
+
+| stretch row | corner | limit | value | margin |
+|---|---|---|---|---|
+| short_high_band_low | tt | >= 3.1 | 7.005 | +126 % |
+| short_high_band_high | tt | <= 10.6 | 10.91 | -3 % |
+| short_high_fwhm | tt | <= 500 | 312.8 | +37 % |
+
+### Pair
+
+With the probe's pair of 2 and 4 emitters, the long-mode envelope at the slow corner rose and
+fell several times within each pulse, and its figures moved with the time step (the table). At
+1.08 V the tail sits one VBE below the tank's peaks, so T4's collector runs near saturation: the
+larger the swing, the more the tail dips, T4 loses current and the swing falls again. A larger
+pair at the same ratio carries the spike at half the current density, with less VBE and less
+charge per emitter, and the envelope rises and falls less. A smaller spike current did the same
+in a trial run, but it shortened the envelope and raised the frequency, so we kept the spike. The
+table is the long_high case at slow for both pairs, at the chosen step and a tenth of it.
+
+| T5 and T6 emitters | maximum step (ps) | peak_ghz | band_low_ghz | band_high_ghz | fwhm_max_ps | vpp_min_mv | power_mw |
+|---|---|---|---|---|---|---|---|
+| 2 and 4 | 2 | 8.5 | 7.972 | 9.156 | 2082 | 569.8 | 3.024 |
+| 2 and 4 | 0.2 | 8.6 | 8.112 | 9.226 | 2071 | 555.5 | 3.023 |
+| 4 and 8 | 2 | 8.4 | 7.99 | 8.707 | 2098 | 579 | 3.034 |
+| 4 and 8 | 0.2 | 8.5 | 8.063 | 8.759 | 2092 | 570.5 | 3.034 |
 
 ### Solver on the whole schematic
 
@@ -280,15 +308,16 @@ and the peak and band edges within one spectral line (0.1 GHz).
 
 | case | corner | worst of vpp, FWHM, power | spectral lines apart | 2 percent, one line | seconds at a tenth of the step | seconds, one transient |
 |---|---|---|---|---|---|---|
-| short | slow | 0.98 % | 0.38 | holds | 415 | 44 |
-| short | tt | 1.37 % | 0.34 | holds | 468 | 48 |
-| short | fast | 1.12 % | 1.00 | fails | 430 | 48 |
-| long_low | slow | 3.09 % | 1.05 | fails | 425 | 47 |
-| long_low | tt | 1.66 % | 2.71 | fails | 374 | 39 |
-| long_low | fast | 1.12 % | 2.76 | fails | 412 | 41 |
-| long_high | slow | 3.22 % | 1.41 | fails | 451 | 42 |
-| long_high | tt | 0.88 % | 1.01 | fails | 466 | 44 |
-| long_high | fast | 0.93 % | 0.24 | holds | 453 | 49 |
+| short | slow | 0.78 % | 0.24 | holds | 401 | 47 |
+| short | tt | 1.37 % | 0.21 | holds | 431 | 47 |
+| short | fast | 1.12 % | 0.15 | holds | 377 | 45 |
+| long_low | slow | 1.93 % | 0.52 | holds | 375 | 45 |
+| long_low | tt | 1.42 % | 0.55 | holds | 344 | 40 |
+| long_low | fast | 0.11 % | 0.22 | holds | 361 | 43 |
+| long_high | slow | 1.48 % | 1.00 | holds | 360 | 45 |
+| long_high | tt | 0.67 % | 1.00 | holds | 331 | 44 |
+| long_high | fast | 0.77 % | 0.44 | holds | 330 | 42 |
+| short_high | tt | 1.37 % | 0.44 | holds | 388 | 45 |
 
 ### The spec faults
 
@@ -297,21 +326,21 @@ fault's figure and, in brackets, the clean one.
 
 | fault | case | corner | peak_ghz | band_low_ghz | band_high_ghz | fwhm_max_ps | fwhm_min_ps | vpp_min_mv | polarity | first_lobe_min |
 |---|---|---|---|---|---|---|---|---|---|---|
-| t5_t6_equal | short | slow | 7.6 (7.7) | 5.85 (6.07) | 9.96 (9.24) | 4.79e+03 (365) | 3.61 (365) | 2e-09 (415) | 0 (1) | 0.0565 (0.146) |
-| t5_t6_equal | short | tt | 7.9 (7.7) | 5.35 (5.85) | 11.7 (9.54) | 156 (319) | 149 (319) | 1.72e-08 (456) | 0 (1) | 0.0625 (0.222) |
-| t5_t6_equal | short | fast | 8 (7.6) | 5.15 (5.55) | 13.2 (9.7) | 122 (271) | 116 (271) | 2.12e-07 (459) | 0 (1) | 0.0745 (0.287) |
-| t5_t6_equal | long_low | slow | 7.4 (7.4) | 6.7 (6.93) | 7.83 (7.65) | 1.4e+03 (2.09e+03) | 1.25e+03 (2.09e+03) | 433 (462) | 0 (1) | 0.0543 (0.131) |
-| t5_t6_equal | long_low | tt | 7.1 (7.2) | 6.65 (6.85) | 21.4 (7.91) | 1.71e+03 (2.04e+03) | 1.7e+03 (2.04e+03) | 486 (502) | 0 (1) | 0.05 (0.197) |
-| t5_t6_equal | long_low | fast | 6.7 (7) | 6.26 (6.62) | 7.48 (7.6) | 1.96e+03 (2.12e+03) | 1.95e+03 (2.11e+03) | 490 (511) | 0 (1) | 0.172 (0.246) |
-| t5_t6_equal | long_high | slow | 8.6 (8.7) | 7.93 (8.19) | 9.51 (9.37) | 1.66e+03 (2.05e+03) | 1.65e+03 (2.04e+03) | 543 (574) | 1 (1) | 0.0837 (0.145) |
-| t5_t6_equal | long_high | tt | 8.3 (8.6) | 7.8 (8.19) | 9.23 (9.34) | 1.84e+03 (2.04e+03) | 1.75e+03 (2.04e+03) | 621 (641) | 0 (1) | 0.0691 (0.212) |
-| t5_t6_equal | long_high | fast | 7.8 (8.3) | 7.37 (7.91) | 23.6 (9) | 1.99e+03 (2.12e+03) | 1.97e+03 (2.11e+03) | 639 (674) | 0 (1) | 0.189 (0.248) |
-| quench_raised | short | slow | 7.4 (7.7) | 5.99 (6.07) | 8.28 (9.24) | 523 (365) | 522 (365) | 693 (415) | 1 (1) | 0.138 (0.146) |
-| quench_raised | short | tt | 7.3 (7.7) | 5.6 (5.85) | 8.14 (9.54) | 457 (319) | 456 (319) | 750 (456) | 1 (1) | 0.187 (0.222) |
-| quench_raised | short | fast | 7.4 (7.6) | 5.44 (5.55) | 8.12 (9.7) | 413 (271) | 412 (271) | 730 (459) | 1 (1) | 0.218 (0.287) |
-| quench_raised | long_low | slow | 6.6 (7.4) | 6.14 (6.93) | 7.82 (7.65) | 2.57e+03 (2.09e+03) | 2.57e+03 (2.09e+03) | 727 (462) | 1 (1) | 0.128 (0.131) |
-| quench_raised | long_low | tt | 6 (7.2) | 5.61 (6.85) | 18.1 (7.91) | 2.31e+03 (2.04e+03) | 2.26e+03 (2.04e+03) | 785 (502) | 1 (1) | 0.173 (0.197) |
-| quench_raised | long_low | fast | 5.7 (7) | 5.37 (6.62) | 17.3 (7.6) | 2.34e+03 (2.12e+03) | 2.33e+03 (2.11e+03) | 760 (511) | 1 (1) | 0.206 (0.246) |
-| quench_raised | long_high | slow | 7.4 (8.7) | 6.96 (8.19) | 22.2 (9.37) | 2.53e+03 (2.05e+03) | 2.52e+03 (2.04e+03) | 923 (574) | 1 (1) | 0.148 (0.145) |
-| quench_raised | long_high | tt | 6.7 (8.6) | 6.33 (8.19) | 20.3 (9.34) | 2.27e+03 (2.04e+03) | 2.27e+03 (2.04e+03) | 1.02e+03 (641) | 1 (1) | 0.192 (0.212) |
-| quench_raised | long_high | fast | 6.4 (8.3) | 6.06 (7.91) | 19.4 (9) | 2.29e+03 (2.12e+03) | 2.29e+03 (2.11e+03) | 1.02e+03 (674) | 1 (1) | 0.223 (0.248) |
+| t5_t6_equal | short | slow | 7.5 (7.4) | 5.35 (5.86) | 10.3 (9.01) | 216 (385) | 215 (385) | 1.39e-07 (427) | 0 (1) | 0.0665 (0.201) |
+| t5_t6_equal | short | tt | 7.7 (7.6) | 5.38 (5.79) | 10.8 (9.51) | 211 (325) | 135 (324) | 1.24 (452) | 0 (1) | 0.0931 (0.264) |
+| t5_t6_equal | short | fast | 7.7 (7.6) | 5.45 (5.62) | 10.6 (9.86) | 212 (266) | 211 (266) | 424 (454) | 0 (1) | 0.237 (0.304) |
+| t5_t6_equal | long_low | slow | 7.2 (7.2) | 6.77 (6.81) | 7.59 (7.47) | 1.82e+03 (2.1e+03) | 1.75e+03 (2.1e+03) | 472 (472) | 0 (1) | 0.0567 (0.179) |
+| t5_t6_equal | long_low | tt | 7.3 (7.3) | 6.85 (6.9) | 7.61 (7.6) | 1.93e+03 (2.04e+03) | 1.92e+03 (2.04e+03) | 507 (502) | 1 (1) | 0.0615 (0.232) |
+| t5_t6_equal | long_low | fast | 7.1 (7.2) | 6.76 (6.85) | 7.46 (7.52) | 2.07e+03 (2.12e+03) | 2.07e+03 (2.12e+03) | 521 (512) | 1 (1) | 0.193 (0.261) |
+| t5_t6_equal | long_high | slow | 8.5 (8.4) | 8.02 (7.99) | 8.84 (8.71) | 1.9e+03 (2.1e+03) | 1.9e+03 (2.1e+03) | 584 (579) | 1 (1) | 0.197 (0.19) |
+| t5_t6_equal | long_high | tt | 8.6 (8.6) | 8.24 (8.25) | 8.98 (8.95) | 1.98e+03 (2.04e+03) | 1.98e+03 (2.04e+03) | 641 (629) | 1 (1) | 0.182 (0.242) |
+| t5_t6_equal | long_high | fast | 8.6 (8.7) | 8.22 (8.31) | 8.92 (9) | 2.07e+03 (2.11e+03) | 2.07e+03 (2.1e+03) | 683 (664) | 1 (1) | 0.226 (0.268) |
+| quench_raised | short | slow | 7 (7.4) | 5.67 (5.86) | 7.85 (9.01) | 516 (385) | 515 (385) | 729 (427) | 1 (1) | 0.165 (0.201) |
+| quench_raised | short | tt | 7 (7.6) | 5.32 (5.79) | 7.71 (9.51) | 456 (325) | 456 (324) | 808 (452) | 1 (1) | 0.191 (0.264) |
+| quench_raised | short | fast | 7 (7.6) | 5.16 (5.62) | 7.67 (9.86) | 415 (266) | 415 (266) | 791 (454) | 1 (1) | 0.203 (0.304) |
+| quench_raised | long_low | slow | 6.2 (7.2) | 5.75 (6.81) | 18.5 (7.47) | 2.55e+03 (2.1e+03) | 2.55e+03 (2.1e+03) | 790 (472) | 1 (1) | 0.152 (0.179) |
+| quench_raised | long_low | tt | 5.5 (7.3) | 5.09 (6.9) | 16.6 (7.6) | 2.24e+03 (2.04e+03) | 2.24e+03 (2.04e+03) | 918 (502) | 1 (1) | 0.165 (0.232) |
+| quench_raised | long_low | fast | 4.9 (7.2) | 4.5 (6.85) | 24.2 (7.52) | 2.22e+03 (2.12e+03) | 2.22e+03 (2.12e+03) | 981 (512) | 1 (1) | 0.168 (0.261) |
+| quench_raised | long_high | slow | 6.9 (8.4) | 6.43 (7.99) | 20.6 (8.71) | 2.5e+03 (2.1e+03) | 2.49e+03 (2.1e+03) | 1.01e+03 (579) | 1 (1) | 0.165 (0.19) |
+| quench_raised | long_high | tt | 6 (8.6) | 5.6 (8.25) | 18.2 (8.95) | 2.24e+03 (2.04e+03) | 2.24e+03 (2.04e+03) | 1.2e+03 (629) | 1 (1) | 0.179 (0.242) |
+| quench_raised | long_high | fast | 5.3 (8.7) | 4.9 (8.31) | 16 (9) | 2.27e+03 (2.11e+03) | 2.27e+03 (2.1e+03) | 1.29e+03 (664) | 1 (1) | 0.183 (0.268) |
