@@ -16,7 +16,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice) $(SIZED:%=build/spice/%.spice)
 SOURCES := $(wildcard howspark/*.py howspark/*/*.py)
 
-.PHONY: all install models gds netlists signoff test check-guards clean
+.PHONY: all install models gds netlists signoff test check-guards check-estimate clean
 
 # cells that hold a spiral, whose extracted netlist we write ourselves
 OWN := spiral_ct
@@ -73,6 +73,11 @@ signoff: all
 
 check-guards: $(GUARDED:%=build/gds/%.gds)
 	$(PYTHON) -m howspark.checks.guards $^
+
+# the pulse benches' FFT peaks and long-mode bands against equation (3) and the Gaussian
+# envelope, corner by corner, from the last signoff run of the pulser
+check-estimate:
+	$(PYTHON) -m howspark.checks.estimate build/signoff/pulser/spec/values.csv --netlist build/spice/uwb_pulser.spice
 
 test: all
 	$(PYTHON) -m pytest -q

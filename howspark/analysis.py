@@ -62,6 +62,14 @@ class AnalysisError(RuntimeError):
     pass
 
 
+class SpillError(AnalysisError):
+    """A pulse still rings at its period's edge, as at a trigger rate the pulser cannot follow."""
+
+
+class FlatError(AnalysisError):
+    """A period holds no pulse at all, as with a trigger too weak to switch."""
+
+
 def read(path):
     """(time, {vector name: values}) of a wrdata file, in the file's order."""
     try:
@@ -162,14 +170,14 @@ def pulse(samples, step, number):
     """(FWHM in s, peak-to-peak, signed first-lobe ratio) of one period's pulse."""
     excursion = np.abs(samples).max()
     if excursion == 0:
-        raise AnalysisError(f"pulse {number} is flat")
+        raise FlatError(f"pulse {number} is flat")
     magnitude = np.abs(hilbert(samples))
 
     # A pulse that runs over its period's edge mixes with its neighbour in the envelope and the
     # lobe search, so we refuse it. The deck sets the trigger's delay to keep pulses inside.
     edges = np.concatenate([magnitude[:EDGE_POINTS], magnitude[-EDGE_POINTS:]])
     if edges.max() > LOBE_SHARE * excursion:
-        raise AnalysisError(f"pulse {number} is not over within its period (envelope at the period's edge "
+        raise SpillError(f"pulse {number} is not over within its period (envelope at the period's edge "
                             f"{edges.max() / excursion:.3g} of its largest excursion)")
 
     return width(magnitude, step), samples.max() - samples.min(), first_lobe(samples, excursion)
@@ -294,7 +302,7 @@ def analyse(path, vdd, period_ns=PERIOD_NS, periods=PERIODS):
                 raise AnalysisError(f"{name} = {value}")
         return {name: float(found[name]) for name in FIGURES}
     except AnalysisError as error:
-        raise AnalysisError(f"{path}: {error}") from None
+        raise type(error)(f"{path}: {error}") from None
 
 
 def main(argv=None):

@@ -52,8 +52,11 @@ def header(entry, models):
     return "\n".join(lines)
 
 
-def run(deck, netlists, folder, corner_name="tt", timeout=300):
+def run(deck, netlists, folder, corner_name="tt", timeout=300, head=None):
     """Run deck with the cells' netlists at one corner in its own folder; returns {figure: value}.
+
+    head, when given, is the model header to use in place of the locked corner's (signoff's own
+    header for a command bench, which carries the sample's mismatch and seed).
 
     Every figure is an 'name = value' line that the deck prints. A deck that fails, times out,
     has a line that ngspice ignored or prints no figure raises SimError, and so does a figure
@@ -68,12 +71,12 @@ def run(deck, netlists, folder, corner_name="tt", timeout=300):
         if not path.is_file():
             raise SimError(f"{path}: no such file")
     kit_ngspice = pdk.path("ngspice")
-    entry = corner(corner_name)
+    entry = corner(corner_name) if head is None else None
 
     folder.mkdir(parents=True, exist_ok=True)
     init = read(kit_ngspice / ".spiceinit")
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    parts = [header(entry, kit_ngspice / "models")]
+    parts = [header(entry, kit_ngspice / "models") if head is None else head]
     parts += [f".include {Path(path).resolve()}" for path in netlists]
     parts.append(read(deck))
     run_deck = folder / "run.sp"

@@ -105,3 +105,19 @@ def test_short_high_rows_are_the_stretch_rows_at_tt():
     text = report.high_section({("short_high", "tt", False): {"band_low_ghz": 7.0, "band_high_ghz": 10.9,
                                                                "fwhm_max_ps": 313.0}})
     assert "| short_high_band_high | tt | <= 10.6 | 10.9 | -3 % |" in text
+
+
+def test_deck_fed_from_the_dac_and_by_a_sine():
+    fed = pulse.deck("long_high", feed=(1.1625, 12577.1))
+    assert "vvt vdac 0 1.1625" in fed and "rvt vdac vtune 12577.1" in fed and "{vdd * " not in fed
+    sine = pulse.deck("short", sine_mv=100.2)
+    assert "rtrig source trig 50" in sine and "sin(0 100.2m 100meg 0 0 -90)" in sine and "pulse(" not in sine
+    fast = pulse.deck("short", period_ns=1.429)
+    assert "pulse(0 {vdd} 1n 50p 50p 0.6645n 1.429n)" in fast and "tran 1p 26.722n" in fast
+
+
+@pytest.mark.parametrize("changes", [{"feed": (0.5, 0.0)}, {"feed": (float("nan"), 1e3)}, {"sine_mv": -3.0},
+                                     {"period_ns": 0.1}, {"period_ns": float("inf")}])
+def test_deck_refuses_a_bad_feed_trigger_or_period(changes):
+    with pytest.raises(pulse.PulseError):
+        pulse.deck("short", **changes)

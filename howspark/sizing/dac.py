@@ -265,6 +265,24 @@ def static_deck():
     return "\n".join(lines) + "\n"
 
 
+def operating_deck(code):
+    """Deck of tune_dac at one code: its output, its output resistance and its supply current."""
+    share(code)
+    lines = [f"* tune_dac at code {code}: output, output resistance and supply current", "vsup vdd 0 {vdd}"]
+    lines += [f"vc{bit} code{bit} 0 {'{vdd}' if (code >> bit) & 1 else '0'}" for bit in range(BITS)]
+    lines += ["iprobe 0 out 0",
+              f"xdac vdd 0 {' '.join(f'code{bit}' for bit in range(BITS))} out {CELL}",
+              "",
+              ".control",
+              "op", "let level = v(out)", "set level = $&level",
+              "let isup = -i(vsup) * 1e6", "set isup = $&isup",
+              f"alter iprobe dc = {ROUT_PROBE_A:g}", "op",
+              f"let rout = (v(out) - $level) / {ROUT_PROBE_A:g} / 1e3",
+              'echo "dac_out_v = $level"', 'echo "dac_rout_kohm = $&rout"', 'echo "dac_supply_ua = $isup"',
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 STATIC_FIGURES = ("monotonic", "dnl_max_lsb", "lsb_mv", "out_code0_v", f"out_code{CODES - 1}_v",
                   "rout_code0_kohm", f"rout_code{CODES - 1}_kohm", "isup_code0_ua", f"isup_code{CODES - 1}_ua")
 

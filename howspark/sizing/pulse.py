@@ -1,6 +1,7 @@
 """The pulse deck of uwb_pulser with vtune from a voltage source, and its runs at the corners."""
 
 import argparse
+import math
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
@@ -33,19 +34,43 @@ def probes(tank=pulser.CHOSEN):
     return found
 
 
-def deck(case, solver=bench.CHOSEN_SOLVER, tank=pulser.CHOSEN, periods=SETTLE + RECORDED):
-    """Text of a pulse deck for one case of CASES."""
+def deck(case, solver=bench.CHOSEN_SOLVER, tank=pulser.CHOSEN, periods=SETTLE + RECORDED, feed=None,
+         period_ns=PERIOD_NS, sine_mv=None):
+    """Text of a pulse deck for one case of CASES.
+
+    vtune comes from a source at the code's share of vdd, or with feed = (volts, ohms) from the
+    DAC's Thevenin equivalent as its operating point gave it. trig is a square wave of period_ns,
+    or with sine_mv a sinusoid of that peak round vdd / 2 from 50 ohm."""
     if case not in CASES:
         raise PulseError(f"no pulse case {case!r}; known: {', '.join(CASES)}")
     mode, code = CASES[case]
     share = dac.share(code)
-    stop = EDGE_NS + periods * PERIOD_NS
+    if feed is None:
+        vtune = [f"vvt vtune 0 {{vdd * {share:.6g}}}"]
+    else:
+        volts, ohms = feed
+        if not (math.isfinite(volts) and math.isfinite(ohms) and ohms > 0):
+            raise PulseError(f"vtune feed of {volts!r} V through {ohms!r} ohm")
+        vtune = [f"vvt vdac 0 {volts:.6g}", f"rvt vdac vtune {ohms:.6g}"]
+    if not (math.isfinite(period_ns) and period_ns > 0.2):
+        raise PulseError(f"a trigger period of {period_ns!r} ns")
+    if sine_mv is None:
+        trigger = [f"vtrig trig 0 pulse(0 {{vdd}} {EDGE_NS:g}n 50p 50p {period_ns / 2 - 0.05:g}n {period_ns:g}n)"]
+    elif math.isfinite(sine_mv) and sine_mv > 0:
+        # The bias of vdd / 2 ramps up over the first nanosecond. With trig near a threshold at
+        # time 0 the Schmitt trigger has no single operating point and the transient cannot start.
+        trigger = [f"vbias bias 0 pwl(0 0 {EDGE_NS:g}n {{vdd / 2}})",
+                   f"vtrig source bias sin(0 {sine_mv:.6g}m {1e3 / period_ns:.6g}meg 0 0 -90)",
+                   "rtrig source trig 50"]
+    else:
+        raise PulseError(f"a trigger sine of {sine_mv!r} mV")
+    stop = EDGE_NS + periods * period_ns
     lines = [f"* uwb_pulser pulse deck, {case}: {mode} mode at code {code}, {SETTLE} settling and "
              f"{RECORDED} recorded periods",
              "vsup vdd 0 {vdd}",
-             f"vtrig trig 0 pulse(0 {{vdd}} {EDGE_NS:g}n 50p 50p {PERIOD_NS / 2 - 0.05:g}n {PERIOD_NS:g}n)",
+             *trigger,
              "vlong long 0 " + ("{vdd}" if mode == "long" else "0"),
-             f"vvt vtune 0 {{vdd * {share:.6g}}}",
+             *vtune,
              "xp vdd 0 trig long vtune outp outn uwb_pulser",
              "rlp outp 0 50",
              "rln outn 0 50",

@@ -44,10 +44,11 @@ def vtune(corner, code):
     return sim.corner(corner)["vdd"] * share
 
 
-def params(tank, corner, code, frequency, tail_current):
+def params(tank, corner, code, frequency, tail_current, level=None):
     width, space, diameter, turns = tank.spiral
+    level = vtune(corner, code) if level is None else level
     values = {"t5_emitters": tank.t5_emitters, "t6_emitters": tank.t6_emitters,
-              "tail_current": f"{tail_current:g}", "vtune": f"{vtune(corner, code):g}",
+              "tail_current": f"{tail_current:g}", "vtune": f"{level:g}",
               "varactor_fingers": tank.varactor_fingers, "frequency": f"{frequency:g}",
               "spiral_w": f"{width:g}u", "spiral_s": f"{space:g}u", "spiral_d": f"{diameter:g}u",
               "spiral_turns": turns, "quench_w": f"{tank.quench[0]:g}u", "quench_l": f"{tank.quench[1]:g}u",
@@ -71,7 +72,7 @@ def run(deck, names, folder, corner, header, frequency):
     return found
 
 
-def estimate(folder, corner, code, tail_current, tank=pulser.CHOSEN, frequency=8e9):
+def estimate(folder, corner, code, tail_current, tank=pulser.CHOSEN, frequency=8e9, level=None):
     """Equation (3): the varactors in series, and beside them the pair, the loads and the spiral.
 
     With the tail at AC ground, each transistor's base-emitter capacitance hangs on one side and
@@ -79,7 +80,7 @@ def estimate(folder, corner, code, tail_current, tank=pulser.CHOSEN, frequency=8
     tank whole. Each output capacitor into 50 ohm acts as C / (1 + (omega R C)^2) on its side.
     """
     found = run(OPERATING, OP_FIGURES, Path(folder) / "op", corner,
-                params(tank, corner, code, frequency, tail_current), frequency)
+                params(tank, corner, code, frequency, tail_current, level), frequency)
     width, space, diameter = (value * 1e-6 for value in tank.spiral[:3])
     turns = tank.spiral[3]
     inductance = spiral.inductance(width, space, diameter, turns)

@@ -1,0 +1,143 @@
+"""The pulse benches' own logic: signoff's settings, the rows a pulse must meet, and the prf and
+sensitivity searches, with the simulations stood in for."""
+
+import math
+
+import pytest
+
+from howspark import bench
+
+
+def environ(tmp_path, **changes):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    found = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+             "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_SEED": ""}
+    found.update(changes)
+    return {key: value for key, value in found.items() if value is not None}
+
+
+def test_settings_of_a_corner_and_a_sample(tmp_path):
+    assert bench.settings(environ(tmp_path))["sample"] is False
+    assert bench.settings(environ(tmp_path, SIGNOFF_SEED="7"))["sample"] is True
+    assert bench.settings(environ(tmp_path))["vdd"] == 1.2
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"SIGNOFF_DIR": None}, "SIGNOFF_DIR not set"),
+    ({"SIGNOFF_VDD": "1,2"}, "no number"),
+    ({"SIGNOFF_VDD": "-1.2"}, "SIGNOFF_VDD"),
+    ({"SIGNOFF_VDD": "nan"}, "SIGNOFF_VDD"),
+    ({"SIGNOFF_HEADER": "/nonexistent/header.spice"}, "no such file"),
+])
+def test_bad_settings_fail(tmp_path, changes, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.settings(environ(tmp_path, **changes))
+
+
+def test_limits_are_the_locked_rows():
+    rows = bench.limits(bench.PRF_ROWS["short"] + bench.PRF_ROWS["long_low"])
+    assert rows["short_fwhm"] == ("fwhm_max_ps", None, 500)
+    assert rows["short_vpp"] == ("vpp_min_mv", 200, None)
+    assert rows["low_fwhm_min"] == ("fwhm_min_ps", 1500, None)
+    assert rows["low_polarity"] == ("polarity", 1, None)
+    with pytest.raises(bench.BenchError, match="no row nokit_row"):
+        bench.limits(("nokit_row",))
+
+
+def test_limits_of_a_garbled_file_fail(tmp_path):
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text("[[spec]\nname = ")
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.limits(("short_vpp",), garbled)
+
+
+ROWS = {"short_fwhm": ("fwhm_max_ps", None, 500), "short_vpp": ("vpp_min_mv", 200, None)}
+
+
+@pytest.mark.parametrize("fwhm, vpp, missed", [
+    (500, 200, []), (500.01, 200, ["short_fwhm"]), (500, 199.99, ["short_vpp"]), (600, 100, ["short_fwhm", "short_vpp"]),
+])
+def test_meets_at_and_just_past_each_limit(fwhm, vpp, missed):
+    assert bench.meets({"fwhm_max_ps": fwhm, "vpp_min_mv": vpp}, ROWS) == missed
+
+
+def test_meets_without_the_figure_fails():
+    with pytest.raises(bench.BenchError, match="no figure vpp_min_mv"):
+        bench.meets({"fwhm_max_ps": 300}, ROWS)
+
+
+def test_sine_peak_for_an_available_power_by_hand():
+    # -16 dBm = 25.1 uW available from 50 ohm: Vrms = sqrt(4 x 50 x 25.1 uW) = 70.9 mV, so 100.2 mV peak
+    assert bench.sine_mv(-16) == pytest.approx(math.sqrt(4 * 50 * 10 ** -1.6 * 1e-3) * math.sqrt(2) * 1e3)
+    assert bench.sine_mv(-16) == pytest.approx(100.2, abs=0.1)
+    assert bench.sine_mv(-10) / bench.sine_mv(-16) == pytest.approx(10 ** 0.3)
+
+
+@pytest.fixture
+def stood_in(tmp_path, monkeypatch):
+    """The DAC and the transients stood in for: passes() is answered by a rule per test."""
+    monkeypatch.setattr(bench, "converter", lambda *args: {"dac_out_v": 0.0, "dac_rout_kohm": 3.5, "dac_supply_ua": 14})
+    calls = []
+
+    def use(rule):
+        def passes(case, found, head, netlist, converted, rows, label, **trigger):
+            calls.append((case, trigger))
+            return rule(case, trigger)
+        monkeypatch.setattr(bench, "passes", passes)
+        return calls
+    return environ(tmp_path), use
+
+
+def test_prf_stops_at_the_first_failing_rate(stood_in):
+    settings, use = stood_in
+    limit = {"short": 1000, "long_low": 200}
+    calls = use(lambda case, trigger: 1e3 / trigger["period_ns"] <= limit[case] * 1.001)
+    found = bench.prf(settings)
+    assert found == {"short_max_mhz": 1000, "long_max_mhz": 200}
+    long_rates = [round(1e3 / trigger["period_ns"]) for case, trigger in calls if case == "long_low"]
+    assert long_rates == [100, 200, 300]
+
+
+def test_prf_with_no_rate_met_is_zero(stood_in):
+    settings, use = stood_in
+    use(lambda case, trigger: case == "short")
+    assert bench.prf(settings) == {"short_max_mhz": 2000, "long_max_mhz": 0}
+
+
+def test_prf_periods_are_whole_picoseconds(stood_in):
+    settings, use = stood_in
+    calls = use(lambda case, trigger: True)
+    bench.prf(settings)
+    periods = [trigger["period_ns"] for _, trigger in calls]
+    assert all(abs(period * 1e3 - round(period * 1e3)) < 1e-9 for period in periods)
+    assert 1.429 in periods and 0.667 in periods
+
+
+@pytest.mark.parametrize("threshold", [-21.3, -8.2, -29.4])
+def test_sens_bisects_to_the_resolution(stood_in, threshold):
+    settings, use = stood_in
+    use(lambda case, trigger: trigger["sine_mv"] >= bench.sine_mv(threshold))
+    found = bench.sens(settings)
+    assert found["min_input_at_bound"] == 0
+    assert threshold <= found["min_input_dbm"] <= threshold + bench.SENS_RESOLUTION_DB
+
+
+def test_sens_met_at_the_weakest_says_so(stood_in):
+    settings, use = stood_in
+    use(lambda case, trigger: True)
+    assert bench.sens(settings) == {"min_input_dbm": bench.SENS_RANGE_DBM[0], "min_input_at_bound": 1}
+
+
+def test_sens_missed_at_the_strongest_fails(stood_in):
+    settings, use = stood_in
+    use(lambda case, trigger: False)
+    with pytest.raises(bench.BenchError, match="even at"):
+        bench.sens(settings)
+
+
+def test_unknown_case_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="no pulse case"):
+        bench.run("nokit", environ(tmp_path))
