@@ -35,14 +35,14 @@ This table is the project's record of the design review of the plan. It has one 
      - With tune_dac's 124 switches in the deck, a 200 ns run took 60 s instead of about 4 s.
      - medium
      - The benches run tune_dac's operating point first and feed vtune from its output voltage and resistance.
-     - unit 4, timed stand-in bench. Unit 5, benches
-     - open
+     - pulse-bench unit (issue 12): python3 -m howspark.bench runs tune_dac's operating point at the bench's code and feeds uwb_pulser's transient through its output voltage and resistance; the whole pulser configuration ran in 13 minutes on 8 cores at 48ef478
+     - closed
    * - O5, estimate check blind to a factor of 2
      - Short pulses measure 1.48 times the Gaussian bandwidth estimate and an exponential burst 0.58 times, so a factor 1.5 window judges both ways wrongly.
      - medium
      - The bandwidth estimate runs on long-mode benches only, and each window is set from the ratio measured at tt.
-     - unit 5, estimate check tests
-     - open
+     - pulse-bench unit (issue 12): howspark/checks/estimate.py compares the bandwidth on the long-mode benches only, its windows come from the tt ratios of the signoff run at 48ef478 (peak 0.966 to 1.041, band 0.792), and tests/test_estimate.py plants a factor of 2 in each input, the 1.48 and 0.58 shapes and swapped corners
+     - closed
    * - L1, polarity 0 for a correct long pulse
      - With a quarter-peak threshold, a growing burst that always starts positive at 0.1 of its peak read polarity 0.
      - medium
@@ -65,8 +65,8 @@ This table is the project's record of the design review of the plan. It has one 
      - No bench printed a peak, so the 15 percent comparison had nothing to read.
      - low
      - Every pulse bench prints peak_ghz, and a missing figure fails the check.
-     - unit 5, benches and estimate check tests
-     - open
+     - pulse-bench unit (issue 12): every pulse bench prints peak_ghz into a stretch row, and a missing row or corner fails the estimate check (tests/test_estimate.py)
+     - closed
    * - L5, long-mode FWHM window too tight
      - With a cap_cmim CB3, tau2 moves by 1.235 and 0.80 over the corners, so 2.0 ns reaches 2.47 ns against the specification's 2.5 ns.
      - high
@@ -119,8 +119,8 @@ This table is the project's record of the design review of the plan. It has one 
      - A CMOS Schmitt trigger does not fire on a -16 dBm sinusoid without a biased, AC-coupled input.
      - low
      - No input stage in this release, because the sensitivity row is a stretch row.
-     - unit 10, sens bench at tt
-     - open
+     - pulse-bench unit (issue 12): the sens bench finds -20.25 dBm at tt, under the stretch row's -16 dBm, in the signoff run at 48ef478
+     - closed
    * - N5, fixed 1 ps step too heavy
      - A fixed 1 ps step writes about 64 MB of waveform a run and holds every node in memory.
      - low
@@ -137,8 +137,8 @@ This table is the project's record of the design review of the plan. It has one 
      - Only the pulser's current is saved. A 3.2 kohm string adds 0.54 mW at the fast corner, so 5.7 mW printed is 6.2 mW against the specification's 6 mW.
      - high
      - The benches save tune_dac's vdd current in its operating point for each corner, code and sample, and add it before power_mw and energy_pj.
-     - unit 5, benches (not built yet)
-     - open
+     - pulse-bench unit (issue 12): the bench adds vdd times tune_dac's supply current from its operating point (11 to 17 uA) to power_mw and energy_pj in every corner and sample; short_power is at most 3.46 mW at fast in the signoff run at 48ef478
+     - closed
    * - R2, spiral model has only DC resistance
      - Skin depth of aluminium at 8 GHz (about 0.9 to 1 um) is a third of TopMetal2's 3 um, so R is 1.5 to 2 times the DC value and 1.4 times more at 125 C. A 220 mV slow-corner swing can fall to about 160 mV.
      - high
@@ -203,8 +203,8 @@ This table is the project's record of the design review of the plan. It has one 
      - report.json keeps one worst figure per row and none for a figure without a row, so peak_ghz was missing and a bandwidth from two corners' edges read 2.3 times the estimate.
      - medium
      - Stretch rows for peak_ghz, vtune and the tank capacitance, and the check reads spec/values.csv corner by corner.
-     - pulse bench unit (issue 12), estimate check tests
-     - open
+     - pulse-bench unit (issue 12): stretch rows B_peak, B_vtune and B_tank_cap for every pulse bench, and the check reads spec/values.csv corner by corner; it passes on the signoff run at 48ef478 and runs in CI after signoff
+     - closed
    * - U3, 10 s transient cannot hold the 2 percent check
      - The 10 s rested on a 20 ps step that is 3 to 6 percent off, and backward Euler at 1 ps damps the tank by about 7 percent.
      - medium

@@ -34,13 +34,16 @@ GAUSSIAN = 2 * math.sqrt(2 * math.log(2) * math.log(10)) / math.pi
 #   peak, FWHM, band edges   r moves by 2            k < 2 min(r_tt, 1/r_tt)
 #   tank cap, L1 + L2        f_est moves by sqrt(2)  k < sqrt(2) min(r_tt, 1/r_tt)
 # The band window must also reject a long pulse shaped like the short one, whose band is 1.48
-# times the Gaussian estimate (r_tt / 1.48), and a one-sided exponential burst, 0.58 times
-# (r_tt / 0.58):                                     k < 1.48 / r_tt and k < r_tt / 0.58
-# Both r_tt below are placeholders until the design is measured at tt; revisit k with them.
-PEAK_RATIO_TT = 1.05
-BAND_RATIO_TT = 1.05
-PEAK_WINDOW = 1.2   # holds 1.05 and stays under sqrt(2) / 1.05 = 1.35
-BAND_WINDOW = 1.3   # holds 1.05 and stays under 1.48 / 1.05 = 1.41
+# times its Gaussian estimate (r = 1 / 1.48), and a one-sided exponential burst, 0.58 times
+# (r = 1 / 0.58):                                    k < 1.48 and k < 1 / 0.58
+# The ratios at tt come from `signoff run signoff/pulser.toml` at 48ef478: peak 0.966 (short) to
+# 1.041 (long_high), over all corners 0.966 to 1.054; band 0.792 (long_low) and 0.796
+# (long_high), over all corners 0.756 to 0.823. The long pulse's band is wider than a Gaussian's
+# because its envelope is flatter.
+PEAK_RATIO_TT = 0.966
+BAND_RATIO_TT = 0.792
+PEAK_WINDOW = 1.2   # holds 0.966 to 1.054 and stays under sqrt(2) x 0.966 = 1.37
+BAND_WINDOW = 1.4   # holds 0.756 (1 / 1.32) to 0.823, stays under 1.48 and under 2 x 0.792 = 1.58
 
 
 class EstimateError(RuntimeError):

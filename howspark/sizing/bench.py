@@ -18,9 +18,11 @@ class Solver:
     order: int = 2
     max_step_ps: float = 2.0
     reltol: float = 1e-3
+    trtol: float = None
 
     def options(self):
-        return f".options method={self.method} maxord={self.order} reltol={self.reltol:g}"
+        text = f".options method={self.method} maxord={self.order} reltol={self.reltol:g}"
+        return text if self.trtol is None else text + f" trtol={self.trtol:g}"
 
 
 CHOSEN_SOLVER = Solver()

@@ -58,8 +58,10 @@ script run outside make needs `PDK=ihp-sg13g2` in front.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list, which is not a sign-off. The primitives
 configuration passes. The pulser configuration (`signoff/pulser.toml`) holds uwb_pulser and
-tune_dac by their schematics until they are drawn; it runs the DAC's static rows, and every item
-it cannot pass yet stands in `signoff/pending`, so it ends in `SIGNOFF OPEN`.
+tune_dac by their schematics until they are drawn; it runs the DAC's static rows and the pulse
+benches at the three corners and in 30 mismatch samples, and every item it cannot pass yet stands
+in `signoff/pending`, so it ends in `SIGNOFF OPEN`. CI runs both configurations whole and then
+`make check-estimate`.
 
 ## Commands
 
@@ -69,6 +71,8 @@ it cannot pass yet stands in `signoff/pending`, so it ends in `SIGNOFF OPEN`.
 | `make signoff` | the main job: `make`, then `signoff run` on every configuration in signoff/, whole |
 | `make test` | the tests: `make`, then pytest and the own checks (`make check-guards`) |
 | `make check-guards` | requires every npn13G2 and every matched MOS pair in the built GDS to sit in a closed ring of its tap |
+| `make check-estimate` | after `signoff run signoff/pulser.toml`: each pulse bench's FFT peak against equation (3) with that corner's tank capacitance and the spiral model, and each long-mode bench's 10 dB band against 1.137 / FWHM, corner by corner from spec/values.csv |
+| `python3 -m howspark.bench CASE` | a pulse bench as signoff runs it (CASE short, long_low, long_high, short_high, prf or sens): tune_dac's operating point at the case's code, then uwb_pulser's transient with vtune fed through the DAC's output resistance; it reads signoff's SIGNOFF_* settings |
 | `python3 -m howspark.sizing schematics` | writes the sized schematics (schmitt, spike, uwb_pulser, tune_dac) into xschem/ and the spike and static benches into benches/ |
 | `python3 -m howspark.sizing.dac switches` | runs one tune_dac switch at every tap's voltage at the three corners, prints the on-resistance table and the switch choice it gives |
 | `python3 -m howspark.sizing.dac static` | runs the static bench (`benches/static.sp`) on the tune_dac netlist at the three corners |

@@ -82,16 +82,31 @@ beside it and `nproc` = 8.
 workers, most of it the solver study's runs at a tenth of the step. One spike-bench transient of 18
 periods takes 27 to 30 s on one core (doc/sizing.md), on a tank stand-in of fixed capacitors.
 
-## Sizing II so far, 2026-12-22
+## Sizing II, 2026-12-22
 
-From `python3 -m howspark.sizing report` at commit 6d8df5f (doc/sizing.md): one pulse transient of
-the written uwb_pulser, 18 periods at the chosen 2 ps step, took 39 to 49 s with six runs side by
-side on 8 cores, and 374 to 468 s at a tenth of the step. The varactors are written as one
-instance of 58 fingers each. Written as forty separate fingers, the way Magic extracts them, a
-three-period spike-bench transient took 52 s against 1.5 s with fixed capacitors in their place,
-in a probe on 2026-12-22 that is not recorded elsewhere; our RF netlist should merge the fingers before the
-post-layout benches. The
-report as a whole took about 33 minutes. None of it is in CI.
+From `python3 -m howspark.sizing report` at commit 72226fe (doc/sizing.md), run with eight workers
+on 8 cores: one pulse transient of the written uwb_pulser, 18 periods at the chosen 2 ps step,
+took 40 to 47 s with eight runs side by side, and 330 to 431 s at a tenth of the step. The report
+as a whole took about 40 minutes. None of it is in CI.
+
+One long_low transient alone on a core, with the pulse deck of 72226fe (`pulse.run` of
+howspark.sizing.pulse, three runs at once on 8 cores, nothing else running but one
+single-threaded ngspice):
+
+| corner | seconds |
+|---|---|
+| slow | 39.5 |
+| tt | 40.0 |
+| fast | 40.5 |
+
+In a probe on 2026-12-22 that is not recorded elsewhere, ngspice's own count for a 3-period run
+at tt (`rusage all`) put 59 percent of the time in device
+evaluation, with 3.1 Newton iterations a time point; the varactors' rfmode=1 and their finger
+count made no measurable difference. The varactors are written as one instance of 58 fingers each.
+Written as forty separate fingers, the way Magic extracts them, a three-period spike-bench
+transient took 52 s against 1.5 s with fixed capacitors in their place, in a probe on 2026-12-22
+that is not recorded elsewhere; our RF netlist should merge the fingers before the post-layout
+benches.
 
 ## Margin
 
