@@ -17,7 +17,7 @@ This table is the project's record of the design review of the plan. It has one 
      - With T4 copying a diode-connected T3, T4 carried 0.8 mA for the whole 4 ns of trig high, so every pulse lasted about 5 ns.
      - high
      - T4's base is driven through T3's collector node and T3's base through RB, so T3 turning on ends the spike.
-     - Sizing I (issue 9): in doc/sizing.md T4's current 4 ns after the edge is at most 1.7 percent of its peak at every corner in both modes (the nmos scheme reached 14 percent at slow), and tests/test_sizing.py holds it below a tenth at tt
+     - Sizing I (issue 9): in the sizing report T4's current 4 ns after the edge is at most 1.7 percent of its peak at every corner in both modes (the nmos scheme reached 14 percent at slow), and tests/test_sizing.py holds it below a tenth at tt
      - closed
    * - O2, our extraction breaks npn13G2
      - Magic finds one unconnected emitter and swaps le and we. It cannot extract sg13_hv_svaricap either.
@@ -71,7 +71,7 @@ This table is the project's record of the design review of the plan. It has one 
      - With a cap_cmim CB3, tau2 moves by 1.235 and 0.80 over the corners, so 2.0 ns reaches 2.47 ns against the specification's 2.5 ns.
      - high
      - CB3 is an sg13_lv gate capacitor (tau2 moves by about 1.08 and 0.93), and the budget covers every contributor.
-     - Sizing I (issue 9): CB3 is an nmos gate capacitor, and the budget in doc/sizing.md gives every term of tau2 at three corners; on the spike bench's tank stand-in the long-mode envelope is 2.02, 2.02 and 2.14 ns at slow, tt and fast, inside 1.65 to 2.25 ns. Sizing II (issue 10): on the whole schematic the long-mode FWHM is 2.04 to 2.12 ns at both codes and three corners (the sizing report at 72226fe)
+     - Sizing I (issue 9): CB3 is an nmos gate capacitor, and the budget in the sizing report gives every term of tau2 at three corners; on the spike bench's tank stand-in the long-mode envelope is 2.02, 2.02 and 2.14 ns at slow, tt and fast, inside 1.65 to 2.25 ns. Sizing II (issue 10): on the whole schematic the long-mode FWHM is 2.04 to 2.12 ns at both codes and three corners (the sizing report at 72226fe)
      - closed
    * - B1, one transient costs 60 s
      - At 60 s a run, the 90 mismatch runs alone take 45 minutes on 2 cores.
@@ -131,7 +131,7 @@ This table is the project's record of the design review of the plan. It has one 
      - With T7 off, CB3's bottom plate and T7's drain still load the T3 base node and lengthen tau1.
      - medium
      - The sizing counts both in tau1.
-     - Sizing I (issue 9): tau1 in doc/sizing.md counts the short-mode gate capacitor and T7's drain on T3's base
+     - Sizing I (issue 9): tau1 in the sizing report counts the short-mode gate capacitor and T7's drain on T3's base
      - closed
    * - R1, power rows leave out tune_dac
      - Only the pulser's current is saved. A 3.2 kohm string adds 0.54 mW at the fast corner, so 5.7 mW printed is 6.2 mW against the specification's 6 mW.
@@ -149,13 +149,13 @@ This table is the project's record of the design review of the plan. It has one 
      - With a plain T4 the spike peaked at 5.2, 9.5 and 13.8 mA at slow, tt and fast, short mode gave 161 mV at slow, and at fast the envelope broke up.
      - high
      - The spike current is defined by the design, with a spread of at most 1.5 over the corners.
-     - Sizing I (issue 9): a degenerated npn mirror, spread 1.23 over the corners on the spike bench in doc/sizing.md, against 2.35 for an nmos mirror
+     - Sizing I (issue 9): a degenerated npn mirror, spread 1.23 over the corners on the spike bench in the sizing report, against 2.35 for an nmos mirror
      - closed
    * - P2, gate capacitor is no 8 GHz varactor
      - With the kit's RF model, eight 2 um fingers of 1 um gates went from 128 to 20 fF at a Q of 1.2 to 1.9 at 8 GHz.
      - high
      - A varactor of forty 2 um fingers of 0.2 um gates, biased in inversion, with rfmode=1 in its schematic and in our own RF netlist, which signoff signs it off on.
-     - repair unit (issue 8): the varactor_rf rows of ``signoff run signoff/primitives.toml`` at commit 78d6ade give Q of 11.7 to 76.6 at tt and at least 11.7 at every corner (doc/primitives.md), and tests/test_varactor.py holds C against the oxide and Q against 1 / (omega R C)
+     - repair unit (issue 8): the varactor_rf rows of ``signoff run signoff/primitives.toml`` at commit 78d6ade give Q of 11.7 to 76.6 at tt and at least 11.7 at every corner (the primitives page, section varactor), and tests/test_varactor.py holds C against the oxide and Q against 1 / (omega R C)
      - closed
    * - P3, gates fed from one end
      - One poly contact at the end of the gate bar put about 260 ohm behind eight fingers, which Magic does not extract.
@@ -167,7 +167,7 @@ This table is the project's record of the design review of the plan. It has one 
      - mos_cap's figures hold the gate 1.2 V below the well, while CB3 swings with T3's base from 0 to about 0.85 V, where its capacitance changes fourfold.
      - medium
      - CB3 is characterised at its real bias in both orientations, and the long-mode FWHM budget uses it.
-     - Sizing I (issue 9): the CB3 study in doc/sizing.md gives each candidate's charge over the real swing in both orientations and as cap_cmim at three corners; CB3 is an nmos gate capacitor with its gate on the base
+     - Sizing I (issue 9): the CB3 study in the sizing report gives each candidate's charge over the real swing in both orientations and as cap_cmim at three corners; CB3 is an nmos gate capacitor with its gate on the base
      - closed
    * - P5, default solver fails, 20 ps step inaccurate
      - Trapezoidal integration stopped at tt and fast, only backward Euler ran, and a 20 ps step put vpp 6 percent high.
@@ -185,7 +185,7 @@ This table is the project's record of the design review of the plan. It has one 
      - x / (1 - exp(-x)) is 1.28 at one skin depth, where a slab rises by about 1 percent, so R read 30 percent high at 1 to 3 GHz.
      - medium
      - The skin factor of a slab fed from both faces, which tends to 1 at low frequency.
-     - repair unit (issue 8): tests/test_spiral_model.py against the exact slab solution at t / delta of 0.5, 1 and 3, with R and Q at 8 GHz before and after in doc/spiral_model.md
+     - repair unit (issue 8): tests/test_spiral_model.py against the exact slab solution at t / delta of 0.5, 1 and 3, with R and Q at 8 GHz before and after in the spiral model page
      - closed
    * - P8, own code fails on bad input
      - A garbled schematic or layer map gave a traceback, the extraction writer took a stale netlist, PDK=nokit passed, and the guard check found pairs by cell name only.
@@ -197,7 +197,7 @@ This table is the project's record of the design review of the plan. It has one 
      - With the gate on the tank and the well on vtune the pmos never inverts, and its charge comes through an n-well path that neither the model nor Magic sees.
      - high
      - The varactor is biased in inversion, gate on vtune and source, drain and well on the tank, and our netlist keeps rfmode=1 and adds the well junction that Magic leaves out.
-     - repair unit (issue 8): varactor in doc/primitives.md, tests/test_varactor.py (source, drain and body of every finger on one net)
+     - repair unit (issue 8): the primitives page, section varactor, tests/test_varactor.py (source, drain and body of every finger on one net)
      - closed
    * - U2, estimate check reads figures report.json lacks
      - report.json keeps one worst figure per row and none for a figure without a row, so peak_ghz was missing and a bandwidth from two corners' edges read 2.3 times the estimate.
@@ -209,7 +209,7 @@ This table is the project's record of the design review of the plan. It has one 
      - The 10 s rested on a 20 ps step that is 3 to 6 percent off, and backward Euler at 1 ps damps the tank by about 7 percent.
      - medium
      - The solver is chosen under the accuracy check and a 20 s cap, and accuracy wins where both cannot hold.
-     - Sizing I (issue 9): the chosen solver holds the accuracy check but an 18-period transient takes 27 to 30 s on the stand-in (Cost in doc/sizing.md), over the 20 s aimed at, so accuracy stays and the cost goes to the bench unit
+     - Sizing I (issue 9): the chosen solver holds the accuracy check but an 18-period transient takes 27 to 30 s on the stand-in (Cost in the sizing report), over the 20 s aimed at, so accuracy stays and the cost goes to the bench unit
      - open
    * - U4, spec faults may barely move their rows
      - With equal T5 and T6 the sign is mostly lost within 40 ps, and a tenfold R2 adds about 80 ps to a 350 ps pulse.
@@ -221,5 +221,5 @@ This table is the project's record of the design review of the plan. It has one 
      - Only backward Euler ran at fast in the probe, and it understates the swing that the tail node and VCE figures need.
      - medium
      - The solver choice and its finer-step check move into Sizing I.
-     - Sizing I (issue 9): the solver study comes first in doc/sizing.md, and every corner study uses its setting
+     - Sizing I (issue 9): the solver study comes first in the sizing report, and every corner study uses its setting
      - closed

@@ -34,8 +34,8 @@ VARACTOR_FINGER = 2.0
 VARACTOR_LENGTH = 0.2
 VARACTOR_FINGERS = 40
 
-# A segment of the tuning DAC's 32-segment string. At 1 um by 3 um it is about 840 ohm at tt,
-# of which the two heads (rzspec / w) are 70 ohm, and the whole string draws about 45 uA from 1.2 V.
+# The string's test segment. At 1 um by 3 um it is about 840 ohm at tt, of which the two heads
+# (rzspec / w) are 70 ohm. tune_dac's own segments are 10 um long (howspark.sizing.dac).
 RPPD_WIDTH = 1.0
 RPPD_LENGTH = 3.0
 RPPD_SEGMENTS = 4  # active segments of the test cell, taps T0 to T4

@@ -264,9 +264,10 @@ alternating ends, and every junction is a pin, because the DAC taps each one and
 otherwise merge the series segments. The dummy bars have both heads on the ring (VSS).
 
 We chose 1 um by 3 um so that the two heads (rzspec / w, 35 ohm each) stay under a tenth of the
-segment. From the kit's numbers a segment is 260 x 3 / 1.012 + 70 = 840.75 ohm at tt, and the 32
-segments of the DAC draw about 45 uA from 1.2 V. The bench `benches/rppd_string.sp` puts an eighth
-of the supply across the four segments, which is what they carry in the DAC.
+segment. From the kit's numbers a segment is 260 x 3 / 1.012 + 70 = 840.75 ohm at tt. The DAC
+itself later took segments of 1 um by 10 um, so that its string draws 14 uA (the tune_dac page,
+section Circuit). The bench `benches/rppd_string.sp` puts an eighth of the supply across the
+four segments, which is what they carry in the DAC.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
