@@ -77,14 +77,14 @@ This table is the project's record of the design review of the plan. It has one 
      - At 60 s a run, the 90 mismatch runs alone take 45 minutes on 2 cores.
      - medium
      - The DAC leaves the transient, step control is fixed (20 ps maximum, breakpoints at the edges) and few vectors are saved.
-     - unit 4, timed stand-in bench. Unit 5, bench cost on 2 cores against 10 s a run
-     - open
+     - pulse-bench unit (issue 12): with the DAC out of the transient a run takes about 40 s on a core at the sizing's fixed 2 ps step (a 20 ps step was 3 to 6 percent off, and step control by truncation error stopped at fast), so 10 s a run is not met; the whole CI run took 43.6 minutes on 2 cores at 48a952c (the time budget page), under the 45 minutes allowed
+     - closed
    * - B2, CI work undercounted
      - Six pulse benches at three corners, a prf sweep of 16 transients and a sensitivity search were left out of the count.
      - medium
      - short_high, prf and sens run at tt only as stretch rows, and prf stops at its first failing rate.
-     - unit 5, bench cost. Unit 10, stretch benches
-     - open
+     - pulse-bench unit (issue 12): short_high, prf and sens run at tt only, prf stops at its first failing rate, and every bench is in the 2-core CI time of 43.6 minutes at 48a952c
+     - closed
    * - B3, units too large, CI timed too late
      - The work was not cut into three-hour units, and CI time was first measured after the layout.
      - low
@@ -209,7 +209,7 @@ This table is the project's record of the design review of the plan. It has one 
      - The 10 s rested on a 20 ps step that is 3 to 6 percent off, and backward Euler at 1 ps damps the tank by about 7 percent.
      - medium
      - The solver is chosen under the accuracy check and a 20 s cap, and accuracy wins where both cannot hold.
-     - Sizing I (issue 9): the chosen solver holds the accuracy check but an 18-period transient takes 27 to 30 s on the stand-in (Cost in the sizing report), over the 20 s aimed at, so accuracy stays and the cost goes to the bench unit
+     - Sizing I (issue 9): the chosen solver holds the accuracy check but an 18-period transient takes 27 to 30 s on the stand-in (Cost in the sizing report), over the 20 s aimed at, so accuracy stays and the cost goes to the bench unit. Pulse-bench unit (issue 12): the whole pulser holds the accuracy check at that setting and a transient takes about 40 s on a core; CI is to be timed again with the extracted netlists
      - open
    * - U4, spec faults may barely move their rows
      - With equal T5 and T6 the sign is mostly lost within 40 ps, and a tenfold R2 adds about 80 ps to a 350 ps pulse.

@@ -108,7 +108,38 @@ transient took 52 s against 1.5 s with fixed capacitors in their place, in a pro
 that is not recorded elsewhere; our RF netlist should merge the fingers before the post-layout
 benches.
 
+## Pulse benches (issue 12), 2026-12-22
+
+Run: `.ci/run` on a clean clone of main at commit 48a952c, with HOME empty, the shared folder
+beside it, and the whole run held to two cores with `taskset -c 0,1` on an 8-core machine.
+
+| Step | Wall time, 2 cores |
+|---|---|
+| `make test` (11 GDS, 15 netlists, pytest with 844 tests, guard check) | 109 s |
+| `signoff run signoff/primitives.toml`, whole | 35 s |
+| `signoff run signoff/pulser.toml`, whole | 2471 s |
+| of which spec (static at 3 corners and 30 samples; short, long_low and long_high at 3 corners and 30 samples each; short_high, prf and sens at tt) | 2470 s |
+| `make check-estimate` | not timed on its own; it is in the remaining 1 s |
+| `.ci/run` in all | 2616 s, 43.6 minutes |
+
+The same pulser run on 8 cores, at commit 48ef478, took 13 min 20 s of wall time and 83 minutes
+of user CPU time. Each pulse bench run is tune_dac's operating point, then one 18-period transient
+of about 40 s on a core, then the analysis; the 90 mismatch runs of the three polarity rows are
+most of it. The spike bench joined the configuration after this run (commit bb67101) and adds
+three runs of about 15 s.
+
+This is 1.4 minutes under the 45 minutes allowed for a 2-core run, so there is no room for
+another bench of this kind. What we tried to make the transients cheaper:
+
+- Step control by truncation error (gear, trtol of 1, a 10 ps maximum step) made a run 1.5 to 3
+  times faster, and held the solver check against a 1 ps run in nine of ten cases, but stopped
+  with "timestep too small" in T3 at the fast corner in long mode (a probe on 2026-12-22, not
+  recorded elsewhere). We kept the fixed 2 ps maximum step of the sizing.
+- Saving only the analysed vectors with `save` made no measurable difference on a six-period run.
+- Fewer settling periods would save about a ninth, but the plan's benches settle for two.
+
 ## Margin
 
-About 58 minutes are left for the units to come after unit 5. The plan's budget puts the pulse benches
-at about 10 s a run (design review B1); each new bench is timed here when it lands.
+CI now takes about 44 minutes on 2 cores, against 60 minutes for CI and 45 minutes for a 2-core
+run of the pulse benches. The extracted netlists of the layout units will cost more a run than
+the schematic, so the benches must become cheaper before the post-layout benches join CI.
