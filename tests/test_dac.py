@@ -1,12 +1,9 @@
 """tune_dac: the written schematic, the switch choice, the tree's logic, and hand calculations
 of the static bench's step, output resistance and supply current."""
 
-import subprocess
-
 import pytest
 
 from howspark import sim
-from howspark.kit import kit
 from howspark.sizing import dac, schematics
 from howspark.sizing.schematics import ROOT
 
@@ -18,13 +15,8 @@ def test_committed_schematic_and_bench_are_the_written_ones():
     assert (ROOT / "benches" / "static.sp").read_text() == dac.static_deck()
 
 
-def test_xschem_netlist_is_the_simulated_one(tmp_path):
-    subprocess.run(["xschem", "--rcfile", str(kit().path("xschemrc")), "-n", "-s", "-q", "-x", "--tcl",
-                    "set top_is_subckt 1; set undo_type memory", "-o", str(tmp_path), "-N", "tune_dac.spice",
-                    str(ROOT / "xschem" / "tune_dac.sch")], cwd=tmp_path, check=True, capture_output=True,
-                   timeout=120)
-    netlisted = sorted(line for line in (tmp_path / "tune_dac.spice").read_text().splitlines()
-                       if line and not line.startswith("*"))
+def test_xschem_netlist_is_the_simulated_one(xschem_netlist):
+    netlisted = xschem_netlist(ROOT / "xschem" / "tune_dac.sch")
     assert netlisted == sorted(schematics.spice(dac.schematic()).splitlines())
 
 

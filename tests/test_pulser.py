@@ -1,10 +1,7 @@
 """The written uwb_pulser, its pulse deck, the report's row margins and the planted spec faults."""
 
-import subprocess
-
 import pytest
 
-from howspark.kit import kit
 from howspark.sizing import faults, pulse, pulser, report, schematics
 from howspark.sizing.schematics import ROOT
 
@@ -13,13 +10,8 @@ def test_committed_schematic_is_the_written_one():
     assert (ROOT / "xschem" / "uwb_pulser.sch").read_text() == schematics.render(pulser.schematic())
 
 
-def test_xschem_netlist_is_the_simulated_one(tmp_path):
-    subprocess.run(["xschem", "--rcfile", str(kit().path("xschemrc")), "-n", "-s", "-q", "-x", "--tcl",
-                    "set top_is_subckt 1; set undo_type memory", "-o", str(tmp_path), "-N", "uwb_pulser.spice",
-                    str(ROOT / "xschem" / "uwb_pulser.sch")], cwd=tmp_path, check=True, capture_output=True,
-                   timeout=120)
-    netlisted = sorted(line for line in (tmp_path / "uwb_pulser.spice").read_text().splitlines()
-                       if line and not line.startswith("*"))
+def test_xschem_netlist_is_the_simulated_one(xschem_netlist):
+    netlisted = xschem_netlist(ROOT / "xschem" / "uwb_pulser.sch")
     assert netlisted == sorted(schematics.spice(pulser.schematic()).splitlines())
 
 

@@ -2,7 +2,6 @@
 
 import math
 import re
-import subprocess
 
 import numpy as np
 import pytest
@@ -185,19 +184,9 @@ def test_committed_bench_is_the_written_one():
     assert (ROOT / "benches" / "spike.sp").read_text() == bench.deck()
 
 
-def test_xschem_netlist_is_the_studied_one(tmp_path):
-    subprocess.run(["xschem", "--rcfile", str(schematics_rcfile()), "-n", "-s", "-q", "-x", "--tcl",
-                    "set top_is_subckt 1; set undo_type memory", "-o", str(tmp_path), "-N", "spike.spice",
-                    str(ROOT / "xschem" / "spike.sch")], cwd=tmp_path, check=True, capture_output=True, timeout=120)
-    netlisted = [line for line in (tmp_path / "spike.spice").read_text().splitlines()
-                 if line and not line.startswith(("*", "**"))]
-    studied = schematics.spice(spike.schematic()).splitlines()
-    assert sorted(netlisted) == sorted(studied)
-
-
-def schematics_rcfile():
-    from howspark.kit import kit
-    return kit().path("xschemrc")
+def test_xschem_netlist_is_the_studied_one(xschem_netlist):
+    netlisted = xschem_netlist(ROOT / "xschem" / "spike.sch")
+    assert netlisted == sorted(schematics.spice(spike.schematic()).splitlines())
 
 
 @pytest.mark.parametrize("devices, message", [

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from howspark import spiral
+from howspark import sim, spiral
 from howspark.extract import ExtractError, lines, number
 
 CELL = "uwb_pulser"
@@ -108,11 +108,9 @@ def read_text(path):
     if not path.is_file():
         raise EstimateError(f"{path}: not a file")
     try:
-        return path.read_text()
-    except UnicodeDecodeError as error:
-        raise EstimateError(f"{path}: not a text file (byte {error.start} is not UTF-8)") from None
-    except OSError as error:
-        raise EstimateError(f"{path}: cannot read ({error.strerror})") from None
+        return sim.read(path)
+    except sim.SimError as error:
+        raise EstimateError(str(error)) from None
 
 
 # netlist
