@@ -1,0 +1,1 @@
+"""Blocks drawn from the primitive generators, each written to its own GDS."""
