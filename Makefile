@@ -3,6 +3,8 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 CELLS := npn_cell guard_ring nmos_pair pmos_pair nmos_mirror pmos_mirror mos_cap varactor rppd_string mim_array spiral_ct
+# blocks drawn from the primitives' generators, each by its own module in howspark/blocks
+BLOCKS := tune_dac
 # cells whose schematics the sizing writes, netlisted like the test cells but with no layout yet
 SIZED := schmitt spike uwb_pulser tune_dac
 CONFIGS := signoff/primitives.toml signoff/pulser.toml
@@ -13,10 +15,11 @@ XSCHEM := xschem --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -n -s
 GUARDED := npn_cell guard_ring nmos_pair pmos_pair nmos_mirror pmos_mirror
 
 GDS := $(CELLS:%=build/gds/%.gds)
+BLOCK_GDS := $(BLOCKS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice) $(SIZED:%=build/spice/%.spice)
 SOURCES := $(wildcard howspark/*.py howspark/*/*.py)
 
-.PHONY: all install models gds netlists signoff test check-guards check-estimate clean
+.PHONY: all install models gds blocks netlists signoff test check-guards check-estimate clean
 
 # cells that hold a spiral, whose extracted netlist we write ourselves
 OWN := spiral_ct
@@ -26,7 +29,7 @@ OWN_NETLISTS := $(OWN:%=build/own/%.spice)
 RF := varactor mos_cap
 RF_NETLISTS := $(RF:%=build/rf/%.spice)
 
-all: install models gds netlists $(OWN_NETLISTS) $(RF_NETLISTS)
+all: install models gds blocks netlists $(OWN_NETLISTS) $(RF_NETLISTS)
 
 install: build/.installed
 
@@ -52,6 +55,11 @@ gds: $(GDS)
 build/gds/%.gds: $(SOURCES) build/.installed
 	$(PYTHON) -m howspark.cells build/gds $*
 
+blocks: $(BLOCK_GDS)
+
+$(BLOCK_GDS): build/gds/%.gds: $(SOURCES) build/.installed
+	$(PYTHON) -m howspark.blocks.$* $@
+
 netlists: $(SPICE)
 
 # xschem wants its user folder, which an empty HOME lacks
@@ -71,7 +79,7 @@ build/rf/%.spice: build/gds/%.gds build/spice/%.spice extract/capacitance.tcl ho
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check-guards: $(GUARDED:%=build/gds/%.gds)
+check-guards: $(GUARDED:%=build/gds/%.gds) $(BLOCK_GDS)
 	$(PYTHON) -m howspark.checks.guards $^
 
 # the pulse benches' FFT peaks and long-mode bands against equation (3) and the Gaussian
