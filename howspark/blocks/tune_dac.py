@@ -18,13 +18,11 @@ from howspark.layout.rings import RING_WIDTH, guard_ring
 from howspark.sizing import dac
 
 CELL = dac.CELL
-GAP = 0.4
+GAP = 0.25
 # Neighbouring ptap rings stand this far apart and the gap is filled, so that they merge.
 FILL = 0.2
 # NW.f keeps a ptap 0.24 um from the n-well, which overhangs its ntap ring by NW_e + 0.01.
-WELL_SPACE = 0.55
-PITCH = 0.45
-OUT_STUB = 0.6
+WELL_SPACE = 0.5
 # (nets of the top tracks, nets of the bottom tracks) of each kind of row, by prefix and bit
 TRACK_NETS = {"nmos": ("cb", "code"), "pmos": ("code", "cb")}
 
@@ -43,7 +41,9 @@ class Sizes:
     via_side: float
     via_end: float
     wire: float
+    wire_space: float
     implant: float
+    gate_implant: float
     resistor_pad: float
 
     @classmethod
@@ -51,7 +51,7 @@ class Sizes:
         k = kit()
         return cls(k.rule("Cnt_a"), k.rule("Cnt_c"), k.rule("Cnt_d"), k.rule("Cnt_f"), k.rule("Gat_c"),
                    k.rule("M1_b"), k.rule("M1_e"), k.rule("Act_b"), k.rule("V1_a"), k.rule("V1_c"),
-                   k.rule("V1_c1"), k.rule("Mn_a"), max(k.rule("pSD_c"), k.rule("pSD_i")),
+                   k.rule("V1_c1"), k.rule("Mn_a"), k.rule("Mn_b"), k.rule("pSD_c"), k.rule("pSD_i"),
                    k.rule("Cnt_a") + 2 * k.rule("rppd_met_over_cont"))
 
     @property
@@ -65,7 +65,7 @@ class Sizes:
 
     @property
     def track(self):
-        return snap(self.contact + 2 * self.via_end)
+        return snap(max(self.contact, self.via + 2 * self.via_side))
 
     @property
     def track_pitch(self):
@@ -74,6 +74,11 @@ class Sizes:
     @property
     def pad(self):
         return snap(self.contact + 2 * self.poly_enclosure)
+
+    def ring(self, kind):
+        """An ntap ring one contact wide. A ptap ring keeps the generator's width: its implant starts
+        inside its inner edge, and a narrower ring would leave its contacts short of Cnt.g2."""
+        return RING_WIDTH if kind == "nmos" else snap(self.contact + 2 * self.enclosure)
 
     @property
     def edge(self):
@@ -88,6 +93,11 @@ class Sizes:
     def overhang(self):
         return snap(max(self.pad, self.track) / 2)
 
+    @property
+    def clearance(self):
+        """From a Metal2 wire to the next one, or to an island's edge strip, that belongs to another device."""
+        return snap(max(self.wire + self.wire_space, 2 * self.edge + self.active_space))
+
 
 class Row:
     """Switch islands of one kind whose gates land on Metal1 tracks above and below them, in a tap ring."""
@@ -101,15 +111,15 @@ class Row:
         self.ring = None
 
     @staticmethod
-    def above(tracks, finger, sizes):
+    def above(kind, tracks, finger, sizes):
         """From the bottom of the row's Activ to the outer top of its ring."""
         return snap(finger + sizes.bus_gap + sizes.track / 2 + (tracks - 1) * sizes.track_pitch
-                    + sizes.overhang + GAP + RING_WIDTH)
+                    + sizes.overhang + GAP + sizes.ring(kind))
 
     @staticmethod
-    def below(tracks, sizes):
+    def below(kind, tracks, sizes):
         return snap(sizes.bus_gap + sizes.track / 2 + (tracks - 1) * sizes.track_pitch
-                    + sizes.overhang + GAP + RING_WIDTH)
+                    + sizes.overhang + GAP + sizes.ring(kind))
 
     @property
     def middle(self):
@@ -168,16 +178,18 @@ class Row:
                 y = self.track_y(side, track)
                 rect(self.cell, "Metal1", self.left, y - s.track / 2, right, y + s.track / 2)
         if self.kind == "pmos":
-            rect(self.cell, "pSD", min(box[0] for box in self.active) - s.implant, self.y - s.implant,
-                 right + s.implant, self.y + self.finger + s.implant)
+            rect(self.cell, "pSD", min(box[0] for box in self.active) - s.implant, self.y - s.gate_implant,
+                 right + s.implant, self.y + self.finger + s.gate_implant)
         inner = (self.left - GAP, self.track_y("bottom", self.tracks) - s.overhang - GAP,
                  right + GAP, self.track_y("top", self.tracks) + s.overhang + GAP)
-        self.ring = guard_ring(self.cell, inner, tap="ptap" if self.kind == "nmos" else "ntap", pin=False)
+        self.ring = guard_ring(self.cell, inner, tap="ptap" if self.kind == "nmos" else "ntap",
+                               width=s.ring(self.kind), pin=False)
         record_role(self.cell, "single")
 
     def side_centre(self, side):
         """y of the middle of the ring's top or bottom side."""
-        return snap(self.ring[3] - RING_WIDTH / 2) if side == "top" else snap(self.ring[1] + RING_WIDTH / 2)
+        width = self.sizes.ring(self.kind)
+        return snap(self.ring[3] - width / 2) if side == "top" else snap(self.ring[1] + width / 2)
 
 
 class Router:
@@ -219,6 +231,20 @@ def gate_nets(schematic):
     return {device.name: device.pins["G"] for device in schematic.devices if "G" in device.pins}
 
 
+def slots(taken, count, half, clearance):
+    """Sources of count inverters, left to right, in the gaps between the x of the wires in taken."""
+    found = []
+    taken = sorted(taken)
+    for left, right in zip(taken, taken[1:]):
+        x = snap(left + clearance)
+        while len(found) < count and x + half + clearance <= right + 1e-9:
+            found.append(x)
+            x = snap(x + half + clearance)
+    if len(found) < count:
+        raise ValueError(f"the rows have room for {len(found)} of {count} inverters")
+    return found
+
+
 def build(layout):
     """Draw tune_dac in layout and return its top cell."""
     s = Sizes.from_kit()
@@ -258,23 +284,25 @@ def build(layout):
     for j, centre in enumerate(nodes[1]):
         if abs(centre - half - taps[2 * j][0]) > 1e-6:
             raise ValueError(f"taps {2 * j} and {2 * j + 1} are not one bar pitch apart")
+    x_vdd, y_vdd = ends[-1]
 
     # rows from the string down
     finger = dac.SWITCH[0]
     wide = dac.BITS - 1
     rows = {}
     y = ring[1] - FILL
-    rows["n1"] = Row(top, f"{CELL}_n1", "nmos", snap(y - Row.above(1, finger, s)), 1, finger, s)
-    y = rows["n1"].y - Row.below(1, s) - WELL_SPACE
-    rows["p1"] = Row(top, f"{CELL}_p1", "pmos", snap(y - Row.above(1, finger, s)), 1, finger, s)
-    p1_bottom = rows["p1"].y - Row.below(1, s)
+    rows["n1"] = Row(top, f"{CELL}_n1", "nmos", snap(y - Row.above("nmos", 1, finger, s)), 1, finger, s)
+    y = rows["n1"].y - Row.below("nmos", 1, s) - WELL_SPACE
+    rows["p1"] = Row(top, f"{CELL}_p1", "pmos", snap(y - Row.above("pmos", 1, finger, s)), 1, finger, s)
+    p1_bottom = rows["p1"].y - Row.below("pmos", 1, s)
     channel = snap(p1_bottom - s.wide_space - s.track / 2)
     y = min(channel - s.track / 2 - s.wide_space, p1_bottom - WELL_SPACE)
-    rows["n2"] = Row(top, f"{CELL}_n2", "nmos", snap(y - Row.above(wide, finger, s)), wide, finger, s)
-    y = rows["n2"].y - Row.below(wide, s) - WELL_SPACE
-    rows["p2"] = Row(top, f"{CELL}_p2", "pmos", snap(y - Row.above(wide, finger, s)), wide, finger, s)
-    y = rows["p2"].y - Row.below(wide, s)
+    rows["n2"] = Row(top, f"{CELL}_n2", "nmos", snap(y - Row.above("nmos", wide, finger, s)), wide, finger, s)
+    y = rows["n2"].y - Row.below("nmos", wide, s) - WELL_SPACE
+    rows["p2"] = Row(top, f"{CELL}_p2", "pmos", snap(y - Row.above("pmos", wide, finger, s)), wide, finger, s)
+    y = rows["p2"].y - Row.below("pmos", wide, s)
     tracks = [snap(y - s.wide_space - s.track / 2 - index * s.track_pitch) for index in range(dac.BITS - 2)]
+    n1, p1, n2, p2 = rows["n1"], rows["p1"], rows["n2"], rows["p2"]
 
     def row_of(level, kind):
         return rows[("n" if kind == "nmos" else "p") + ("1" if level == 1 else "2")]
@@ -302,22 +330,21 @@ def build(layout):
             placed.append((gate_x, where, track))
         row.island(sorted(strips), finger, placed, dac.SWITCH[1])
 
-    # code inverters at the left ends of the rows
-    gap = snap(max(PITCH, 2 * s.edge + s.active_space))
-    inverters = []
-    for bits, first in (([0], nodes[1][0] - half), (list(range(1, dac.BITS)), nodes[2][0] - half)):
-        x_drain = first - gap
-        for bit in reversed(bits):
-            inverters.append((bit, snap(x_drain - half)))
-            x_drain = snap(x_drain - half - 2 * PITCH)
+    # Code inverters go in the gaps between the islands, clear of every switch's wires, present or not,
+    # so that the rows need no room of their own for them. Wires of the other row pair count too,
+    # because some end just beyond the rings, where the inverters' source stubs land.
+    wires = set(nodes[0]) | {x_vdd}
+    for level in range(1, dac.BITS + 1):
+        for centre in nodes[level]:
+            wires |= {centre - half, centre, centre + half}
+    inverters = list(zip([0], slots(wires, 1, half, s.clearance)))
+    inverters += list(zip(range(1, dac.BITS), slots(wires, dac.BITS - 1, half, s.clearance)))
     for bit, x_source in inverters:
         level = 1 if bit == 0 else 2
         for kind, size, name in (("nmos", dac.INVERTER_NMOS, f"MNI{bit}"), ("pmos", dac.INVERTER_PMOS, f"MPI{bit}")):
             row = row_of(level, kind)
             where, track = row.side_of(gates[name])
             row.island([x_source, x_source + half], size[0], [(x_source + half / 2, where, track)], size[1])
-            x_code = x_source - PITCH
-            row.left = x_code - s.land if row.left is None else min(row.left, x_code - s.land)
     for row in rows.values():
         row.close()
 
@@ -329,7 +356,6 @@ def build(layout):
             if side is None and present or side in present:
                 route.via(x_source, row.middle)
 
-    n1, p1, n2, p2 = rows["n1"], rows["p1"], rows["n2"], rows["p2"]
     for index, (x, y) in enumerate(taps):
         route.wire(x, pad_y[1 - BOTTOM], p1.middle)
         route.via(x, y)
@@ -341,42 +367,43 @@ def build(layout):
                 route.wire(centre, n1.middle, channel)
                 route.via(centre, channel)
                 continue
-            below = tracks[level - 2] if level < dac.BITS else tracks[-1] - s.track / 2 - OUT_STUB
-            route.wire(centre, n2.middle, below)
             if level < dac.BITS:
-                route.via(centre, below)
+                route.wire(centre, n2.middle, tracks[level - 2])
+                route.via(centre, tracks[level - 2])
+            else:
+                route.wire(centre, n2.middle, p2.middle)
+                label(top, "Metal2", "out", centre - s.wire / 2, p2.ring[3], centre + s.wire / 2, n2.ring[1])
             feed = channel if level == 2 else tracks[level - 3]
             for side, child in enumerate(nodes[level - 1][2 * j:2 * j + 2]):
                 x_source = centre + (half if side else -half)
                 switch_vias(level, j, x_source, side)
                 route.wire(x_source, feed, p2.middle if level == 2 else n2.middle)
                 route.run(feed, child, x_source)
-    out_x, out_y = nodes[dac.BITS][0], tracks[-1] - s.track / 2 - OUT_STUB
-    label(top, "Metal2", "out", out_x - s.wire / 2, out_y - s.land, out_x + s.wire / 2, out_y + s.land)
 
-    # inverter wiring: sources to the rings, drains and gates joined between the rows
+    # Each inverter's source runs to its ring and its gate tracks join between the rows, both on
+    # the source's x: the two never overlap, since the gate tracks lie beyond the other side of the Activ.
     for bit, x_source in inverters:
         level = 1 if bit == 0 else 2
         n, p = row_of(level, "nmos"), row_of(level, "pmos")
         track = 1 if bit == 0 else bit
         n_middle = snap(n.y + dac.INVERTER_NMOS[0] / 2)
         p_middle = snap(p.y + dac.INVERTER_PMOS[0] / 2)
-        x_drain, x_code = x_source + half, x_source - PITCH
+        x_drain = x_source + half
         for y1, y2 in ((n_middle, n.side_centre("top")), (p_middle, p.side_centre("bottom"))):
             route.wire(x_source, y1, y2)
             route.via(x_source, y1)
             route.via(x_source, y2)
-        cb_top, cb_bottom = n.track_y(n.side_of(f"cb{bit}")[0], track), p.track_y(p.side_of(f"cb{bit}")[0], track)
-        route.wire(x_drain, cb_top, cb_bottom)
-        for y in (cb_top, cb_bottom, n_middle, p_middle):
+        cb_n, cb_p = n.track_y(n.side_of(f"cb{bit}")[0], track), p.track_y(p.side_of(f"cb{bit}")[0], track)
+        route.wire(x_drain, cb_n, cb_p)
+        for y in (cb_n, cb_p, n_middle, p_middle):
             route.via(x_drain, y)
         code_n, code_p = n.track_y(n.side_of(f"code{bit}")[0], track), p.track_y(p.side_of(f"code{bit}")[0], track)
-        route.wire(x_code, code_n, code_p)
-        route.via(x_code, code_n)
-        route.via(x_code, code_p)
-        label(top, "Metal2", f"code{bit}", x_code - s.wire / 2, p.ring[3], x_code + s.wire / 2, n.ring[1])
+        route.wire(x_source, code_n, code_p)
+        route.via(x_source, code_n)
+        route.via(x_source, code_p)
+        label(top, "Metal2", f"code{bit}", x_source - s.wire / 2, p.ring[3], x_source + s.wire / 2, n.ring[1])
 
-    # vss: the column rings and the first nmos row merge; the second nmos row joins them on Metal2
+    # vss: the column rings and the first nmos row merge, and a strap down the left joins the second
     for left, right in zip(origins, origins[1:]):
         for name in ("Activ", "pSD", "Metal1"):
             rect(top, name, left + ring[2], ring[1], right + ring[0], ring[3])
@@ -386,30 +413,32 @@ def build(layout):
     pad_half = s.resistor_pad / 2
     rect(top, "Metal1", origins[0] + bars[0][1], pad_y[BOTTOM] - pad_half, origins[0] + bars[1][0],
          pad_y[BOTTOM] + pad_half)
-    x_vss = snap(n1.ring[0] + RING_WIDTH / 2)
-    route.wire(x_vss, n1.side_centre("bottom"), n2.side_centre("top"))
-    route.via(x_vss, n1.side_centre("bottom"))
-    route.via(x_vss, n2.side_centre("top"))
+    x1 = origins[0] + ring[0]
+    if x1 + RING_WIDTH + s.wide_space > min(n1.ring[0], p1.ring[0]):
+        raise ValueError("the vss strap left of the rows has no room beside them")
+    width = s.ring("nmos")
+    rect(top, "Metal1", x1, n2.ring[3] - width, x1 + RING_WIDTH, ring[1] + RING_WIDTH)
+    rect(top, "Metal1", x1, n2.ring[3] - width, max(x1 + RING_WIDTH, n2.ring[0] + width), n2.ring[3])
     centre = snap((ring[1] + ring[3]) / 2)
-    label(top, "Metal1", "vss", origins[0] + ring[0], centre - 0.5, origins[0] + ring[0] + RING_WIDTH, centre + 0.5)
+    label(top, "Metal1", "vss", x1, centre - 0.5, x1 + RING_WIDTH, centre + 0.5)
 
     # column ends: each joins the next column's first tap, the last is vdd
     for (x, y), (next_x, _) in zip(ends, taps[segments::segments]):
         route.via(x, y)
         route.jumper(y, x, next_x)
-    x_vdd, y_vdd = ends[-1]
     route.via(x_vdd, y_vdd)
     stops = [y_vdd]
     for row, side in ((p1, "top"), (p1, "bottom"), (p2, "top")):
         y = row.side_centre(side)
-        if not row.ring[0] + RING_WIDTH / 2 <= x_vdd <= row.ring[2] - RING_WIDTH / 2:
-            rect(top, "Metal1", min(row.ring[2] - RING_WIDTH, x_vdd - s.land), y - RING_WIDTH / 2,
-                 max(row.ring[2], x_vdd + s.land), y + RING_WIDTH / 2)
+        width = s.ring("pmos")
+        if not row.ring[0] + width / 2 <= x_vdd <= row.ring[2] - width / 2:
+            rect(top, "Metal1", min(row.ring[2] - width, x_vdd - s.land), y - width / 2,
+                 max(row.ring[2], x_vdd + s.land), y + width / 2)
         route.via(x_vdd, y)
         stops.append(y)
     route.wire(x_vdd, max(stops), min(stops))
     centre = snap((p1.ring[1] + p1.ring[3]) / 2)
-    label(top, "Metal1", "vdd", p1.ring[2] - RING_WIDTH, centre - 0.5, p1.ring[2], centre + 0.5)
+    label(top, "Metal1", "vdd", p1.ring[2] - s.ring("pmos"), centre - 0.5, p1.ring[2], centre + 0.5)
     return top
 
 
