@@ -95,6 +95,20 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(drawn):
         assert on_pin, f"{port} has no {metal} pin shape"
 
 
+def test_each_level_joins_the_next_on_runs_of_one_length(drawn):
+    layout, top = drawn
+    track = tune_dac.Sizes.from_kit().track
+    runs = {}
+    for shape in top.shapes(layer(layout, "Metal1")).each():
+        box = shape.dbox
+        if abs(box.height() - track) < 1e-6 and box.width() > box.height():
+            runs.setdefault(round(box.center().y, 4), []).append(round(box.width(), 4))
+    assert [len(found) for _, found in sorted(runs.items(), reverse=True)] == [2 ** (dac.BITS - level + 1)
+                                                                               for level in range(2, dac.BITS + 1)]
+    for found in runs.values():
+        assert len(set(found)) == 1, found
+
+
 def test_every_device_row_sits_in_its_tap_ring(gds):
     count, failures = guards.check_file(gds)
     assert failures == []

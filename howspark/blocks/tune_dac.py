@@ -298,10 +298,10 @@ def build(layout):
     channel = snap(p1_bottom - s.wide_space - s.track / 2)
     y = min(channel - s.track / 2 - s.wide_space, p1_bottom - WELL_SPACE)
     rows["n2"] = Row(top, f"{CELL}_n2", "nmos", snap(y - Row.above("nmos", wide, finger, s)), wide, finger, s)
-    y = rows["n2"].y - Row.below("nmos", wide, s) - WELL_SPACE
-    rows["p2"] = Row(top, f"{CELL}_p2", "pmos", snap(y - Row.above("pmos", wide, finger, s)), wide, finger, s)
-    y = rows["p2"].y - Row.below("pmos", wide, s)
+    y = rows["n2"].y - Row.below("nmos", wide, s)
     tracks = [snap(y - s.wide_space - s.track / 2 - index * s.track_pitch) for index in range(dac.BITS - 2)]
+    y = min(tracks[-1] - s.track / 2 - s.wide_space, y - WELL_SPACE)
+    rows["p2"] = Row(top, f"{CELL}_p2", "pmos", snap(y - Row.above("pmos", wide, finger, s)), wide, finger, s)
     n1, p1, n2, p2 = rows["n1"], rows["p1"], rows["n2"], rows["p2"]
 
     def row_of(level, kind):
@@ -367,17 +367,16 @@ def build(layout):
                 route.wire(centre, n1.middle, channel)
                 route.via(centre, channel)
                 continue
+            route.wire(centre, n2.middle, p2.middle)
             if level < dac.BITS:
-                route.wire(centre, n2.middle, tracks[level - 2])
                 route.via(centre, tracks[level - 2])
             else:
-                route.wire(centre, n2.middle, p2.middle)
                 label(top, "Metal2", "out", centre - s.wire / 2, p2.ring[3], centre + s.wire / 2, n2.ring[1])
             feed = channel if level == 2 else tracks[level - 3]
             for side, child in enumerate(nodes[level - 1][2 * j:2 * j + 2]):
                 x_source = centre + (half if side else -half)
                 switch_vias(level, j, x_source, side)
-                route.wire(x_source, feed, p2.middle if level == 2 else n2.middle)
+                route.wire(x_source, channel if level == 2 else n2.middle, p2.middle)
                 route.run(feed, child, x_source)
 
     # Each inverter's source runs to its ring and its gate tracks join between the rows, both on
