@@ -107,7 +107,6 @@ class Row:
         top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans()))
         self.kind, self.y, self.tracks, self.finger, self.sizes = kind, y, tracks, finger, sizes
         self.active = []
-        self.left = None
         self.ring = None
 
     @staticmethod
@@ -166,21 +165,19 @@ class Row:
             contacts(self.cell, *pad, enclosure=s.poly_enclosure)
 
     def close(self):
-        """Tracks from the left end to the last island, the implant, and the ring."""
+        """Tracks from the first island to the last, the implant, and the ring."""
         s = self.sizes
         if not self.active:
             raise ValueError(f"row {self.cell.name} holds no device")
-        right = max(box[2] for box in self.active)
-        if self.left is None:
-            self.left = min(box[0] for box in self.active)
+        left, right = min(box[0] for box in self.active), max(box[2] for box in self.active)
         for side in ("top", "bottom"):
             for track in range(1, self.tracks + 1):
                 y = self.track_y(side, track)
-                rect(self.cell, "Metal1", self.left, y - s.track / 2, right, y + s.track / 2)
+                rect(self.cell, "Metal1", left, y - s.track / 2, right, y + s.track / 2)
         if self.kind == "pmos":
-            rect(self.cell, "pSD", min(box[0] for box in self.active) - s.implant, self.y - s.gate_implant,
+            rect(self.cell, "pSD", left - s.implant, self.y - s.gate_implant,
                  right + s.implant, self.y + self.finger + s.gate_implant)
-        inner = (self.left - GAP, self.track_y("bottom", self.tracks) - s.overhang - GAP,
+        inner = (left - GAP, self.track_y("bottom", self.tracks) - s.overhang - GAP,
                  right + GAP, self.track_y("top", self.tracks) + s.overhang + GAP)
         self.ring = guard_ring(self.cell, inner, tap="ptap" if self.kind == "nmos" else "ntap",
                                width=s.ring(self.kind), pin=False)
@@ -270,6 +267,10 @@ def build(layout):
     for x in origins:
         top.insert(db.CellInstArray(column.cell_index(), db.Trans(db.Point(to_dbu(layout, x), 0))))
     half = snap((bars[1][0] - bars[0][0]) / 2)
+    longest = max(dac.SWITCH[1], dac.INVERTER_NMOS[1], dac.INVERTER_PMOS[1])
+    if (half - longest) / 2 - s.contact / 2 < s.contact_to_gate - 1e-9:
+        raise ValueError(f"a gate of {longest} um between strips {half} um apart comes closer than "
+                         f"{s.contact_to_gate} um to their contacts")
 
     # tap and tree-node positions
     taps, ends = [], []
@@ -412,14 +413,14 @@ def build(layout):
     pad_half = s.resistor_pad / 2
     rect(top, "Metal1", origins[0] + bars[0][1], pad_y[BOTTOM] - pad_half, origins[0] + bars[1][0],
          pad_y[BOTTOM] + pad_half)
-    x1 = origins[0] + ring[0]
-    if x1 + RING_WIDTH + s.wide_space > min(n1.ring[0], p1.ring[0]):
+    strap = origins[0] + ring[0]
+    if strap + RING_WIDTH + s.wide_space > min(n1.ring[0], p1.ring[0]):
         raise ValueError("the vss strap left of the rows has no room beside them")
-    width = s.ring("nmos")
-    rect(top, "Metal1", x1, n2.ring[3] - width, x1 + RING_WIDTH, ring[1] + RING_WIDTH)
-    rect(top, "Metal1", x1, n2.ring[3] - width, max(x1 + RING_WIDTH, n2.ring[0] + width), n2.ring[3])
+    ptap = s.ring("nmos")
+    rect(top, "Metal1", strap, n2.ring[3] - ptap, strap + RING_WIDTH, ring[1] + RING_WIDTH)
+    rect(top, "Metal1", strap, n2.ring[3] - ptap, max(strap + RING_WIDTH, n2.ring[0] + ptap), n2.ring[3])
     centre = snap((ring[1] + ring[3]) / 2)
-    label(top, "Metal1", "vss", x1, centre - 0.5, x1 + RING_WIDTH, centre + 0.5)
+    label(top, "Metal1", "vss", strap, centre - 0.5, strap + RING_WIDTH, centre + 0.5)
 
     # column ends: each joins the next column's first tap, the last is vdd
     for (x, y), (next_x, _) in zip(ends, taps[segments::segments]):
@@ -427,17 +428,17 @@ def build(layout):
         route.jumper(y, x, next_x)
     route.via(x_vdd, y_vdd)
     stops = [y_vdd]
+    ntap = s.ring("pmos")
     for row, side in ((p1, "top"), (p1, "bottom"), (p2, "top")):
         y = row.side_centre(side)
-        width = s.ring("pmos")
-        if not row.ring[0] + width / 2 <= x_vdd <= row.ring[2] - width / 2:
-            rect(top, "Metal1", min(row.ring[2] - width, x_vdd - s.land), y - width / 2,
-                 max(row.ring[2], x_vdd + s.land), y + width / 2)
+        if not row.ring[0] + ntap / 2 <= x_vdd <= row.ring[2] - ntap / 2:
+            rect(top, "Metal1", min(row.ring[2] - ntap, x_vdd - s.land), y - ntap / 2,
+                 max(row.ring[2], x_vdd + s.land), y + ntap / 2)
         route.via(x_vdd, y)
         stops.append(y)
     route.wire(x_vdd, max(stops), min(stops))
     centre = snap((p1.ring[1] + p1.ring[3]) / 2)
-    label(top, "Metal1", "vdd", p1.ring[2] - s.ring("pmos"), centre - 0.5, p1.ring[2], centre + 0.5)
+    label(top, "Metal1", "vdd", p1.ring[2] - ntap, centre - 0.5, p1.ring[2], centre + 0.5)
     return top
 
 
@@ -468,6 +469,9 @@ def main(argv=None):
         return 1
     except OSError as error:
         print(f"tune_dac: {error.filename}: {error.strerror}", file=sys.stderr)
+        return 1
+    except RuntimeError as error:
+        print(f"tune_dac: cannot write {args.gds}: {str(error).splitlines()[0]}", file=sys.stderr)
         return 1
     return 0
 
