@@ -57,8 +57,9 @@ script run outside make needs `PDK=ihp-sg13g2` in front.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list, which is not a sign-off. The primitives
-configuration passes. The pulser configuration (`signoff/pulser.toml`) holds uwb_pulser and
-tune_dac by their schematics until they are drawn; it runs the DAC's static rows and the pulse
+configuration passes. The pulser configuration (`signoff/pulser.toml`) signs off tune_dac's
+layout in DRC, LVS and extraction and holds uwb_pulser by its schematic until it is drawn; it
+runs the DAC's static rows on its extracted netlist and the pulse
 benches at the three corners and in 30 mismatch samples, and every item it cannot pass yet stands
 in `signoff/pending`, so it ends in `SIGNOFF OPEN`. CI runs both configurations whole and then
 `make check-estimate`.
@@ -70,6 +71,7 @@ in `signoff/pending`, so it ends in `SIGNOFF OPEN`. CI runs both configurations 
 | `make` | installs the Python dependencies, rewrites models/inductor3.lib, writes every GDS into build/gds, every schematic netlist into build/spice, our own extracted netlist of spiral_ct into build/own, and the RF netlists of varactor and mos_cap into build/rf |
 | `make signoff` | the main job: `make`, then `signoff run` on every configuration in signoff/, whole |
 | `make test` | the tests: `make`, then pytest and the own checks (`make check-guards`) |
+| `make blocks` | writes the drawn blocks' GDS into build/gds (tune_dac so far, by `python3 -m howspark.blocks.tune_dac OUT.gds`) |
 | `make check-guards` | requires every npn13G2 and every matched MOS pair in the built GDS to sit in a closed ring of its tap |
 | `make check-estimate` | after `signoff run signoff/pulser.toml`: each pulse bench's FFT peak against equation (3) with that corner's tank capacitance and the spiral model, and each long-mode bench's 10 dB band against 1.137 / FWHM, corner by corner from spec/values.csv |
 | `python3 -m howspark.bench CASE` | a pulse bench as signoff runs it (CASE short, long_low, long_high, short_high, prf or sens): tune_dac's operating point at the case's code, then uwb_pulser's transient with vtune fed through the DAC's output resistance; it reads signoff's SIGNOFF_* settings |

@@ -3,7 +3,8 @@
 tune_dac sets vtune, the varactor voltage of uwb_pulser, from a 5-bit code, and so sets the
 pulse's centre frequency. It is a block of its own beside the pulser. Its schematic is written by
 `python3 -m howspark.sizing schematics` from `howspark/sizing/dac.py` into `xschem/tune_dac.sch`;
-a test writes it again and compares. It has no layout yet (the tune_dac layout unit).
+a test writes it again and compares. Its layout is drawn by `howspark/blocks/tune_dac.py` (`make
+blocks` writes build/gds/tune_dac.gds) from the primitives' generators.
 
 ## Ports
 
@@ -89,9 +90,58 @@ and at code 31 it is 2.56 + 5 x 2.01 = 12.6 kohm against 12.58. Another test wal
 every code with the switches set by the code's bits and requires that the code's own tap, and no
 other, reaches out; a tree wired in the wrong bit order fails it.
 
+## Layout
+
+The string is four `rppd_string` columns of 8 segments side by side, each with a dummy segment
+at both ends, in one ptap ring. With 8 segments a column starts and ends on its bottom edge, so
+each column's right end joins the next column's left end in Metal2, and the taps run 0 to 32
+from left to right, tap 0 on vss and tap 32 on vdd. Below the string stand four ringed rows:
+the level-1 nmos, the level-1 pmos, and the nmos and pmos of levels 2 to 5, with the five
+inverters in the gaps of these rows. Routing is Metal1 and Metal2 only. Each tree node sits
+centred over its two inputs, so every code's path has the same wires level by level, and a test
+holds each level's joins to one length. Three things still differ between paths: a transmission
+gate's node has two Via1 and a single switch's one, taps 8, 16 and 24 also carry the jumper from
+one column to the next, and every tap's Metal2 runs the full height over the bars (the odd taps
+need it, and the even ones were given the same length).
+
+A pytest test reads the GDS before signoff runs and compares the rppd bars and MOS gates, with
+their w and l, against `howspark.sizing.dac.schematic()`, and requires every port label on metal
+in the top cell.
+
+From `signoff run signoff/pulser.toml --only drc,lvs,pex,goals`, run on the layout and configuration
+of commit 27bdfe9 just before it was committed:
+
+| figure | value |
+|---|---|
+| size | 57.78 um x 34.36 um |
+| area (the specification's goal tune_dac.area_um2) | 1985.3 um2 |
+| wiring capacitance (Magic, parasitics "c") | 429.6 fF |
+| drc (kit KLayout deck, density and antenna rules not run) | no violation |
+| lvs | 130 devices and 8 ports match |
+
+The static bench on the schematic (`python3 -m howspark.sizing.dac static` at f55ff14) and on
+the extracted netlist (`signoff sim signoff/pulser.toml static` at 27bdfe9), side by side:
+
+| figure | tt, schematic | tt, extracted | slow, schematic | slow, extracted | fast, schematic | fast, extracted |
+|---|---|---|---|---|---|---|
+| monotonic | 1 | 1 | 1 | 1 | 1 | 1 |
+| largest DNL (LSB) | 5.3e-05 | 5.3e-05 | 3.0e-04 | 2.9e-04 | 4.9e-05 | 4.9e-05 |
+| mean step (mV) | 37.50 | 37.50 | 33.75 | 33.75 | 41.25 | 41.25 |
+| output resistance at code 0 (kohm) | 3.50 | 3.50 | 5.35 | 5.35 | 2.75 | 2.75 |
+| output resistance at code 31 (kohm) | 12.58 | 12.58 | 17.59 | 17.59 | 8.92 | 8.92 |
+| supply current (uA) | 14.21 | 14.21 | 11.45 | 11.45 | 17.45 | 17.45 |
+
+In 30 mismatch samples at tt on the extracted netlist every sample is monotonic and the largest
+DNL lies between 0.0095 and 0.0182 LSB. The wiring capacitance changes no static figure, as it
+should for a DC bench, and Magic's extraction (parasitics "c") gives the wires no resistance, so
+the output resistance is the devices' alone. The pulse benches feed vtune from this extracted
+netlist's operating point.
+
 ## Not done yet
 
-- No layout, so no area, wiring capacitance or extracted figures (the tune_dac layout unit).
+- Wire resistance is not extracted (signoff's parasitics "c"), and density and antenna rules
+  were not run.
+- No LEF of tune_dac yet.
 - The output resistance at mid-scale, the largest, is not printed; by hand it is about 8 x 2.64
   = 21 kohm of string plus five switches, near 40 kohm at tt.
 - Settling is estimated above, not simulated.
