@@ -178,7 +178,7 @@ def pulse(samples, step, number):
     edges = np.concatenate([magnitude[:EDGE_POINTS], magnitude[-EDGE_POINTS:]])
     if edges.max() > LOBE_SHARE * excursion:
         raise SpillError(f"pulse {number} is not over within its period (envelope at the period's edge "
-                            f"{edges.max() / excursion:.3g} of its largest excursion)")
+                         f"{edges.max() / excursion:.3g} of its largest excursion)")
 
     return width(magnitude, step), samples.max() - samples.min(), first_lobe(samples, excursion)
 
