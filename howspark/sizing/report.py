@@ -206,17 +206,20 @@ TANK_REASONS = {
 }
 
 
-def binding_rows(path=LIMITS):
-    """(row, case, figure, min, max) of every binding row of a pulse bench without mismatch samples."""
+def spec_rows(path=LIMITS):
+    """(row, case, figure, min, max, the row's table) of every row of the locked pulser file."""
     try:
         table = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ReportError(f"{path}: cannot read the rows ({error})") from None
-    rows = []
-    for row in table.get("spec", []):
-        case, _, figure = row["figure"].partition(".")
-        if case in CASES and not row.get("stretch") and not row.get("samples"):
-            rows.append((row["name"], case, figure, row.get("min"), row.get("max")))
+    return [(row["name"], *row["figure"].partition(".")[::2], row.get("min"), row.get("max"), row)
+            for row in table.get("spec", [])]
+
+
+def binding_rows(path=LIMITS):
+    """(row, case, figure, min, max) of every binding row of a pulse bench without mismatch samples."""
+    rows = [found[:5] for found in spec_rows(path)
+            if found[1] in CASES and not found[5].get("stretch") and not found[5].get("samples")]
     if not rows:
         raise ReportError(f"{path}: no binding pulse row")
     return rows
@@ -268,14 +271,9 @@ def pulse_solver_section(results):
 
 
 def stretch_rows(path=LIMITS, case=None):
-    """(row, case, figure, min, max) of every stretch row of the short_high bench."""
+    """(row, case, figure, min, max) of every row of the short_high bench."""
     case = case or HIGH
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ReportError(f"{path}: cannot read the rows ({error})") from None
-    rows = [(row["name"], case, row["figure"].partition(".")[2], row.get("min"), row.get("max"))
-            for row in table.get("spec", []) if row["figure"].partition(".")[0] == case]
+    rows = [found[:5] for found in spec_rows(path) if found[1] == case]
     if not rows:
         raise ReportError(f"{path}: no row of the bench {case}")
     return rows
