@@ -8,12 +8,10 @@ couple each side to its 50 ohm load.
 
 from dataclasses import dataclass, replace
 
-from howspark.sizing import dac, schmitt, spike
+from howspark.sizing import schmitt, spike
 from howspark.sizing.schematics import Device, Schematic
 
 PORTS = ["vdd", "vss", "trig", "long", "vtune", "outp", "outn"]
-# vtune of the DAC's codes 0 and 31 as shares of vdd
-VTUNE_SHARE = (dac.share(0), dac.share(dac.CODES - 1))
 
 
 @dataclass(frozen=True)
