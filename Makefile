@@ -21,6 +21,9 @@ SOURCES := $(wildcard howspark/*.py howspark/*/*.py)
 
 .PHONY: all install models gds blocks netlists signoff test check-guards check-estimate clean
 
+# a target whose command failed part way is removed, so that the next make does not take it as built
+.DELETE_ON_ERROR:
+
 # cells that hold a spiral, whose extracted netlist we write ourselves
 OWN := spiral_ct
 OWN_NETLISTS := $(OWN:%=build/own/%.spice)
@@ -83,9 +86,9 @@ check-guards: $(GUARDED:%=build/gds/%.gds) $(BLOCK_GDS)
 	$(PYTHON) -m howspark.checks.guards $^
 
 # the pulse benches' FFT peaks and long-mode bands against equation (3) and the Gaussian
-# envelope, corner by corner, from the last signoff run of the pulser
+# envelope, corner by corner, from the last signoff run of the pulser and the netlists it simulated
 check-estimate:
-	$(PYTHON) -m howspark.checks.estimate build/signoff/pulser/spec/values.csv --netlist build/spice/uwb_pulser.spice
+	$(PYTHON) -m howspark.checks.estimate build/signoff/pulser/spec/values.csv
 
 test: all
 	$(PYTHON) -m pytest -q

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 from scipy.signal import hilbert
 
-from howspark.sim import print_figures
+from howspark import netlist
+from howspark.sim import SimError, print_figures, read as read_text
 
 # The deck writes its waveform with wrdata after `set wr_vecnames`, which gives a header line of
 # names and then a time column before every vector. The vectors come in this order: the two
@@ -22,6 +23,8 @@ SUPPLY = "isup"
 COLLECTOR = "c_"
 EMITTER = "e_"
 
+CELL = "uwb_pulser"
+NPN = "npn13G2"
 PERIOD_NS = 10.0
 PERIODS = 16
 STEP_PS = 1.0
@@ -129,6 +132,32 @@ def arrange(vectors):
         raise AnalysisError(f"the vectors are {' '.join(names)}, not {expected}")
     npn = {name[len(COLLECTOR):]: (vectors[name], vectors[emitter]) for name, emitter in zip(devices, emitters)}
     return vectors[OUTPUTS[0]] - vectors[OUTPUTS[1]], vectors[SUPPLY], npn
+
+
+def netlist_devices(path, cell=CELL):
+    """Names of the npn13G2 in cell of a netlist, as the deck's vectors spell them (XQ5 gives q5)."""
+    try:
+        text = read_text(Path(path))
+        found = netlist.flat_devices(text, cell, NPN, str(path))
+    except (SimError, netlist.NetlistError) as error:
+        raise AnalysisError(str(error)) from None
+    if not found:
+        raise AnalysisError(f"{path}: .subckt {cell} holds no {NPN}")
+    return [device.device for device in found]
+
+
+def check_devices(npn, devices):
+    """Refuse a file that lacks a device of the netlist, or holds one that the netlist lacks."""
+    devices = [name.lower() for name in devices]
+    if not devices:
+        raise AnalysisError(f"no {NPN} named to check the file's columns against")
+    missing = [name for name in devices if name not in npn]
+    if missing:
+        raise AnalysisError(f"no {COLLECTOR}/{EMITTER} columns of {', '.join(missing)}, which the netlist "
+                            f"holds, so vce_max_v would leave them out")
+    extra = [name for name in npn if name not in devices]
+    if extra:
+        raise AnalysisError(f"columns of {', '.join(extra)}, which is no {NPN} of the netlist")
 
 
 def window(time, period_ns, periods):
@@ -266,13 +295,15 @@ def spectrum(samples, periods, period_ns):
             **{f"{name}_margin_db": margin_db(frequency, level, name) for name in MASKS}}
 
 
-def analyse(path, vdd, period_ns=PERIOD_NS, periods=PERIODS):
-    """{figure: value} of a pulse bench's wrdata file at supply vdd (V)."""
+def analyse(path, vdd, period_ns=PERIOD_NS, periods=PERIODS, *, devices):
+    """{figure: value} of a pulse bench's wrdata file at supply vdd (V); devices names every
+    npn13G2 of the netlist, each of which the file must hold."""
     try:
         if not (math.isfinite(vdd) and vdd > 0):
             raise AnalysisError(f"vdd = {vdd} V")
         time, vectors = read(path)
         output, supply, npn = arrange(vectors)
+        check_devices(npn, devices)
         grid, points = window(time, period_ns, periods)
         output = np.interp(grid, time, output)
 
@@ -310,11 +341,15 @@ def main(argv=None):
                                      description="Print the pulse figures of a pulse bench's wrdata file.")
     parser.add_argument("file", type=Path, help="wrdata file with the columns " + " ".join(COLUMNS))
     parser.add_argument("--vdd", type=float, required=True, help="supply voltage of the run, in V")
+    parser.add_argument("--netlist", type=Path, required=True,
+                        help=f"the netlist that the deck simulated, whose {NPN} devices the file must hold")
+    parser.add_argument("--cell", default=CELL, help="the cell of the netlist that holds them (default %(default)s)")
     parser.add_argument("--period-ns", type=float, default=PERIOD_NS, help="trigger period (default %(default)s)")
     parser.add_argument("--periods", type=int, default=PERIODS,
                         help="periods analysed, the last of the record (default %(default)s)")
     args = parser.parse_args(argv)
-    return print_figures("analysis", lambda: analyse(args.file, args.vdd, args.period_ns, args.periods),
+    return print_figures("analysis", lambda: analyse(args.file, args.vdd, args.period_ns, args.periods,
+                                                     devices=netlist_devices(args.netlist, args.cell)),
                          AnalysisError)
 
 

@@ -7,8 +7,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from howspark import analysis, sim
-from howspark.sizing import dac, pulse, tank
+from howspark import analysis, sim, tankcap
+from howspark.sizing import dac, pulse
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pulser.limits.toml"
@@ -37,6 +37,13 @@ def settings(environ=os.environ):
     if missing:
         raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench as a command")
     found = {name: environ[name] for name in SETTINGS}
+    folder = Path(found["SIGNOFF_DIR"])
+    if not folder.exists():
+        raise BenchError(f"SIGNOFF_DIR = {folder}: no such folder")
+    if not folder.is_dir():
+        raise BenchError(f"SIGNOFF_DIR = {folder}: not a folder")
+    if not os.access(folder, os.W_OK | os.X_OK):
+        raise BenchError(f"SIGNOFF_DIR = {folder}: not writable")
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(found[name]).is_file():
             raise BenchError(f"{name} = {found[name]}: no such file")
@@ -49,6 +56,14 @@ def settings(environ=os.environ):
     found["vdd"] = vdd
     found["sample"] = bool(environ.get("SIGNOFF_SEED"))
     return found
+
+
+def write(path, text):
+    try:
+        path.write_text(text)
+    except OSError as error:
+        raise BenchError(f"{path}: cannot write ({error.strerror})") from None
+    return path
 
 
 def limits(names, path=LIMITS):
@@ -80,8 +95,7 @@ def converter(case, found, head, netlist):
     """tune_dac's output, output resistance and supply current at the case's code."""
     _, code = pulse.CASES[case]
     folder = Path(found["SIGNOFF_DIR"])
-    deck = folder / f"dac_{case}.sp"
-    deck.write_text(dac.operating_deck(code))
+    deck = write(folder / f"dac_{case}.sp", dac.operating_deck(code))
     printed = sim.run(deck, [netlist], folder / f"dac_{case}", found["SIGNOFF_CORNER"], head=head)
     for name in ("dac_out_v", "dac_rout_kohm", "dac_supply_ua"):
         if name not in printed:
@@ -92,11 +106,13 @@ def converter(case, found, head, netlist):
 def transient(case, found, head, netlist, converted, label, period_ns=pulse.PERIOD_NS, sine_mv=None):
     """The analysis figures of one transient of uwb_pulser with vtune fed through the DAC's Thevenin equivalent."""
     folder = Path(found["SIGNOFF_DIR"])
-    deck = folder / f"{label}.sp"
-    deck.write_text(pulse.deck(case, feed=(converted["dac_out_v"], converted["dac_rout_kohm"] * 1e3),
-                               period_ns=period_ns, sine_mv=sine_mv))
-    sim.run(deck, [netlist], folder / label, found["SIGNOFF_CORNER"], timeout=3600, head=head)
-    return analysis.analyse(folder / label / "pulse.dat", found["vdd"], period_ns, pulse.RECORDED)
+    deck = write(folder / f"{label}.sp",
+                 pulse.deck(case, feed=(converted["dac_out_v"], converted["dac_rout_kohm"] * 1e3),
+                            period_ns=period_ns, sine_mv=sine_mv))
+    sim.run(deck, [netlist], folder / label, found["SIGNOFF_CORNER"], timeout=3600, head=head,
+            outputs=[pulse.WAVEFORM])
+    return analysis.analyse(folder / label / pulse.WAVEFORM, found["vdd"], period_ns, pulse.RECORDED,
+                            devices=analysis.netlist_devices(netlist))
 
 
 def run(case, environ=os.environ):
@@ -107,8 +123,6 @@ def run(case, environ=os.environ):
     head = sim.read(Path(found["SIGNOFF_HEADER"]))
     netlist = Path(found["SIGNOFF_NETLIST"])
     folder = Path(found["SIGNOFF_DIR"])
-    corner = found["SIGNOFF_CORNER"]
-    _, code = pulse.CASES[case]
 
     converted = converter(case, found, head, netlist)
     try:
@@ -125,13 +139,16 @@ def run(case, environ=os.environ):
 
     # The estimate check reads the tank's capacitance at the corners; a mismatch sample has no row for it.
     if not found["sample"]:
-        try:
-            estimate, _ = tank.estimate(folder / "tank", corner, code, TAIL_PEAK_A,
-                                        level=converted["dac_out_v"])
-        except tank.TankError as error:
-            raise BenchError(str(error)) from None
-        figures["tank_cap_ff"] = (estimate.varactor / 2 + estimate.cpara) * 1e15
+        figures["tank_cap_ff"] = tank_cap(netlist, folder / "tank", head, converted["dac_out_v"]).total * 1e15
     return figures
+
+
+def tank_cap(netlist, folder, head, vtune):
+    """The tank's C1 C2 / (C1 + C2) + Cpara from the netlist's own instances at the spike's peak and vtune."""
+    try:
+        return tankcap.measure(netlist, folder, head=head, vtune=vtune, tail_current=TAIL_PEAK_A)
+    except tankcap.TankCapError as error:
+        raise BenchError(str(error)) from None
 
 
 def passes(case, found, head, netlist, converted, rows, label, **trigger):

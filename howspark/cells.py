@@ -141,9 +141,7 @@ def build(name, folder):
     layout = gen.new_layout()
     cell = CELLS[name](layout)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.gds"
-    layout.write(str(path), cell_for_top(layout, cell))
-    return path
+    return write_gds(layout, cell, folder / f"{name}.gds")
 
 
 def cell_for_top(layout, cell):
@@ -153,6 +151,26 @@ def cell_for_top(layout, cell):
     options.select_cell(cell.cell_index())
     return options
 
+
+def write_gds(layout, cell, path):
+    """Write cell and its children to path, which holds either the whole file or what it held before."""
+    path = Path(path)
+    options = cell_for_top(layout, cell)
+    options.format = "GDS2"
+    data = layout.write_bytes(options)
+
+    # KLayout's own writer reports no error when its last block fails to reach the disk, and
+    # leaves a cut file. We write the bytes ourselves under another name and rename it, so that a
+    # full disk or a file size limit leaves no partial GDS for make to take as built.
+    partial = path.with_name(f".{path.stem}.partial{path.suffix}")
+    try:
+        with open(partial, "wb") as stream:
+            stream.write(data)
+        partial.replace(path)
+    except OSError as error:
+        partial.unlink(missing_ok=True)
+        raise OSError(f"cannot write {path}: {error.strerror}") from None
+    return path
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m howspark.cells", description="Write test-cell GDS files.")
@@ -167,7 +185,7 @@ def main(argv=None):
         print(f"cells: {error}", file=sys.stderr)
         return 1
     except OSError as error:
-        print(f"cells: {error.filename}: {error.strerror}", file=sys.stderr)
+        print(f"cells: {error.filename}: {error.strerror}" if error.filename else f"cells: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -1,6 +1,7 @@
 """Runs one bench deck in ngspice at a locked corner and reads the figures it prints."""
 
 import argparse
+import errno
 import math
 import os
 import re
@@ -52,15 +53,16 @@ def header(entry, models):
     return "\n".join(lines)
 
 
-def run(deck, netlists, folder, corner_name="tt", timeout=300, head=None):
+def run(deck, netlists, folder, corner_name="tt", timeout=300, head=None, outputs=()):
     """Run deck with the cells' netlists at one corner in its own folder; returns {figure: value}.
 
     head, when given, is the model header to use in place of the locked corner's (signoff's own
-    header for a command bench, which carries the sample's mismatch and seed).
+    header for a command bench, which carries the sample's mismatch and seed). outputs are the
+    files that the deck writes into the folder, such as a wrdata file.
 
     Every figure is an 'name = value' line that the deck prints. A deck that fails, times out,
-    has a line that ngspice ignored or prints no figure raises SimError, and so does a figure
-    printed twice or as nan.
+    has a line that ngspice ignored, prints no figure or leaves out one of its outputs raises
+    SimError, and so does a figure printed twice or as nan.
     """
     deck, folder = Path(deck), Path(folder)
     try:
@@ -72,15 +74,28 @@ def run(deck, netlists, folder, corner_name="tt", timeout=300, head=None):
             raise SimError(f"{path}: no such file")
     kit_ngspice = pdk.path("ngspice")
     entry = corner(corner_name) if head is None else None
+    text = read(deck)
+    complete(text, deck)
 
-    folder.mkdir(parents=True, exist_ok=True)
     init = read(kit_ngspice / ".spiceinit")
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     parts = [header(entry, kit_ngspice / "models") if head is None else head]
     parts += [f".include {Path(path).resolve()}" for path in netlists]
-    parts.append(read(deck))
+    parts.append(text)
     run_deck = folder / "run.sp"
-    run_deck.write_text("\n".join(parts) + "\n")
+    prepare(folder)
+    try:
+        (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+        run_deck.write_text("\n".join(parts) + "\n")
+    except OSError as error:
+        raise SimError(f"{folder}: cannot write the run's deck ({error.strerror})") from None
+
+    # An output left by an earlier run in the same folder would be read as this run's.
+    outputs = [folder / name for name in outputs]
+    for path in outputs:
+        try:
+            path.unlink(missing_ok=True)
+        except OSError as error:
+            raise SimError(f"{path}: cannot remove the earlier run's output ({error.strerror})") from None
 
     env = dict(os.environ, PDK_ROOT=str(pdk.root.parent), PDK=pdk.name, OMP_NUM_THREADS="1")
     if shutil.which("ngspice") is None:
@@ -91,7 +106,10 @@ def run(deck, netlists, folder, corner_name="tt", timeout=300, head=None):
     except subprocess.TimeoutExpired:
         raise SimError(f"{run_deck}: ngspice did not finish in {timeout} s") from None
     log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
+    try:
+        (folder / "run.log").write_text(log)
+    except OSError as error:
+        raise SimError(f"{folder / 'run.log'}: cannot write ({error.strerror})") from None
     if result.returncode != 0:
         raise SimError(f"{run_deck}: ngspice exited with {result.returncode}; see {folder / 'run.log'}")
 
@@ -104,7 +122,44 @@ def run(deck, netlists, folder, corner_name="tt", timeout=300, head=None):
     errors = [line.strip() for line in log.splitlines() if ERROR.match(line)]
     if errors:
         raise SimError(f"{run_deck}: {errors[0]}; see {folder / 'run.log'}")
+
+    missing = [path.name for path in outputs if not path.is_file()]
+    if missing:
+        raise SimError(f"{run_deck}: ngspice wrote no {', '.join(missing)} in this run; see {folder / 'run.log'}")
     return figures(log, run_deck)
+
+
+def prepare(folder):
+    """Make the run folder, or say plainly why it cannot be one."""
+    folder = Path(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except FileExistsError:
+        raise SimError(f"{folder}: cannot be the run folder (a file of that name is in the way)") from None
+    except OSError as error:
+        raise SimError(f"{folder}: cannot be the run folder ({error.strerror})") from None
+    if not os.access(folder, os.W_OK | os.X_OK):
+        raise SimError(f"{folder}: cannot be the run folder (not writable)")
+    return folder
+
+
+def complete(text, source):
+    """Refuse a deck that stops early: its .control blocks must close and its last line be .end."""
+    statements = [line.strip().lower() for line in text.splitlines()
+                  if line.strip() and not line.lstrip().startswith("*")]
+    depth = 0
+    for statement in statements:
+        word = statement.split()[0]
+        if word == ".control":
+            depth += 1
+        elif word == ".endc":
+            depth -= 1
+            if depth < 0:
+                raise SimError(f"{source}: .endc without .control")
+    if depth:
+        raise SimError(f"{source}: a .control block has no .endc; the deck looks cut short")
+    if not statements or statements[-1].split()[0] != ".end":
+        raise SimError(f"{source}: the deck does not end with .end; it looks cut short")
 
 
 def read(path):
@@ -159,8 +214,24 @@ def print_figures(prefix, compute, errors):
     except errors as error:
         print(f"{prefix}: error: {error}", file=sys.stderr)
         return 2
-    for name, value in found.items():
-        print(f"{name} = {value:g}")
+    return emit(prefix, [f"{name} = {value:g}" for name, value in found.items()])
+
+
+def emit(prefix, lines):
+    """Write lines to stdout; 0, or 2 with an error on stderr when stdout cannot take them."""
+    try:
+        for line in lines:
+            print(line)
+        sys.stdout.flush()
+    except OSError as error:
+        # Point stdout at /dev/null so that the interpreter's last flush does not fail again.
+        try:
+            os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
+        except (OSError, ValueError):
+            pass
+        reason = error.strerror or errno.errorcode.get(error.errno, str(error))
+        print(f"{prefix}: error: cannot write to standard output ({reason})", file=sys.stderr)
+        return 2
     return 0
 
 

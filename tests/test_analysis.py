@@ -10,6 +10,7 @@ import pytest
 from howspark import analysis, sim
 from howspark.sizing.schematics import ROOT
 
+ONE_NPN = ROOT / "tests" / "cases" / "analysis_one_npn.spice"
 PERIOD = 10e-9
 SETTLING = 1
 COUNT = 16
@@ -73,7 +74,8 @@ def time():
 
 
 def run(tmp_path, time, output, vdd=VDD, **vectors):
-    return analysis.analyse(write(tmp_path / "pulse.dat", time, output, **vectors), vdd)
+    devices = list(vectors.get("npn") or ["q1"])
+    return analysis.analyse(write(tmp_path / "pulse.dat", time, output, **vectors), vdd, devices=devices)
 
 
 def half_width_ghz(fwhm, drop_db):
@@ -360,13 +362,13 @@ def test_period_and_count(tmp_path):
     output = train(time, lambda tau, k: burst(tau + CENTRE - 2.5e-9, 300e-12, 7e9), period)
     current = supply_current(time, 2e-3, 0, 1e-12, 2e-3, period)
     path = write(tmp_path / "fast.dat", time, output, supply=current)
-    found = analysis.analyse(path, VDD, period_ns=5, periods=count)
+    found = analysis.analyse(path, VDD, period_ns=5, periods=count, devices=["q1"])
     assert found["fwhm_max_ps"] == pytest.approx(300, rel=0.01)
     assert found["peak_ghz"] == pytest.approx(7.0, abs=1e-9)
     assert found["power_mw"] == pytest.approx(2.4, rel=1e-6)
     assert found["energy_pj"] == pytest.approx(12.0, rel=1e-6)
     with pytest.raises(analysis.AnalysisError, match="shorter than 16 periods of 10 ns"):
-        analysis.analyse(path, VDD)
+        analysis.analyse(path, VDD, devices=["q1"])
 
 
 # a file that ngspice writes
@@ -396,7 +398,7 @@ def test_file_written_by_ngspice(tmp_path):
     (tmp_path / "deck.sp").write_text(NGSPICE_DECK)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
-    found = analysis.analyse(tmp_path / "pulse.dat", VDD)
+    found = analysis.analyse(tmp_path / "pulse.dat", VDD, devices=["q1"])
     half = half_width_ghz(300e-12, 10)
     assert found["fwhm_max_ps"] == pytest.approx(300, rel=0.01)
     assert found["band_low_ghz"] == pytest.approx(7 - half, abs=0.01)
@@ -415,11 +417,11 @@ def command(*arguments):
 
 def test_command_line_prints_the_figures(tmp_path, time):
     path = write(tmp_path / "pulse.dat", time, train(time, lambda tau, k: lobes(tau)))
-    result = command(path, "--vdd", VDD)
+    result = command(path, "--vdd", VDD, "--netlist", ONE_NPN)
     assert result.returncode == 0, result.stderr
     printed = sim.figures(result.stdout)
     assert list(printed) == list(analysis.FIGURES)
-    expected = analysis.analyse(path, VDD)
+    expected = analysis.analyse(path, VDD, devices=["q1"])
     for name, value in printed.items():
         assert value == pytest.approx(expected[name], rel=1e-5)
 
@@ -516,7 +518,7 @@ def bad_file(tmp_path, time, change):
 @pytest.mark.parametrize("change, message", BAD_FILES, ids=BAD_NAMES)
 def test_bad_file_fails(tmp_path, time, capsys, change, message):
     path = bad_file(tmp_path, time, change)
-    assert analysis.main([str(path), "--vdd", str(VDD)]) != 0
+    assert analysis.main([str(path), "--vdd", str(VDD), "--netlist", str(ONE_NPN)]) != 0
     out, error = capsys.readouterr()
     assert out == ""
     assert len(error.strip().splitlines()) == 1
@@ -529,7 +531,7 @@ def test_bad_file_fails(tmp_path, time, capsys, change, message):
                          ids=["missing", "empty", "garbled"])
 def test_bad_file_fails_from_the_command_line(tmp_path, time, change, message):
     path = bad_file(tmp_path, time, change)
-    result = command(path, "--vdd", VDD)
+    result = command(path, "--vdd", VDD, "--netlist", ONE_NPN)
     assert result.returncode != 0
     assert result.stdout == ""
     assert len(result.stderr.strip().splitlines()) == 1
@@ -556,7 +558,7 @@ def test_unusable_waveform_fails(tmp_path, time, capsys, case, message):
     elif case == "drawn":
         supply = np.full_like(time, -3e-3)
     path = write(tmp_path / "pulse.dat", time, output, supply=supply)
-    assert analysis.main([str(path), "--vdd", str(VDD)]) != 0
+    assert analysis.main([str(path), "--vdd", str(VDD), "--netlist", str(ONE_NPN)]) != 0
     out, error = capsys.readouterr()
     assert out == ""
     assert f"{path}: " in error
@@ -567,4 +569,80 @@ def test_unusable_waveform_fails(tmp_path, time, capsys, case, message):
 def test_bad_supply_voltage_fails(tmp_path, time, vdd):
     path = write(tmp_path / "pulse.dat", time, train(time, lambda tau, k: lobes(tau)))
     with pytest.raises(analysis.AnalysisError, match="vdd"):
-        analysis.analyse(path, vdd)
+        analysis.analyse(path, vdd, devices=["q1"])
+
+
+# the npn13G2 columns against the netlist
+
+TWO_NPN = ROOT / "tests" / "cases" / "analysis_two_npn.spice"
+
+
+def two_npn(time, higher):
+    """Collectors of q1 and q2, the one named higher reaching 1.268 V and the other 1.028 V."""
+    other = "q2" if higher == "q1" else "q1"
+    return {higher: (bump(time, 100e-9, 1.268), np.zeros_like(time)),
+            other: (bump(time, 100e-9, 1.028), np.zeros_like(time))}
+
+
+def test_netlist_devices_are_read():
+    assert analysis.netlist_devices(ONE_NPN) == ["q1"]
+    assert analysis.netlist_devices(TWO_NPN) == ["q1", "q2"]
+
+
+@pytest.mark.parametrize("higher", ["q1", "q2"])
+def test_both_devices_give_the_larger_vce(tmp_path, time, higher):
+    found = run(tmp_path, time, train(time, lambda tau, k: lobes(tau)), npn=two_npn(time, higher))
+    assert found["vce_max_v"] == pytest.approx(1.268, abs=0.002)
+
+
+@pytest.mark.parametrize("higher", ["q1", "q2"])
+def test_file_without_a_device_of_the_netlist_fails(tmp_path, time, capsys, higher):
+    # the file keeps only the lower device, which alone would read 1.028 V
+    npn = two_npn(time, higher)
+    del npn[higher]
+    path = write(tmp_path / "pulse.dat", time, train(time, lambda tau, k: lobes(tau)), npn=npn)
+    assert analysis.main([str(path), "--vdd", str(VDD), "--netlist", str(TWO_NPN)]) == 2
+    out, error = capsys.readouterr()
+    assert out == ""
+    assert f"no c_/e_ columns of {higher}, which the netlist holds" in error
+
+
+def test_file_with_a_device_the_netlist_lacks_fails(tmp_path, time):
+    path = write(tmp_path / "pulse.dat", time, train(time, lambda tau, k: lobes(tau)), npn=two_npn(time, "q1"))
+    with pytest.raises(analysis.AnalysisError, match="columns of q2, which is no npn13G2 of the netlist"):
+        analysis.analyse(path, VDD, devices=["q1"])
+    with pytest.raises(analysis.AnalysisError, match="no npn13G2 named"):
+        analysis.analyse(path, VDD, devices=[])
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read (No such file or directory)"),
+    ("* nothing\n", "no .subckt uwb_pulser"),
+    (".subckt uwb_pulser a b\nXQ1 a b 0 0 npn13G2\n", "has no .ends"),
+    (".subckt uwb_pulser a b\nR1 a b 1k\n.ends\n", "holds no npn13G2"),
+    (".subckt uwb_pulser a b\nXQ1 npn13G2\n.ends\n", "names no nets"),
+], ids=["missing", "no cell", "cut", "no npn", "garbled"])
+def test_bad_netlist_fails(tmp_path, time, capsys, text, message):
+    path = write(tmp_path / "pulse.dat", time, train(time, lambda tau, k: lobes(tau)))
+    netlist = tmp_path / "cells.spice"
+    if text is not None:
+        netlist.write_text(text)
+    assert analysis.main([str(path), "--vdd", str(VDD), "--netlist", str(netlist)]) == 2
+    out, error = capsys.readouterr()
+    assert out == ""
+    assert message in error
+
+
+def test_npn_inside_a_subcircuit_fails():
+    with pytest.raises(analysis.AnalysisError, match="XP of uwb_pulser holds npn13G2 devices inside .subckt pair"):
+        analysis.netlist_devices(ROOT / "tests" / "cases" / "analysis_nested_npn.spice")
+
+
+def test_stdout_that_cannot_be_written_fails(tmp_path, time):
+    path = write(tmp_path / "pulse.dat", time, train(time, lambda tau, k: lobes(tau)))
+    with open("/dev/full", "w") as full:
+        result = subprocess.run([sys.executable, "-m", "howspark.analysis", str(path), "--vdd", str(VDD),
+                                 "--netlist", str(ONE_NPN)], cwd=ROOT, stdout=full, stderr=subprocess.PIPE,
+                                text=True, timeout=120)
+    assert result.returncode == 2
+    assert result.stderr.strip() == "analysis: error: cannot write to standard output (No space left on device)"

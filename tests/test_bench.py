@@ -2,10 +2,14 @@
 sensitivity searches, with the simulations stood in for."""
 
 import math
+from pathlib import Path
 
 import pytest
 
-from howspark import bench
+from conftest import python, python_into_full_stdout
+from howspark import bench, sim
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def environ(tmp_path, **changes):
@@ -141,3 +145,87 @@ def test_sens_missed_at_the_strongest_fails(stood_in):
 def test_unknown_case_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="no pulse case"):
         bench.run("nokit", environ(tmp_path))
+
+
+# signoff's run folder, stale waveforms and stdout
+
+@pytest.mark.parametrize("kind, message", [("missing", "no such folder"), ("file", "not a folder")])
+def test_run_folder_that_cannot_serve_fails(tmp_path, kind, message):
+    folder = tmp_path / "run"
+    if kind == "file":
+        folder.write_text("kept\n")
+    settings = environ(tmp_path, SIGNOFF_DIR=str(folder))
+    with pytest.raises(bench.BenchError, match=f"SIGNOFF_DIR = {folder}: {message}"):
+        bench.settings(settings)
+    result = python("-m", "howspark.bench", "short", env=settings)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.strip() == f"bench: error: SIGNOFF_DIR = {folder}: {message}"
+    if kind == "file":
+        assert folder.read_text() == "kept\n"
+
+
+def test_run_folder_without_write_permission_fails(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    settings = environ(tmp_path, SIGNOFF_DIR=str(folder))
+    folder.chmod(0o555)
+    result = python("-m", "howspark.bench", "short", env=settings, privileged=False)
+    assert result.returncode == 2
+    assert result.stderr.strip() == f"bench: error: SIGNOFF_DIR = {folder}: not writable"
+
+
+def test_stale_waveform_fails_the_transient(tmp_path, monkeypatch):
+    from test_pulse import stand_in
+
+    from howspark.sizing import pulse
+
+    settings = bench.settings(environ(tmp_path, SIGNOFF_NETLIST=str(ROOT / "build" / "spice" / "uwb_pulser.spice")))
+    converted = {"dac_out_v": 0.0, "dac_rout_kohm": 3.5, "dac_supply_ua": 14}
+    head = "* tt\n.param vdd=1.2\n"
+    netlist = Path(settings["SIGNOFF_NETLIST"])
+    monkeypatch.setattr(pulse, "deck", lambda *args, **kwargs: stand_in())
+    found = bench.transient("short", settings, head, netlist, converted, "pulse")
+    assert found["peak_ghz"] == pytest.approx(7, abs=1e-9)
+    monkeypatch.setattr(pulse, "deck", lambda *args, **kwargs: stand_in(write=False))
+    with pytest.raises(sim.SimError, match=f"ngspice wrote no {pulse.WAVEFORM} in this run"):
+        bench.transient("short", settings, head, netlist, converted, "pulse")
+
+
+def test_stdout_that_cannot_be_written_fails():
+    script = ("import sys; from howspark import bench; "
+              "bench.run = lambda case, environ=None: {'vpp_min_mv': 412.0}; sys.exit(bench.main(['short']))")
+    result = python_into_full_stdout("-c", script)
+    assert result.returncode == 2
+    assert result.stderr.strip() == "bench: error: cannot write to standard output (No space left on device)"
+
+
+# the tank figure that the estimate check reads, against a hand calculation at tt and code 0
+
+def test_tank_cap_by_hand_at_tt_and_code_0(tmp_path):
+    from howspark import models, spiral
+    from howspark.kit import kit
+    from howspark.sizing import pulser, tank
+
+    netlist = ROOT / "build" / "spice" / "uwb_pulser.spice"
+    head = sim.header(sim.corner("tt"), kit().path("ngspice") / "models")
+    figure = bench.tank_cap(netlist, tmp_path / "bench", head, 0.0).total
+
+    # The sizing's own operating-point deck gives the varactor and the pair's junctions (at tt and
+    # vtune 0: 430.7 fF a varactor, Cbe 34.7 and 69.3 fF, Cbc 1.6 and 3.2 fF). The output
+    # capacitor is 9 um square into 50 ohm (about 121 fF, 111 fF loaded) and the spiral's shunt
+    # branch puts 26.3 fF at each end. Each side's capacitance goes in series with the other's,
+    # which for two nearly equal sides is a quarter of their sum; the Cbc lie across the tank.
+    _, found = tank.estimate(tmp_path / "sizing", "tt", 0, bench.TAIL_PEAK_A, level=0.0)
+    side = pulser.CHOSEN.output_cap * 1e-6
+    output = models.cmim("typ").capacitance(side, side)
+    loaded = output / (1 + (2 * math.pi * 8e9 * 50 * output) ** 2)
+    width, space, diameter, turns = pulser.CHOSEN.spiral
+    end_a, _, end_b = spiral.shunt_capacitance(width * 1e-6, space * 1e-6, diameter * 1e-6, turns)
+    by_hand = (found["varactor_ff"] * 1e-15 / 2
+               + (found["cbe5_ff"] + found["cbe6_ff"]) * 1e-15 / 4
+               + (found["cbc5_ff"] + found["cbc6_ff"]) * 1e-15
+               + loaded / 2
+               + (end_a + end_b) / 4)
+    assert 300e-15 < by_hand < 330e-15
+    assert figure == pytest.approx(by_hand, rel=0.02)

@@ -281,10 +281,14 @@ def test_other_netlist_figures_are_ignored(tmp_path, capsys):
     assert code == 0, out
 
 
+VARACTORS = ("XMVA ta vtf ta ta sg13_lv_pmos w=2u l=0.2u ng=1 m=58 rfmode=1\n"
+             "XMVB tb vtf tb tb sg13_lv_pmos w=2u l=0.2u ng=1 m=58 rfmode=1\n")
+
+
 def test_netlist_sizes_in_exponents(tmp_path, capsys):
     netlist = tmp_path / "uwb_pulser.spice"
     netlist.write_text(".subckt uwb_pulser vdd vss\n"
-                       "XL1 ta vdd tb vss inductor3 w=8e-6 s=3e-6 d=161e-6 nr_r=2\n.ends\n")
+                       "XL1 ta vdd tb vss inductor3 w=8e-6 s=3e-6 d=161e-6 nr_r=2\n" + VARACTORS + ".ends\n")
     code, out, _ = run(capsys, write(tmp_path, design()), netlist=netlist)
     assert code == 0, out
     assert "L1 + L2 = 1.491 nH from XL1 (w=8e-6 s=3e-6 d=161e-6 nr_r=2)" in out
@@ -492,3 +496,127 @@ def test_bad_arguments(capsys):
         estimate.main(["values.csv", "--kind", "layout"])
     assert stop.value.code == 2
     assert "--kind" in capsys.readouterr().err
+
+
+# the varactors of the simulated netlist against the sizing's
+
+@pytest.mark.parametrize("change, seen", [
+    (("rfmode=1", "rfmode=0"), "LA: 58 fingers of sg13_lv_pmos 2000 nm by 200 nm, rfmode=0"),
+    ((" rfmode=1", ""), "rfmode=0"),
+    (("m=58", "m=57"), "LA: 57 fingers"),
+    (("l=0.2u", "l=0.13u"), "by 130 nm"),
+    (("sg13_lv_pmos", "sg13_hv_pmos"), "of sg13_hv_pmos"),
+    (("XMVA ta vtf ta ta", "XMVA tb vtf tb tb"), "LB: 116 fingers"),
+], ids=["rfmode 0", "rfmode dropped", "a finger less", "shorter gates", "thick oxide", "both on one side"])
+def test_varactors_unlike_the_sizing_fail(change, seen, tmp_path, capsys):
+    old, new = change
+    netlist = netlist_from(tmp_path, NETLIST.read_text().replace(old, new, 1))
+    code, out, err = run(capsys, write(tmp_path, design()), netlist=netlist)
+    assert code == 2, out + err
+    assert f"{netlist}: the varactors differ from the sizing's" in err
+    assert seen in err
+    assert "PASS" not in out
+
+
+def test_varactors_split_into_instances_pass(tmp_path, capsys):
+    # 58 fingers a side as ng = 2 times 29, and as two instances of 29
+    text = NETLIST.read_text().replace("w=2u l=0.2u ng=1 m=58 rfmode=1\nXMVB",
+                                       "w=4u l=0.2u ng=2 m=29 rfmode=1\nXMVB")
+    text = text.replace("XMVB tb vtf tb tb sg13_lv_pmos w=2u l=0.2u ng=1 m=58 rfmode=1",
+                        "XMVB tb vtf tb tb sg13_lv_pmos w=2u l=0.2u ng=1 m=29 rfmode=1\n"
+                        "XMVC tb vtf tb tb sg13_lv_pmos w=2u l=0.2u ng=1 m=29 rfmode=1")
+    netlist = netlist_from(tmp_path, text)
+    code, out, err = run(capsys, write(tmp_path, design()), netlist=netlist)
+    assert code == 0, out + err
+
+
+def test_netlist_without_varactors_fails(tmp_path, capsys):
+    text = "\n".join(line for line in NETLIST.read_text().splitlines() if not line.startswith("XMV"))
+    netlist = netlist_from(tmp_path, text)
+    expect_error(capsys, write(tmp_path, design()), f"{netlist}: no MOS varactor on ta or tb", netlist=netlist)
+
+
+def test_values_older_than_the_netlist_fail(tmp_path, capsys):
+    import os
+
+    netlist = netlist_from(tmp_path, NETLIST.read_text())
+    values = write(tmp_path, design())
+    stamp = netlist.stat().st_mtime
+    os.utime(values, (stamp - 1, stamp - 1))
+    expect_error(capsys, values, f"{values} is older than {netlist}", netlist=netlist)
+    os.utime(values, (stamp + 1, stamp + 1))
+    code, out, err = run(capsys, values, netlist=netlist)
+    assert code == 0, out + err
+
+
+# the netlists that signoff wrote beside values.csv
+
+def signoff_folder(tmp_path, text=None, skip=()):
+    """values.csv with a cells.spice for every bench and corner, as signoff leaves them."""
+    folder = tmp_path / "spec"
+    folder.mkdir()
+    for bench, corners in BENCHES.items():
+        for corner in corners:
+            if (bench, corner) in skip:
+                continue
+            (folder / bench / corner).mkdir(parents=True)
+            (folder / bench / corner / "cells.spice").write_text(text or NETLIST.read_text())
+    return write(folder, design())
+
+
+def test_netlists_of_the_signoff_run_are_read(tmp_path, capsys):
+    values = signoff_folder(tmp_path)
+    assert estimate.main([str(values)]) == 0
+    out = capsys.readouterr().out
+    assert out.splitlines()[0].startswith("estimate: L1 + L2 = 1.491 nH from XL1 (w=8u s=3u d=161u nr_r=2) in "
+                                          "10 netlists of signoff's run")
+    assert out.splitlines()[-1] == "estimate: PASS"
+
+
+def test_netlist_missing_from_the_signoff_run_fails(tmp_path, capsys):
+    values = signoff_folder(tmp_path, skip={("long_high", "slow")})
+    assert estimate.main([str(values)]) == 2
+    err = capsys.readouterr().err
+    assert f"{values.parent / 'long_high' / 'slow' / 'cells.spice'}: no such file" in err
+
+
+def test_one_netlist_of_the_run_with_rfmode_0_fails(tmp_path, capsys):
+    values = signoff_folder(tmp_path)
+    bad = values.parent / "long_low" / "fast" / "cells.spice"
+    bad.write_text(NETLIST.read_text().replace("rfmode=1", "rfmode=0"))
+    import os
+    os.utime(values)
+    assert estimate.main([str(values)]) == 2
+    err = capsys.readouterr().err
+    assert f"{bad}: the varactors differ from the sizing's" in err
+    assert err.count("the varactors differ") == 1
+
+
+def test_each_point_uses_its_own_netlist(tmp_path, capsys):
+    # a larger spiral in one corner's netlist moves only that corner's peak estimate
+    values = signoff_folder(tmp_path)
+    (values.parent / "short" / "slow" / "cells.spice").write_text(NETLIST.read_text().replace("d=161u", "d=322u"))
+    import os
+    os.utime(values)
+    code, out, _ = run_default(capsys, values)
+    assert code == 1
+    assert failed(out) == [("short", "slow", "peak")]
+
+
+def run_default(capsys, values):
+    code = estimate.main([str(values)])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def test_stdout_that_cannot_be_written_fails(tmp_path):
+    import subprocess
+    import sys
+
+    values = write(tmp_path, design())
+    with open("/dev/full", "w") as full:
+        result = subprocess.run([sys.executable, "-m", "howspark.checks.estimate", str(values), "--netlist",
+                                 str(NETLIST)], cwd=Path(__file__).parents[1], stdout=full, stderr=subprocess.PIPE,
+                                text=True, timeout=120)
+    assert result.returncode == 2
+    assert result.stderr.strip() == "estimate: error: cannot write to standard output (No space left on device)"

@@ -158,3 +158,26 @@ def test_output_folder_that_is_a_file_fails(tmp_path, capsys):
     assert cells.main([str(folder), "guard_ring"]) == 1
     assert f"{folder}: " in capsys.readouterr().err
     assert folder.read_text() == "not a folder\n"
+
+
+@pytest.mark.parametrize("short_by", [None, 200], ids=["early", "in the last block"])
+def test_full_disk_leaves_no_partial_test_cell(tmp_path, gds, short_by):
+    # KLayout's own writer misses a failure of its last block, so one limit falls just short of the file
+    import os
+    import resource
+    import subprocess
+    import sys
+
+    size = 4096 if short_by is None else gds["spiral_ct"].stat().st_size - short_by
+
+    def limit():
+        resource.setrlimit(resource.RLIMIT_FSIZE, (size, size))
+
+    folder = tmp_path / "out"
+    folder.mkdir()
+    result = subprocess.run([sys.executable, "-m", "howspark.cells", str(folder), "spiral_ct"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120, preexec_fn=limit,
+                            env=dict(os.environ, PDK="ihp-sg13g2"))
+    assert result.returncode == 1
+    assert result.stderr.strip() == f"cells: cannot write {folder / 'spiral_ct.gds'}: File too large"
+    assert list(folder.iterdir()) == []

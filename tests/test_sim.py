@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import python, python_into_full_stdout
 from howspark import sim
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -122,3 +123,101 @@ def test_command_line_fails_on_a_missing_netlist(tmp_path):
     assert result.returncode == 2
     assert "none.spice: no such file" in result.stderr
     assert "Traceback" not in result.stderr
+
+
+# bad run folders, stale outputs and cut decks
+
+WRITER = DIVIDER.replace('echo "ratio = $&ratio"', 'echo "ratio = $&ratio"\nwrdata out.dat v(out)')
+
+
+def test_folder_that_is_a_file_fails(tmp_path):
+    path = deck(tmp_path, DIVIDER)
+    taken = tmp_path / "taken"
+    taken.write_text("kept\n")
+    result = python("-m", "howspark.sim", path, "--folder", taken)
+    assert result.returncode == 2
+    assert result.stderr.strip() == f"sim: error: {taken}: cannot be the run folder (a file of that name is in the way)"
+    assert taken.read_text() == "kept\n"
+
+
+@pytest.mark.parametrize("inner", [False, True], ids=["folder", "inside"])
+def test_folder_without_write_permission_fails(tmp_path, inner):
+    path = deck(tmp_path, DIVIDER)
+    locked = tmp_path / "locked"
+    locked.mkdir()
+    locked.chmod(0o555)
+    folder = locked / "run" if inner else locked
+    result = python("-m", "howspark.sim", path, "--folder", folder, privileged=False)
+    assert result.returncode == 2, result.stdout
+    assert "Traceback" not in result.stderr
+    assert result.stderr.startswith(f"sim: error: {folder}: cannot be the run folder (")
+    assert list(locked.iterdir()) == []
+
+
+def test_stale_output_is_replaced(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    stale = folder / "out.dat"
+    stale.write_text("stale\n")
+    stale.chmod(0o444)
+    sim.run(deck(tmp_path, WRITER), [], folder, outputs=["out.dat"])
+    assert "stale" not in stale.read_text()
+    assert float(stale.read_text().split()[-1]) == pytest.approx(0.9)
+
+
+def test_stale_read_only_output_from_the_command_line(tmp_path):
+    # without root's override ngspice cannot write over a read-only file, and the run must not
+    # read the earlier one; the script runs sim.run with the wrdata file as its output
+    folder = tmp_path / "run"
+    folder.mkdir()
+    stale = folder / "out.dat"
+    stale.write_text("stale\n")
+    stale.chmod(0o444)
+    script = ("import sys; from howspark import sim; "
+              f"print(sim.run({str(deck(tmp_path, WRITER))!r}, [], {str(folder)!r}, outputs=['out.dat']))")
+    result = python("-c", script, privileged=False)
+    assert result.returncode == 0, result.stderr
+    assert "stale" not in stale.read_text()
+
+
+def test_output_that_ngspice_did_not_write_fails(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "out.dat").write_text("stale\n")
+    with pytest.raises(sim.SimError, match="ngspice wrote no out.dat in this run"):
+        sim.run(deck(tmp_path, DIVIDER), [], folder, outputs=["out.dat"])
+    assert not (folder / "out.dat").exists()
+
+
+def test_output_that_cannot_be_removed_fails(tmp_path):
+    folder = tmp_path / "run"
+    (folder / "out.dat").mkdir(parents=True)
+    with pytest.raises(sim.SimError, match="out.dat: cannot remove the earlier run's output"):
+        sim.run(deck(tmp_path, WRITER), [], folder, outputs=["out.dat"])
+
+
+@pytest.mark.parametrize("cut", ['echo "out_v = $&v(', 'echo "out_v = $&v(out)"\necho "rat',
+                                 'echo "out_v = $&v(out)"\necho "ratio = $&ratio"\n.endc\n'],
+                         ids=["first echo", "second echo", "no end"])
+def test_deck_cut_short_fails(tmp_path, cut):
+    text = DIVIDER[:DIVIDER.index('echo "out_v')] + cut
+    result = python("-m", "howspark.sim", deck(tmp_path, text), "--folder", tmp_path / "run")
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "looks cut short" in result.stderr
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* t\n.endc\n.end\n", ".endc without .control"),
+    ("* t\n.control\nop\n.endc\n.control\nop\n.end\n", "a .control block has no .endc"),
+    ("", "does not end with .end"),
+])
+def test_unbalanced_deck_fails(text, message):
+    with pytest.raises(sim.SimError, match=message):
+        sim.complete(text, "deck.sp")
+
+
+def test_stdout_that_cannot_be_written_fails(tmp_path):
+    result = python_into_full_stdout("-m", "howspark.sim", deck(tmp_path, DIVIDER), "--folder", tmp_path / "run")
+    assert result.returncode == 2
+    assert result.stderr.strip() == "sim: error: cannot write to standard output (No space left on device)"

@@ -212,3 +212,33 @@ def test_schematic_has_no_multiplier_on_our_own_cells():
     for line in text.splitlines():
         if line.startswith("C {") and "sg13g2_pr/" not in line:
             assert not re.search(r"\bm=", line), line
+
+
+# the report's page names no path of this machine
+
+def test_failure_cells_name_paths_within_the_project():
+    from howspark.sizing import report
+
+    failed = {"failed": f"{ROOT}/build/sizing/solver/gear/slow/run/run.sp: ngspice exited with 1; see "
+                        f"{ROOT}/build/sizing/solver/gear/slow/run/run.log"}
+    results = {"gear 2, 20 ps": {corner: {"coarse": failed, "fine": {}} for corner in study.CORNERS}}
+    section = report.solver_section(results)
+    assert str(ROOT) not in section
+    assert "ngspice exited with 1; see build/sizing/solver/gear/slow/run/run.log" in section
+
+
+def test_portable_paths(monkeypatch):
+    from howspark.sizing import report
+
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    assert report.portable(f"see {ROOT}/build/a.log and {ROOT}") == "see build/a.log and ."
+    assert report.portable("/opt/pdk/ihp-sg13g2/libs.tech") == "$PDK_ROOT/ihp-sg13g2/libs.tech"
+
+
+MACHINE_PATH = re.compile(r"(?<![\w.$])/(?:work|tmp|root|home|opt|usr|var)/")
+
+
+def test_committed_report_names_no_path_of_this_machine():
+    text = (ROOT / "doc" / "sizing.md").read_text()
+    found = [line for line in text.splitlines() if MACHINE_PATH.search(line) or str(ROOT) in line]
+    assert found == []

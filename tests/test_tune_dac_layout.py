@@ -128,3 +128,32 @@ def test_command_line_refuses_a_bad_output(name, message, tmp_path, capsys):
     (tmp_path / "folder.gds").mkdir()
     assert tune_dac.main([str(tmp_path / name)]) == 1
     assert message in capsys.readouterr().err
+
+
+def limited(path, size):
+    """python3 -m howspark.blocks.tune_dac writing path under a file size limit of size bytes, as a full disk."""
+    import os
+    import resource
+    import subprocess
+    import sys
+
+    def limit():
+        resource.setrlimit(resource.RLIMIT_FSIZE, (size, size))
+
+    return subprocess.run([sys.executable, "-m", "howspark.blocks.tune_dac", str(path)], cwd=tune_dac.ROOT,
+                          capture_output=True, text=True, timeout=120, preexec_fn=limit,
+                          env=dict(os.environ, PDK="ihp-sg13g2"))
+
+
+@pytest.mark.parametrize("earlier", [False, True], ids=["new", "over an earlier build"])
+def test_full_disk_leaves_no_partial_gds(tmp_path, gds, earlier):
+    path = tmp_path / "tune_dac.gds"
+    if earlier:
+        path.write_bytes(gds.read_bytes())
+    result = limited(path, 64 * 1024)
+    assert result.returncode == 1
+    assert result.stderr.startswith(f"tune_dac: cannot write {path}: ")
+    assert "Traceback" not in result.stderr
+    assert sorted(tmp_path.iterdir()) == ([path] if earlier else [])
+    if earlier:
+        assert path.read_bytes() == gds.read_bytes()

@@ -9,13 +9,15 @@ from pathlib import Path
 import klayout.db as db
 
 from howspark import layout as gen
-from howspark.cells import cell_for_top
+from howspark.cells import write_gds
 from howspark.kit import KitError, kit
 from howspark.layout.base import contacts, label, layer, rect, snap, to_dbu
 from howspark.layout.mos import record_role
 from howspark.layout.resistors import BOTTOM
 from howspark.layout.rings import RING_WIDTH, guard_ring
 from howspark.sizing import dac
+
+ROOT = Path(__file__).resolve().parents[2]
 
 CELL = dac.CELL
 GAP = 0.25
@@ -444,9 +446,7 @@ def build(layout):
 
 def write(path):
     layout = gen.new_layout()
-    cell = build(layout)
-    layout.write(str(path), cell_for_top(layout, cell))
-    return path
+    return write_gds(layout, build(layout), path)
 
 
 def main(argv=None):
@@ -468,10 +468,8 @@ def main(argv=None):
         print(f"tune_dac: {error}", file=sys.stderr)
         return 1
     except OSError as error:
-        print(f"tune_dac: {error.filename}: {error.strerror}", file=sys.stderr)
-        return 1
-    except RuntimeError as error:
-        print(f"tune_dac: cannot write {args.gds}: {str(error).splitlines()[0]}", file=sys.stderr)
+        print(f"tune_dac: {error.filename}: {error.strerror}" if error.filename else f"tune_dac: {error}",
+              file=sys.stderr)
         return 1
     return 0
 

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from howspark import sim, spiral
+from howspark import sim, spiral, tankcap
 from howspark.extract import ExtractError, lines, number
 
 CELL = "uwb_pulser"
@@ -156,6 +156,67 @@ def tank_inductance(path):
     return inductance, f"{words[0]} ({' '.join(f'{key}={given[key]}' for key in spiral.SIZES)})"
 
 
+def varactors(text, source):
+    """{(tank side, model, finger width in nm, length in nm, rfmode): fingers} of the MOS varactors on the tank."""
+    try:
+        tank = tankcap.classify(text, source)
+    except tankcap.TankCapError as error:
+        raise EstimateError(str(error)) from None
+    found = {}
+    for instance in tank.varactors:
+        side = next(index for index, net in enumerate(tank.sides) if net in instance.nets)
+        params = instance.params
+        try:
+            width, length = (number(params[key], f"{source}: {key} of {instance.name}") for key in ("w", "l"))
+            fingers = [number(params.get(key, "1"), f"{source}: {key} of {instance.name}") for key in ("ng", "m")]
+            rfmode = number(params.get("rfmode", "0"), f"{source}: rfmode of {instance.name}")
+        except KeyError as error:
+            raise EstimateError(f"{source}: {instance.name} has no {error.args[0]}") from None
+        except ExtractError as error:
+            raise EstimateError(str(error)) from None
+        key = ("LA" if side == 0 else "LB", instance.model.lower(), round(width / fingers[0] * 1e9),
+               round(length * 1e9), round(rfmode))
+        found[key] = found.get(key, 0) + round(fingers[0] * fingers[1])
+    return found
+
+
+def sized_varactors():
+    """The varactors as the sizing writes them into uwb_pulser's schematic."""
+    from howspark.sizing import pulser, schematics
+
+    return varactors(schematics.spice(pulser.schematic()), "the sizing's uwb_pulser")
+
+
+def check_varactors(text, source):
+    """Refuse a netlist whose varactors are not the sizing's: another model, finger count, size or rfmode."""
+    found, sized = varactors(text, source), sized_varactors()
+    if found != sized:
+        def listed(table):
+            return "; ".join(f"{side}: {fingers} fingers of {model} {width} nm by {length} nm, rfmode={rfmode}"
+                             for (side, model, width, length, rfmode), fingers in sorted(table.items()))
+        raise EstimateError(f"{source}: the varactors differ from the sizing's, so the tank capacitance that the "
+                            f"benches printed is not the designed tank's (netlist: {listed(found) or 'none'}; "
+                            f"sizing: {listed(sized)})")
+
+
+def simulated_netlist(values, bench, corner):
+    """The netlist that signoff wrote for one bench at one corner, beside its values.csv."""
+    return Path(values).parent / bench / corner / "cells.spice"
+
+
+def check_netlist(path, values):
+    """(L1 + L2, its instance) of a netlist that signoff simulated, after its varactors and age are checked."""
+    inductance, instance = tank_inductance(path)
+    check_varactors(read_text(path), str(path))
+    try:
+        if Path(values).stat().st_mtime < path.stat().st_mtime:
+            raise EstimateError(f"{values} is older than {path}, so its figures come from an earlier netlist; "
+                                f"run signoff again")
+    except OSError as error:
+        raise EstimateError(f"{error.filename}: {error.strerror}") from None
+    return inductance, instance
+
+
 # values.csv
 
 def read_records(path):
@@ -272,11 +333,12 @@ def band_estimate(fwhm_ps):
     return GAUSSIAN / (fwhm_ps / 1e3)
 
 
-def compare(points, inductance):
+def compare(points, inductances):
+    """The comparisons of every point, each with the L1 + L2 of its own netlist ({(bench, corner): H})."""
     found = []
     for bench, corner, values in points:
         found.append(Comparison(bench, corner, "peak", values["vtune"], values["peak"],
-                                peak_estimate(inductance, values["tank_cap"]), PEAK_WINDOW))
+                                peak_estimate(inductances[bench, corner], values["tank_cap"]), PEAK_WINDOW))
         if bench in BANDS:
             found.append(Comparison(bench, corner, "bandwidth", values["vtune"],
                                     values["band_high"] - values["band_low"],
@@ -291,8 +353,10 @@ def main(argv=None):
                     "long-mode bench's 10 dB band with the Gaussian 1.137 / FWHM, corner by corner.")
     parser.add_argument("values", nargs="?", type=Path, default=Path("build/signoff/pulser/spec/values.csv"),
                         metavar="VALUES_CSV", help="values.csv of signoff run signoff/pulser.toml")
-    parser.add_argument("--netlist", type=Path, default=Path("build/spice/uwb_pulser.spice"),
-                        help=f"the netlist signoff simulated, whose {MODEL} gives L1 + L2")
+    parser.add_argument("--netlist", type=Path,
+                        help=f"the netlist to read for every bench and corner, whose {MODEL} gives L1 + L2 and whose "
+                             f"varactors must be the sizing's (default: the cells.spice that signoff wrote for each "
+                             f"bench and corner beside VALUES_CSV)")
     parser.add_argument("--kind", choices=("schematic", "extracted"), default="schematic",
                         help="read the figures simulated on this kind of netlist (signoff writes 'layout' "
                              "for extracted); it must match --netlist")
@@ -300,13 +364,20 @@ def main(argv=None):
 
     problems = []
     try:
-        inductance, instance = tank_inductance(args.netlist)
-    except EstimateError as error:
-        problems += error.problems
-    try:
         points = read_points(args.values, args.kind)
     except EstimateError as error:
         problems += error.problems
+        points = []
+    where = {(bench, corner): args.netlist or simulated_netlist(args.values, bench, corner)
+             for bench, corner, _ in points}
+    if not points and args.netlist:
+        where = {None: args.netlist}
+    read = {}
+    for path in sorted(set(where.values())):
+        try:
+            read[path] = check_netlist(path, args.values)
+        except EstimateError as error:
+            problems += error.problems
     if problems:
         for problem in problems:
             print(f"estimate: error: {problem}", file=sys.stderr)
@@ -314,17 +385,23 @@ def main(argv=None):
         print(f"estimate: cannot run ({count} in the input)", file=sys.stderr)
         return 2
 
-    print(f"estimate: L1 + L2 = {inductance * 1e9:.4g} nH from {instance} in {args.netlist}, "
-          f"{args.kind} figures of {args.values}")
-    comparisons = compare(points, inductance)
-    for comparison in comparisons:
-        print(comparison.line())
+    report = []
+    sources = {}
+    for path, (inductance, instance) in read.items():
+        sources.setdefault((inductance, instance), []).append(path)
+    for (inductance, instance), paths in sources.items():
+        named = str(paths[0]) if len(paths) == 1 else f"{len(paths)} netlists of signoff's run ({paths[0]} and others)"
+        report.append(f"estimate: L1 + L2 = {inductance * 1e9:.4g} nH from {instance} in {named}, "
+                      f"{args.kind} figures of {args.values}")
+    comparisons = compare(points, {point: read[path][0] for point, path in where.items()})
+    report += [comparison.line() for comparison in comparisons]
     failed = sum(not comparison.passed for comparison in comparisons)
     if failed:
-        print(f"estimate: FAIL ({failed} of {len(comparisons)} comparisons outside their window)")
-        return 1
-    print("estimate: PASS")
-    return 0
+        report.append(f"estimate: FAIL ({failed} of {len(comparisons)} comparisons outside their window)")
+    else:
+        report.append("estimate: PASS")
+    written = sim.emit("estimate", report)
+    return written or (1 if failed else 0)
 
 
 if __name__ == "__main__":

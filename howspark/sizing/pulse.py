@@ -16,6 +16,8 @@ SETTLE = 2
 RECORDED = 16
 EDGE_NS = 1.0
 CORNERS = ("slow", "tt", "fast")
+# the wrdata file of a pulse deck, in its run folder
+WAVEFORM = "pulse.dat"
 # the pulse cases: mode, DAC code
 CASES = {"short": ("short", 0), "long_low": ("long", 0), "long_high": ("long", 31), "short_high": ("short", 31)}
 
@@ -84,7 +86,7 @@ def deck(case, solver=bench.CHOSEN_SOLVER, tank=pulser.CHOSEN, periods=SETTLE + 
     for name, expression in probes(tank):
         lines.append(f"let {name} = {expression}")
         names.append(name)
-    lines += [f"wrdata pulse.dat v(outp) v(outn) isup {' '.join(names)}",
+    lines += [f"wrdata {WAVEFORM} v(outp) v(outn) isup {' '.join(names)}",
               "let points = length(time)",
               'echo "points = $&points"',
               ".endc", ".end"]
@@ -96,20 +98,27 @@ def run(case, corner, folder, solver=bench.CHOSEN_SOLVER, tank=pulser.CHOSEN, ne
     from howspark import analysis
 
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    if netlist is None:
-        netlist = folder / "uwb_pulser.spice"
-        netlist.write_text(schematics.spice(pulser.schematic(tank)))
     path = folder / "pulse.sp"
-    path.write_text(deck(case, solver, tank))
+    try:
+        sim.prepare(folder)
+        if netlist is None:
+            netlist = folder / "uwb_pulser.spice"
+            netlist.write_text(schematics.spice(pulser.schematic(tank)))
+        path.write_text(deck(case, solver, tank))
+    except sim.SimError as error:
+        raise PulseError(str(error)) from None
+    except OSError as error:
+        raise PulseError(f"{error.filename}: cannot write ({error.strerror})") from None
     started = time.monotonic()
     try:
-        sim.run(path, [netlist, ROOT / "models" / "inductor3.lib"], folder / "run", corner, timeout=3600)
+        sim.run(path, [netlist, ROOT / "models" / "inductor3.lib"], folder / "run", corner, timeout=3600,
+                outputs=[WAVEFORM])
     except sim.SimError as error:
         raise PulseError(str(error)) from None
     seconds = time.monotonic() - started
     try:
-        found = analysis.analyse(folder / "run" / "pulse.dat", sim.corner(corner)["vdd"], PERIOD_NS, RECORDED)
+        found = analysis.analyse(folder / "run" / WAVEFORM, sim.corner(corner)["vdd"], PERIOD_NS, RECORDED,
+                                 devices=analysis.netlist_devices(netlist))
     except analysis.AnalysisError as error:
         raise PulseError(str(error)) from None
     found["seconds"] = seconds

@@ -62,6 +62,15 @@ TARGET_LABELS = {
 }
 
 
+def portable(text):
+    """text with this machine's paths written relative to the project, or to $PDK_ROOT for the kit's."""
+    import os
+
+    text = text.replace(f"{ROOT}/", "").replace(str(ROOT), ".")
+    kit_root = os.environ.get("PDK_ROOT", "/opt/pdk").rstrip("/")
+    return text.replace(f"{kit_root}/", "$PDK_ROOT/") if kit_root else text
+
+
 def shown(value):
     if isinstance(value, tuple):
         return " to ".join(shown(part) for part in value)
@@ -81,7 +90,7 @@ def solver_section(results):
             worst = study.worst_deviation(result)
             if worst is None:
                 failed = result.get("coarse", {}).get("failed") or result.get("fine", {}).get("failed")
-                rows.append([label, corner, "failed", failed.split(": ", 1)[-1][:90], ""])
+                rows.append([label, corner, "failed", portable(failed.split(": ", 1)[-1])[:90], ""])
             else:
                 value, figure = worst
                 verdict = "holds" if abs(value) <= study.ACCURACY else "fails"
@@ -334,7 +343,8 @@ def faults_section(found, clean):
             for corner in study.CORNERS:
                 figures = found.get((fault, case, corner), {})
                 if "failed" in figures:
-                    lines.append([fault, case, corner, "failed: " + figures["failed"][:80]] + [""] * (len(names) - 1))
+                    lines.append([fault, case, corner, "failed: " + portable(figures["failed"])[:80]]
+                                 + [""] * (len(names) - 1))
                     continue
                 reference = clean[(case, corner, False)]
                 lines.append([fault, case, corner] + [f"{figures[name]:.3g} ({reference[name]:.3g})" for name in names])
@@ -376,7 +386,7 @@ def write(path, folder=ROOT / "build" / "sizing", workers=8):
         tank=tanks, rows=rows_section(pulses), pulse_solver=pulse_solver_section(pulses),
         high=high_section(pulses), pair=pair_section(earlier, pulses),
         faults=faults_section(planted, pulses))
-    Path(path).write_text(text)
+    Path(path).write_text(portable(text))
     return path
 
 

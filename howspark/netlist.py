@@ -1,0 +1,103 @@
+"""Subcircuits and instances of a SPICE netlist, as the benches and checks read them."""
+
+import re
+from dataclasses import dataclass, field
+
+from howspark.extract import lines
+
+EQUALS = re.compile(r"\s*=\s*")
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    nets: tuple
+    model: str
+    params: dict = field(default_factory=dict)
+    line: str = ""
+
+    @property
+    def device(self):
+        """The name without the X of a subcircuit instance, lower case, as the benches' vectors use it."""
+        name = self.name.lower()
+        return name[1:] if name.startswith("x") else name
+
+
+@dataclass(frozen=True)
+class Subckt:
+    name: str
+    ports: tuple
+    instances: tuple
+
+    def of_model(self, model):
+        return [instance for instance in self.instances if instance.model.lower() == model.lower()]
+
+
+def instance(line, source):
+    words = EQUALS.sub("=", line).split()
+    names = [word for word in words if "=" not in word]
+    params = {}
+    for word in words[1:]:
+        key, equals, value = word.partition("=")
+        if equals:
+            params[key.lower()] = value
+    kind = words[0][0].lower()
+    if kind == "x":
+        if len(names) < 3:
+            raise NetlistError(f"{source}: {line!r} names no nets and model")
+        return Instance(words[0], tuple(names[1:-1]), names[-1], params, line)
+    # a primitive element: two nets and a value or model
+    if len(names) < 3:
+        raise NetlistError(f"{source}: {line!r} is not an element with two nets")
+    return Instance(words[0], tuple(names[1:3]), kind, {"value": names[3]} if len(names) > 3 else {}, line)
+
+
+def subckts(text, source="netlist"):
+    """{name in lower case: Subckt} of every .subckt in text."""
+    found, current, ports, instances = {}, None, (), []
+    for line in lines(text):
+        words = EQUALS.sub("=", line).split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{source}: .subckt {words[1] if len(words) > 1 else ''} inside {current}")
+            if len(words) < 2:
+                raise NetlistError(f"{source}: a .subckt line with no name")
+            current, ports, instances = words[1], tuple(word for word in words[2:] if "=" not in word), []
+        elif head == ".ends":
+            if current is None:
+                raise NetlistError(f"{source}: .ends outside a .subckt")
+            if current.lower() in found:
+                raise NetlistError(f"{source}: .subckt {current} is written twice")
+            found[current.lower()] = Subckt(current, ports, tuple(instances))
+            current = None
+        elif current is not None and not head.startswith("."):
+            instances.append(instance(line, source))
+    if current is not None:
+        raise NetlistError(f"{source}: .subckt {current} has no .ends; the netlist looks cut short")
+    return found
+
+
+def subckt(text, name, source="netlist"):
+    found = subckts(text, source).get(name.lower())
+    if found is None:
+        raise NetlistError(f"{source}: no .subckt {name}")
+    return found
+
+
+def flat_devices(text, cell, model, source="netlist"):
+    """The instances of model in cell, which must hold them directly, not in a subcircuit of the file."""
+    cells = subckts(text, source)
+    top = cells.get(cell.lower())
+    if top is None:
+        raise NetlistError(f"{source}: no .subckt {cell}")
+    for child in top.instances:
+        inner = cells.get(child.model.lower())
+        if inner is not None and inner.of_model(model):
+            raise NetlistError(f"{source}: {child.name} of {cell} holds {model} devices inside .subckt "
+                               f"{inner.name}; the benches probe only those placed in {cell} itself")
+    return top.of_model(model)

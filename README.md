@@ -73,15 +73,15 @@ in `signoff/pending`, so it ends in `SIGNOFF OPEN`. CI runs both configurations 
 | `make test` | the tests: `make`, then pytest and the own checks (`make check-guards`) |
 | `make blocks` | writes the drawn blocks' GDS into build/gds (tune_dac so far, by `python3 -m howspark.blocks.tune_dac OUT.gds`) |
 | `make check-guards` | requires every npn13G2 and every matched MOS pair in the built GDS to sit in a closed ring of its tap |
-| `make check-estimate` | after `signoff run signoff/pulser.toml`: each pulse bench's FFT peak against equation (3) with that corner's tank capacitance and the spiral model, and each long-mode bench's 10 dB band against 1.137 / FWHM, corner by corner from spec/values.csv |
-| `python3 -m howspark.bench CASE` | a pulse bench as signoff runs it (CASE short, long_low, long_high, short_high, prf or sens): tune_dac's operating point at the case's code, then uwb_pulser's transient with vtune fed through the DAC's output resistance; it reads signoff's SIGNOFF_* settings |
+| `make check-estimate` | after `signoff run signoff/pulser.toml`: each pulse bench's FFT peak against equation (3) with that corner's tank capacitance and the spiral model, and each long-mode bench's 10 dB band against 1.137 / FWHM, corner by corner from spec/values.csv. It reads the netlist that signoff simulated for each bench and corner, and fails when its varactors are not the sizing's or when values.csv is older than it |
+| `python3 -m howspark.bench CASE` | a pulse bench as signoff runs it (CASE short, long_low, long_high, short_high, prf or sens): tune_dac's operating point at the case's code, then uwb_pulser's transient with vtune fed through the DAC's output resistance; it reads signoff's SIGNOFF_* settings. At a corner (not in a mismatch sample) it also prints tank_cap_ff, the tank's capacitance from an operating point of the simulated netlist's own instances on the tank nets (`howspark.tankcap`) |
 | `python3 -m howspark.sizing schematics` | writes the sized schematics (schmitt, spike, uwb_pulser, tune_dac) into xschem/ and the spike and static benches into benches/ |
 | `python3 -m howspark.sizing.dac switches` | runs one tune_dac switch at every tap's voltage at the three corners, prints the on-resistance table and the switch choice it gives |
 | `python3 -m howspark.sizing.dac static` | runs the static bench (`benches/static.sp`) on the tune_dac netlist at the three corners |
 | `python3 -m howspark.sizing report` | runs the sizing studies (solver, trigger, spike schemes, CB3, timing) and writes doc/sizing.md |
 | `python3 -m howspark.sim DECK [NETLIST ...] --corner tt` | runs one bench deck at a locked corner and prints its figures, for characterisation outside signoff |
 | `python3 -m howspark.sizing.cb3` | runs the CB3 study (`benches/cb3.sp`) at the three corners and prints each candidate's charge over T3's base swing and its charging time through RB |
-| `python3 -m howspark.analysis FILE --vdd V` | reads a pulse bench's wrdata file (v(outp), v(outn), isup, then c_ and e_ of each npn13G2) and prints the pulse figures of its last 16 periods of 10 ns as `name = value` |
+| `python3 -m howspark.analysis FILE --vdd V --netlist NETLIST` | reads a pulse bench's wrdata file (v(outp), v(outn), isup, then c_ and e_ of each npn13G2) and prints the pulse figures of its last 16 periods of 10 ns as `name = value`; the file must hold the columns of exactly the npn13G2 that uwb_pulser holds in NETLIST |
 
 The guard-ring check finds an npn13G2 by its PCell's cell name and a MOS device by its gates
 (GatPoly over Activ), grouped by the cell that draws them, and the cells below it are judged as
