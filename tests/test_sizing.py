@@ -242,3 +242,17 @@ def test_committed_report_names_no_path_of_this_machine():
     text = (ROOT / "doc" / "sizing.md").read_text()
     found = [line for line in text.splitlines() if MACHINE_PATH.search(line) or str(ROOT) in line]
     assert found == []
+
+
+@pytest.mark.parametrize("error", ["study", "pulse", "report"])
+def test_report_without_its_inputs_fails_plainly(monkeypatch, capsys, error):
+    from howspark.sizing import __main__ as command, pulse, report
+
+    kinds = {"study": study.StudyError, "pulse": pulse.PulseError, "report": report.ReportError}
+
+    def fail(path):
+        raise kinds[error]("build/spice/schmitt.spice is missing; `make` writes it")
+
+    monkeypatch.setattr(report, "write", fail)
+    assert command.main(["report"]) == 2
+    assert capsys.readouterr().err == "sizing: error: build/spice/schmitt.spice is missing; `make` writes it\n"

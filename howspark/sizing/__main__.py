@@ -4,9 +4,14 @@ import argparse
 import sys
 from pathlib import Path
 
+from howspark import sim
 from howspark.kit import KitError
-from howspark.sizing import design
+from howspark.sizing import cb3, design, faults, pulse, report, study, tank, timing
 from howspark.sizing.schematics import ROOT, render
+
+# what a study raises when its inputs, its runs or its folder fail it
+ERRORS = (KitError, ValueError, OSError, sim.SimError, cb3.StudyError, faults.FaultError, pulse.PulseError,
+          report.ReportError, study.StudyError, tank.TankError, timing.TimingError)
 
 
 def write_schematics(folder, benches=ROOT / "benches"):
@@ -37,9 +42,8 @@ def main(argv=None):
             for path in write_schematics(folder):
                 print(path)
         else:
-            from howspark.sizing import report
             print(report.write(args.folder or ROOT / "doc" / "sizing.md"))
-    except (KitError, ValueError, OSError) as error:
+    except ERRORS as error:
         print(f"sizing: error: {error}", file=sys.stderr)
         return 2
     return 0
