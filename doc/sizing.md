@@ -1,7 +1,7 @@
 <!-- Written by `python3 -m howspark.sizing report` from howspark/sizing; do not edit. -->
 # Sizing of the trigger and spike stages
 
-Every figure on this page comes from one run of `python3 -m howspark.sizing report` at commit 72226fe, on the written
+Every figure on this page comes from one run of `python3 -m howspark.sizing report` at commit aae46e6, on the written
 schematics of the trigger and the spike circuit with the kit's models at the three locked
 corners. The spike bench (`benches/spike.sp`, written by the sizing code) drives the trigger with
 the 100 MHz square wave of the pulse benches and loads the spike circuit with the oscillator pair
@@ -42,24 +42,24 @@ than the 20 s aimed at for 18 periods (see Cost), and accuracy stays.
 
 | setting | corner | worst deviation from a ten times finer step | 2 percent | seconds, both modes, 3 periods |
 |---|---|---|---|---|
-| gear 2, 2 ps, reltol 1e-4 | slow | +1.72 % (long_vpp_mv) | holds | 11.7 |
-| gear 2, 2 ps, reltol 1e-4 | tt | -1.86 % (long_fwhm_ps) | holds | 12.8 |
-| gear 2, 2 ps, reltol 1e-4 | fast | -0.80 % (short_vpp_mv) | holds | 13.0 |
-| gear 2, 2 ps, reltol 1e-3 | slow | +1.72 % (long_vpp_mv) | holds | 10.7 |
-| gear 2, 2 ps, reltol 1e-3 | tt | -1.87 % (long_fwhm_ps) | holds | 11.6 |
-| gear 2, 2 ps, reltol 1e-3 | fast | -0.94 % (short_vpp_mv) | holds | 11.8 |
-| gear 2, 4 ps, reltol 1e-3 | slow | -2.13 % (short_vpp_mv) | fails | 6.5 |
-| gear 2, 4 ps, reltol 1e-3 | tt | -3.11 % (short_vpp_mv) | fails | 5.9 |
-| gear 2, 4 ps, reltol 1e-3 | fast | -3.22 % (short_vpp_mv) | fails | 5.7 |
-| gear 2, 20 ps, reltol 1e-3 | slow | failed | ngspice exited with 1; see /work/wt-report/build/sizing/solver/gear_2_20_ps_reltol_1e-3/sl |  |
-| gear 2, 20 ps, reltol 1e-3 | tt | -10.88 % (short_vpp_mv) | fails | 2.4 |
-| gear 2, 20 ps, reltol 1e-3 | fast | failed | ngspice exited with 1; see /work/wt-report/build/sizing/solver/gear_2_20_ps_reltol_1e-3/fa |  |
-| trapezoidal, 1 ps, reltol 1e-3 | slow | +4.32 % (long_vpp_mv) | fails | 20.9 |
-| trapezoidal, 1 ps, reltol 1e-3 | tt | +3.03 % (long_vpp_mv) | fails | 21.6 |
-| trapezoidal, 1 ps, reltol 1e-3 | fast | +1.91 % (long_peak_ma) | holds | 19.6 |
-| backward Euler, 1 ps, reltol 1e-3 | slow | -6.21 % (short_vpp_mv) | fails | 17.6 |
-| backward Euler, 1 ps, reltol 1e-3 | tt | -6.12 % (short_vpp_mv) | fails | 17.8 |
-| backward Euler, 1 ps, reltol 1e-3 | fast | -6.11 % (long_vpp_mv) | fails | 17.6 |
+| gear 2, 2 ps, reltol 1e-4 | slow | +1.72 % (long_vpp_mv) | holds | 14.7 |
+| gear 2, 2 ps, reltol 1e-4 | tt | -1.86 % (long_fwhm_ps) | holds | 13.9 |
+| gear 2, 2 ps, reltol 1e-4 | fast | -0.80 % (short_vpp_mv) | holds | 12.9 |
+| gear 2, 2 ps, reltol 1e-3 | slow | +1.72 % (long_vpp_mv) | holds | 13.5 |
+| gear 2, 2 ps, reltol 1e-3 | tt | -1.87 % (long_fwhm_ps) | holds | 13.5 |
+| gear 2, 2 ps, reltol 1e-3 | fast | -0.94 % (short_vpp_mv) | holds | 9.9 |
+| gear 2, 4 ps, reltol 1e-3 | slow | -2.13 % (short_vpp_mv) | fails | 5.5 |
+| gear 2, 4 ps, reltol 1e-3 | tt | -3.11 % (short_vpp_mv) | fails | 5.5 |
+| gear 2, 4 ps, reltol 1e-3 | fast | -3.22 % (short_vpp_mv) | fails | 5.5 |
+| gear 2, 20 ps, reltol 1e-3 | slow | failed | ngspice exited with 1; see build/sizing/solver/gear_2_20_ps_reltol_1e-3/slow/run/run.log |  |
+| gear 2, 20 ps, reltol 1e-3 | tt | -10.88 % (short_vpp_mv) | fails | 2.6 |
+| gear 2, 20 ps, reltol 1e-3 | fast | failed | ngspice exited with 1; see build/sizing/solver/gear_2_20_ps_reltol_1e-3/fast/run/run.log |  |
+| trapezoidal, 1 ps, reltol 1e-3 | slow | +4.32 % (long_vpp_mv) | fails | 26.4 |
+| trapezoidal, 1 ps, reltol 1e-3 | tt | +3.03 % (long_vpp_mv) | fails | 28.1 |
+| trapezoidal, 1 ps, reltol 1e-3 | fast | +1.91 % (long_peak_ma) | holds | 25.7 |
+| backward Euler, 1 ps, reltol 1e-3 | slow | -6.21 % (short_vpp_mv) | fails | 22.3 |
+| backward Euler, 1 ps, reltol 1e-3 | tt | -6.12 % (short_vpp_mv) | fails | 20.5 |
+| backward Euler, 1 ps, reltol 1e-3 | fast | -6.11 % (long_vpp_mv) | fails | 25.4 |
 
 ## Trigger
 
@@ -196,9 +196,9 @@ The chosen solver on the spike bench, 18 periods in each mode, one core each.
 
 | corner | seconds for both modes, 18 periods each | seconds a transient |
 |---|---|---|
-| slow | 54.5 | 27.2 |
-| tt | 57.6 | 28.8 |
-| fast | 55.7 | 27.9 |
+| slow | 62.1 | 31.1 |
+| tt | 82.3 | 41.1 |
+| fast | 71.7 | 35.8 |
 
 ## The oscillator and the whole pulser
 
@@ -308,16 +308,16 @@ and the peak and band edges within one spectral line (0.1 GHz).
 
 | case | corner | worst of vpp, FWHM, power | spectral lines apart | 2 percent, one line | seconds at a tenth of the step | seconds, one transient |
 |---|---|---|---|---|---|---|
-| short | slow | 0.78 % | 0.24 | holds | 401 | 47 |
-| short | tt | 1.37 % | 0.21 | holds | 431 | 47 |
-| short | fast | 1.12 % | 0.15 | holds | 377 | 45 |
-| long_low | slow | 1.93 % | 0.52 | holds | 375 | 45 |
-| long_low | tt | 1.42 % | 0.55 | holds | 344 | 40 |
-| long_low | fast | 0.11 % | 0.22 | holds | 361 | 43 |
-| long_high | slow | 1.48 % | 1.00 | holds | 360 | 45 |
-| long_high | tt | 0.67 % | 1.00 | holds | 331 | 44 |
-| long_high | fast | 0.77 % | 0.44 | holds | 330 | 42 |
-| short_high | tt | 1.37 % | 0.44 | holds | 388 | 45 |
+| short | slow | 0.78 % | 0.24 | holds | 666 | 63 |
+| short | tt | 1.37 % | 0.21 | holds | 701 | 67 |
+| short | fast | 1.12 % | 0.15 | holds | 646 | 71 |
+| long_low | slow | 1.93 % | 0.52 | holds | 641 | 68 |
+| long_low | tt | 1.42 % | 0.55 | holds | 586 | 80 |
+| long_low | fast | 0.11 % | 0.22 | holds | 602 | 91 |
+| long_high | slow | 1.48 % | 1.00 | holds | 574 | 79 |
+| long_high | tt | 0.67 % | 1.00 | holds | 506 | 70 |
+| long_high | fast | 0.77 % | 0.44 | holds | 378 | 46 |
+| short_high | tt | 1.37 % | 0.44 | holds | 448 | 48 |
 
 ### The spec faults
 
