@@ -1,14 +1,11 @@
 """The tank capacitance of equation (3) from the instances of the netlist that a bench simulated.
 
-Every instance on the two tank nets (the inductor3's LA and LB) is copied into a small deck at
-its operating point: each varactor with its tank side at vdd and its other terminals at vtune,
-the pair with collectors and bases at vdd sharing the spike's peak current, and each output
-cap_cmim into the 50 ohm load. The varactors and output capacitors are measured by their
-admittance at the tank's frequency, the pair by its junction capacitances at the operating
-point, the spiral by its model's shunt branch and any explicit capacitor by its value. A
-capacitance from one tank net to any other net counts on that side, since the other nets sit at
-AC ground (vdd, the tail, the filtered vtune) or behind the load, and the two sides add in series.
-One across the tank counts whole.
+Every instance on the tank nets (the inductor3's LA and LB) is copied into a small deck at its
+operating point, the pair sharing the spike's peak current and each varactor's other terminals at
+vtune. Varactors and output capacitors are measured by their admittance at 8 GHz, the pair by its
+junction capacitances, the spiral by its model's shunt branch and explicit capacitors by their
+value. Every other net is taken as AC ground or the 50 ohm load, so the two sides add in series,
+and a capacitance across the tank counts whole.
 """
 
 import math
