@@ -19,7 +19,7 @@ BLOCK_GDS := $(BLOCKS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice) $(SIZED:%=build/spice/%.spice)
 SOURCES := $(wildcard howspark/*.py howspark/*/*.py)
 
-.PHONY: all install models gds blocks netlists signoff test check-guards check-estimate clean
+.PHONY: all install models gds blocks netlists signoff test check-guards check-estimate em clean
 
 # a target whose command failed part way is removed, so that the next make does not take it as built
 .DELETE_ON_ERROR:
@@ -89,6 +89,15 @@ check-guards: $(GUARDED:%=build/gds/%.gds) $(BLOCK_GDS)
 # envelope, corner by corner, from the last signoff run of the pulser and the netlists it simulated
 check-estimate:
 	$(PYTHON) -m howspark.checks.estimate build/signoff/pulser/spec/values.csv
+
+# The EM solve of the drawn spiral at spiral_ct's and the pulser's sizes with gds2palace and
+# Palace, each metal model on 3 MPI processes. It installs its own optional group and stays out of CI.
+EM_DEPENDENCIES = $(PYTHON) -c 'import tomllib; \
+	print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["optional-dependencies"]["em"]))'
+
+em: install
+	$(PYTHON) -m pip install --quiet $$($(EM_DEPENDENCIES))
+	$(PYTHON) -m howspark.em --folder build/em --table build/em/spiral_em.csv
 
 test: all
 	$(PYTHON) -m pytest -q
