@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table is the project's record of the design review of the plan. It has one row for each finding in its sections Ordinary operation (O1 to O5), Limits, errors and mode changes (L1 to L5), Budgets (B1 to B4) and Also noted (N1 to N6), one row for each of the two cases of the second review in issue 6 (R1 and R2), and one row for each finding of the Review at the primitives' landing (P1 to P8) and the Review of the unit plan (U1 to U5). Every row names the unit of the Howspark architecture's Order of work, or the run, that will cover it. A row stays open until that unit or run exists and passes, so a fix that is only written into the plan still counts as open. The rows O1 to R2 use the unit numbers of the plan as it stood when they were written; the later rows name each unit and its issue.
+This table is the project's record of the design review of the plan. It has one row for each finding in its sections Ordinary operation (O1 to O5), Limits, errors and mode changes (L1 to L5), Budgets (B1 to B4) and Also noted (N1 to N6), one row for each of the two cases of the second review in issue 6 (R1 and R2), and one row for each finding of the Review at the primitives' landing (P1 to P8), the Review of the unit plan (U1 to U5), the Review of the sized pulser (S1 to S5, M1, M2, Q1 and Q2) and the Review of the plan for the layout (V1 to V5). Every row names the unit of the Howspark architecture's Order of work, or the run, that will cover it. A row stays open until that unit or run exists and passes, so a fix that is only written into the plan still counts as open. The rows O1 to R2 use the unit numbers of the plan as it stood when they were written; the later rows name each unit and its issue.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +223,87 @@ This table is the project's record of the design review of the plan. It has one 
      - The solver choice and its finer-step check move into Sizing I.
      - Sizing I (issue 9): the solver study comes first in the sizing report, and every corner study uses its setting
      - closed
+   * - S1, varactor gate oxide overstressed
+     - With vtune at 0 and the well on the tank, the tank's 1.80 V peak at the fast corner in long_low puts 1.75 V across the thin oxide, above the 1.65 V at which the kit's Process Specification (section 2.2) states its MOS figures, and stays above 1.65 V for 9 percent of the time. At tt it reaches 1.60 V and stays above 1.32 V for 17 percent of the time.
+     - high
+     - The varactors' \|VGS\| is held at most 1.32 V at every sign-off corner by a shifted tuning range, thick-oxide varactors or AC coupling with the well biased below vdd. The pulse benches print the largest \|VGS\| of every varactor, with a row of its own at 1.65 V.
+     - crossing study (issue 20): the pulse benches print varactor_vgs_max_v from both terminals of each varactor, and the pulser's sign-off gains a row of our own at 1.65 V that stays pending until met. Varactor bias unit (issue 22): the route chosen by a study at every sign-off corner, whatever it changes signed off again, and the row met at every sign-off corner with the 1.32 V aim met or listed with its figure
+     - open
+   * - S2, spike current rises with temperature
+     - The reference current (vdd - VBE) / R_C is lowest at -40 C, and the locked fast corner is cold. At ff models, bcs, 1.32 V and 125 C the pulse draws 17 mA against 12.4 mA at the fast corner, the pair's base-collector junctions are forward-biased by 0.87 V, and long_low reads 6.75 mW against the 6 mW row with a 10 dB band of 5.54 to 17.9 GHz. At 37 C it already reads 6.01 mW.
+     - high
+     - A spike current that holds over temperature as well as process and supply, and a crossing study whose worst combinations join the sign-off corners.
+     - crossing study (issue 20): the two-level factorial over MOS, HBT, RES, CAP, temperature and supply with its reruns, and its worst combinations added to the pulser's sign-off as corners of our own. Sizing III (issue 21): the scheme study of the sizing report at every sign-off corner, with a peak spread of at most 1.5, base-collector forward bias of at most 0.4 V and at most 5.4 mW in every mode
+     - open
+   * - S3, T7's cut-off sets the long-mode width
+     - T7 passes CB3's charge only until its source is a threshold below vdd. The locked slow corner pairs ss MOS (less of CB3) with wcs RB (longer), and the two cancel. With ff MOS under the slow corner's RC, hbt, 1.08 V and 125 C, long_low reads 2944 ps and long_high 2893 ps against the 2500 ps row.
+     - high
+     - CB3 is switched at its grounded side or by a transmission gate, so tau2 is set by RB and CB3 alone, and the width is held over the crossings.
+     - Sizing III (issue 21): CB3's far plate switched to vss, with the long-mode envelope inside 1.5 to 2.5 ns with 10 percent margin at every sign-off corner and in the MOS-skew reruns of the crossing study (issue 20)
+     - open
+   * - S4, T3's base node has about 10 fF to spare
+     - Short-mode FWHM at slow reads 385 ps as written, 436 ps with 5 fF more on s_b3, 501 ps with 10 fF and 863 ps with 40 fF, against the 500 ps row. A drawn RB, T3 base and CB3 switch will add more than that. The tank sides take about 98 fF each before high_band_low fails at slow, but about 40 fF of that is the varactors' n-well junction, which the schematic does not hold yet.
+     - high
+     - RB is halved and the short-mode capacitor doubled (tau1 unchanged), or the node otherwise gets at least 30 fF of budget at the worst corner. A budget for every sensitive node is published before layout.
+     - Sizing III (issue 21): s_b3 and the RB node take at least 30 fF more at the worst sign-off corner before short_fwhm passes 450 ps, printed in the sizing report. Sizing IV (issue 23): the budget table for every sensitive node in the sizing report, with the n-well junction counted once. Trigger and spike layout (issue 24): a test holds the extracted wiring capacitance of each budgeted node under its budget, and the oscillator layout (issue 25) does the same for each tank side
+     - open
+   * - S5, estimate check reads its own tank deck
+     - The check takes the tank capacitance from the sizing's tank_op deck, not from the netlist that signoff simulates. With rfmode=0 in that netlist long_low at tt peaks at 8.0 GHz against an estimate of 7.34 GHz, a ratio of 0.918 inside the 0.833 to 1.2 window, so a lost RF flag passes.
+     - medium
+     - The estimate takes C1, C2 and Cpara from the netlist named by SIGNOFF_NETLIST (the extracted one once it exists) and fails when the varactor instance there differs from the sizing's.
+     - Repairs of the sized pulser (issue 17): the bench's tank_cap_ff comes from an operating point of the simulated netlist's own instances on the tank nets (howspark.tankcap), and the estimate check reads the cells.spice that signoff wrote for each bench and corner and fails when its varactors differ from the sizing's in model, fingers, size or rfmode (tests/test_estimate.py, with rfmode=0 among six changes). After signoff run signoff/pulser.toml in the CI run at f90d77d, ``make check-estimate`` passed and a copy of the netlist with rfmode=0 failed
+     - closed
+   * - M1, spiral inductance 7 to 9 percent high
+     - A Palace finite-element solve of the drawn spiral_ct gives 0.97 to 0.99 nH from 1 to 8 GHz against the model's 1.055 to 1.084 nH, and our partial-inductance sum gives 0.990 nH with leads. At the pulser's spiral every centre frequency moves up by about 3.5 percent, so short_band_high at fast would read about 10.2 GHz.
+     - high
+     - The model's inductance comes from a stated method that agrees with the EM solve within 3 percent, the EM solve becomes a project target (``make em``), and the tank is re-centred.
+     - EM unit (issue 18): ``make em`` at spiral_ct's and the pulser's geometry, and a test that holds the model within 3 percent of the committed EM inductance at 1, 3 and 8 GHz. Sizing IV (issue 23): the tank re-centred on the mended model, every band row inside its window with 10 percent margin at every sign-off corner
+     - open
+   * - M2, spiral R(f) has the wrong shape
+     - Against the EM reference held outside the project the model's R is 9 percent high at 1 GHz and 23 percent low at 8 GHz, so the tank's Q at 8 GHz reads about 40 percent high. At the pulser's spiral the EM solve's two metal models give 2.41 and 3.38 ohm at 8 GHz against the model's 2.69 ohm.
+     - medium
+     - The model's R at 8 GHz lies inside the bracket of the two EM metal models, and the sizing reports the rows at both ends of it.
+     - EM unit (issue 18): the surface-impedance and meshed-volume solves, and a test that holds the model's R at 8 GHz inside their bracket and within 10 percent of the nearer one at 1 and 3 GHz. Sizing IV (issue 23): the band rows run again with the spiral's R at both ends of the bracket
+     - open
+   * - Q1, own scripts break on bad input
+     - Sixteen of 94 bad inputs broke the rule, from seven causes. Bad run folders and an unwritable stdout gave tracebacks, a stale pulse.dat was read as this run's with exit 0, a full disk left a partial GDS that make took as built, a file without two npn13G2 columns reported a VCE of 1.028 V instead of 1.268 V, the estimate check passed a values.csv older than the netlist, and sim printed half the figures of a deck cut in its first echo.
+     - medium
+     - Each case becomes a test, and each cause is mended.
+     - Repairs of the sized pulser (issue 17): each case is a test that failed on the code before the repair (tests/test_sim.py, test_pulse.py, test_bench.py, test_analysis.py, test_estimate.py, test_layout.py and test_tune_dac_layout.py). Run folders are checked before use, a run removes its outputs first and fails when ngspice did not write them, a deck must close its .control blocks and end with .end, stdout errors are reported, GDS files are written under another name and renamed, the analysis takes the npn13G2 list from the netlist, and the estimate check refuses a values.csv older than its netlist. The permission cases run with root's override dropped by setpriv
+     - closed
+   * - Q2, tank figure of the bench untested
+     - Of 40 mutants (seed 20261223), 34 were killed. The bench's tank capacitance ``varactor / 2 + cpara`` became ``- cpara`` and no test noticed, because only the estimate check after a whole signoff run reads it.
+     - low
+     - A hand calculation of tank_cap_ff at one point.
+     - Repairs of the sized pulser (issue 17): tests/test_bench.py computes tank_cap_ff at tt and code 0 by hand from the sizing's operating point (varactor over 2, the pair's Cbe over 4 and Cbc whole, the loaded output capacitor over 2, the spiral's shunt over 4), 315.4 fF, and holds the bench's figure (315.1 fF) within 2 percent
+     - closed
+   * - V1, CI budget broken by its own figures
+     - The budget table assumed 20 s a transient and about 130 transients, while the benches measure 40 to 47 s and CI took 43.6 minutes on 2 cores. Two to four crossing corners add about 150 core-seconds each and the two spec faults at seven corners add 14 to 28 runs, so CI would reach 59 to 76 minutes at schematic speed before extraction.
+     - high
+     - The bench cost unit comes before the crossing corners and projects the full count, and the budget table carries the measured figures. A unit that adds runs closes with .ci/run timed on 2 cores, and no corner, sample or row is dropped to fit.
+     - bench cost unit (issue 19): the cheapest solver setting that holds the ten-case accuracy check, merged varactor fingers in every writer, and the time budget page's projection of every transient against 60 minutes on 2 cores, with .ci/run timed under taskset. The crossing study (issue 20), Sizing IV (issue 23) and the pulser layout (issue 26) each record .ci/run held to 2 cores
+     - open
+   * - V2, oxide aim out of reach of the tank re-sizing
+     - The largest \|VGS\| is vdd plus the swing per side minus vtune at code 0, and code 0 is vss, so at fast it is 1.32 + 0.48 - 0 = 1.75 V. Even 1.65 V needs a swing under 0.33 V. Every route changes a signed-off part (tune_dac's range, a new thick-oxide primitive or an added bias).
+     - high
+     - A unit of its own chooses the route and signs off again what it changes. Sizing IV keeps the re-centring and the budgets.
+     - varactor bias unit (issue 22): the route study at the locked and added corners in both modes at codes 0 and 31 in the sizing report, the block or primitive it changes re-drawn and signed off again, and varactor_vgs_max_v at most 1.65 V at every sign-off corner
+     - open
+   * - V3, n-well junction would fail lvs
+     - Our RF netlist carries the junction as an ideal capacitor, and the written netlist is the LVS schematic, which signoff's lvs refuses with an ideal element in it. The kit has no n-well diode.
+     - high
+     - The pulse benches add the junction in their own deck on the schematic netlist, our RF writer adds it to the extracted one, and the LVS schematic holds no ideal element.
+     - Sizing IV (issue 23): the junction kept out of the written schematic, and a test that each netlist carries it exactly once, from the bench deck or from the RF writer. Oscillator layout (issue 25): the RF writer adds it and lvs passes
+     - open
+   * - V4, stress figure voids post-layout runs
+     - varactor_vgs_max_v probes vtf, an internal net, while the layout labels only ports and npn13G2 nets. After extraction the vector is missing and every run of short, long_low and long_high is void.
+     - high
+     - The probed-net list gains both terminals of each varactor and any bias node, and the layout units label every net of it.
+     - crossing study (issue 20): the figure read from both terminals of each varactor, which join the probed-net list, and a hand check on a short deck of known \|VGS\|. Varactor bias unit (issue 22): any bias node it adds joins the list. Oscillator layout (issue 25) and pulser layout (issue 26): every net of the list labelled on metal in the top cell, and every pulse bench run on the extracted uwb_pulser at every sign-off corner
+     - open
+   * - V5, tune_dac never run at the crossings
+     - tune_dac's static deck runs at the locked corners only, while the pulse benches use it as an operating point at codes 0 and 31.
+     - medium
+     - The crossing study also runs tune_dac's static deck over the same combinations and lists every miss.
+     - crossing study (issue 20): tune_dac's static deck at the 64 combinations and the reruns, printing monotonicity, DNL and the output voltage and resistance at codes 0 and 31, with every miss listed
+     - open
