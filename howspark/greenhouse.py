@@ -217,14 +217,15 @@ def geometry(text):
 
 
 def table(geometries):
-    lines = ["| w (um) | s (um) | d (um) | nr_r | current sheet (nH) | partial sum (nH) | difference (%) "
-             "| with leads (nH) | difference (%) |",
+    lines = [f"| w (um) | s (um) | d (um) | nr_r | current sheet, c1 = {spiral.MOHAN[0]:g} (nH) "
+             f"| model, c1 = {spiral.C1_FIT:g} (nH) | partial sum (nH) | with leads (nH) | model over leads (%) |",
              "|---|---|---|---|---|---|---|---|---|"]
     for width, space, diameter, turns in geometries:
         sizes = (width * 1e-6, space * 1e-6, diameter * 1e-6, turns)
-        sheet, winding, led = spiral.inductance(*sizes), inductance(*sizes), inductance(*sizes, leads=True)
-        lines.append(f"| {width:g} | {space:g} | {diameter:g} | {turns:g} | {sheet * 1e9:.3f} | {winding * 1e9:.3f} "
-                     f"| {(sheet / winding - 1) * 100:+.1f} | {led * 1e9:.3f} | {(sheet / led - 1) * 100:+.1f} |")
+        published, model = spiral.inductance(*sizes, spiral.MOHAN), spiral.inductance(*sizes)
+        winding, led = inductance(*sizes), inductance(*sizes, leads=True)
+        lines.append(f"| {width:g} | {space:g} | {diameter:g} | {turns:g} | {published * 1e9:.3f} | {model * 1e9:.3f} "
+                     f"| {winding * 1e9:.3f} | {led * 1e9:.3f} | {(model / led - 1) * 100:+.1f} |")
     return "\n".join(lines)
 
 

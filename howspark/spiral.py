@@ -16,8 +16,13 @@ from howspark.models import ModelError
 
 # octagon coefficients of "Simple Accurate Expressions for Planar Spiral Inductances"
 # (Mohan, del Mar Hershenson, Boyd, Lee; IEEE JSSC 1999), section II
-SHEET = (1.07, 2.29, 0.0, 0.19)
+MOHAN = (1.07, 2.29, 0.0, 0.19)
 WHEELER = (2.25, 3.55)
+# The model's current sheet takes c1 fitted to the EM solve of our drawn spirals (fit_c1 on the
+# committed table of make em), which reads 7 to 9 percent under Mohan's 1.07. The fit holds for
+# two-turn spirals of 8 um at 3 um round 120 to 161 um, the sizes solved.
+C1_FIT = 0.981
+SHEET = (C1_FIT, *MOHAN[1:])
 
 OCTAGON = 8 * math.tan(math.pi / 8)
 TNOM = 27.0
@@ -103,18 +108,34 @@ def diameters(w, s, d, nr_r):
     return (outer + d) / 2, (outer - d) / (outer + d)
 
 
-def current_sheet(turns, average, fill):
-    c1, c2, c3, c4 = SHEET
+def current_sheet(turns, average, fill, coefficients=SHEET):
+    c1, c2, c3, c4 = coefficients
     shape = math.log(c2 / fill) + c3 * fill + c4 * fill * fill
     return mu_0 * turns * turns * average * c1 / 2 * shape
 
 
 # inductance
 
-def inductance(w, s, d, nr_r):
-    """Inductance in H from LA to LB, the current-sheet expression of Mohan et al., section II."""
+def inductance(w, s, d, nr_r, coefficients=SHEET):
+    """Inductance in H from LA to LB, the current-sheet expression of Mohan et al., section II, with
+    the model's fitted c1 (or Mohan's own coefficients, MOHAN)."""
     w, s, d, nr_r = check(w, s, d, nr_r)
-    return current_sheet(nr_r, *diameters(w, s, d, nr_r))
+    return current_sheet(nr_r, *diameters(w, s, d, nr_r), coefficients)
+
+
+def fit_c1(points, rounds=8):
+    """c1 that centres the model on EM inductances, [((w, s, d, nr_r) in m, Hz, L in H)]: the model's
+    Im(Z) / omega with its shunt branch is set so that its worst errors either way are equal."""
+    coefficients = MOHAN
+    for _ in range(rounds):
+        ratios = []
+        for sizes, freq, henry in points:
+            model = impedance(*sizes, freq, coefficients).imag / (2 * math.pi * freq)
+            ratios.append(henry / model)
+        if not ratios or not all(math.isfinite(ratio) and ratio > 0 for ratio in ratios):
+            raise ValueError(f"spiral: cannot fit c1 to {points!r}")
+        coefficients = (coefficients[0] * math.sqrt(min(ratios) * max(ratios)), *coefficients[1:])
+    return coefficients[0]
 
 
 def wheeler(w, s, d, nr_r):
@@ -218,6 +239,45 @@ def quality(w, s, d, nr_r, freq, temperature=TNOM, metals=None):
         raise ValueError(f"spiral: freq = {freq!r} is not above zero")
     reactance = 2 * math.pi * freq * inductance(w, s, d, nr_r)
     return reactance / resistance(w, s, d, nr_r, freq, temperature, metals)
+
+
+def impedance(w, s, d, nr_r, freq, coefficients=SHEET, temperature=TNOM, metals=None):
+    """Z in ohm from LA to LB of the model with its shunt branch on and LC open, as a one-port
+    between LA and LB sees it: the two halves, their coupling and the capacitors to SUB."""
+    import numpy as np
+
+    if not (isinstance(freq, Real) and freq > 0):
+        raise ValueError(f"spiral: freq = {freq!r} is not above zero")
+    omega = 2 * math.pi * freq
+    total = inductance(w, s, d, nr_r, coefficients)
+    half, coupling = halves(w, s, d, nr_r)
+    half *= total / (2 * half * (1 + coupling))
+    end = resistance(w, s, d, nr_r, freq, temperature, metals) / 2
+    side_a, centre, side_b = shunt_capacitance(w, s, d, nr_r, metals)
+
+    # nodes LA, the first half's start, LC, the second half's end, LB; SUB is ground
+    admittance = np.zeros((5, 5), dtype=complex)
+
+    def stamp(a, b, value):
+        admittance[a, a] += value
+        admittance[b, b] += value
+        admittance[a, b] -= value
+        admittance[b, a] -= value
+
+    stamp(0, 1, 1 / end)
+    stamp(3, 4, 1 / end)
+    branches = ((1, 2), (2, 3))
+    mutual = np.linalg.inv(1j * omega * half * np.array([[1, coupling], [coupling, 1]]))
+    for i, (a, b) in enumerate(branches):
+        for j, (c, e) in enumerate(branches):
+            admittance[a, c] += mutual[i, j]
+            admittance[a, e] -= mutual[i, j]
+            admittance[b, c] -= mutual[i, j]
+            admittance[b, e] += mutual[i, j]
+    for node, capacitance in ((0, side_a), (2, centre), (4, side_b)):
+        admittance[node, node] += 1j * omega * capacitance
+    voltage = np.linalg.solve(admittance, np.array([1, 0, 0, 0, -1], dtype=complex))
+    return complex(voltage[0] - voltage[4])
 
 
 # shunt capacitance

@@ -104,7 +104,7 @@ def test_clean_design_passes(tmp_path, capsys):
     code, out, err = run(capsys, write(tmp_path, design()))
     assert code == 0, out + err
     lines = out.splitlines()
-    assert lines[0].startswith("estimate: L1 + L2 = 1.491 nH from XL1 (w=8u s=3u d=161u nr_r=2)")
+    assert lines[0].startswith("estimate: L1 + L2 = 1.367 nH from XL1 (w=8u s=3u d=161u nr_r=2)")
     assert lines[-1] == "estimate: PASS"
     assert len(lines) == 1 + 16 + 1
     assert all(LINE.fullmatch(line) for line in lines[1:-1])
@@ -131,20 +131,21 @@ def test_comparison_line(tmp_path, capsys):
 
 
 def test_peak_estimate_by_hand(tmp_path, capsys):
-    # L1 + L2 of w = 8 um, s = 3 um, d = 161 um, 2 turns (Mohan et al., octagon):
+    # L1 + L2 of w = 8 um, s = 3 um, d = 161 um, 2 turns (Mohan et al., octagon, with the
+    # model's c1 of 0.981 fitted to the EM solve):
     #   d_out = 161 + 2 * 2 * 8 + 2 * 1 * 3 = 199 um, d_avg = 180 um, rho = 38 / 360 = 0.105556
     #   L = mu0 n^2 d_avg c1 / 2 (ln(c2 / rho) + c3 rho + c4 rho^2)
-    #     = 4 pi 1e-7 * 4 * 180e-6 * 1.07 / 2 * (ln(21.6947) + 0 + 0.19 * 0.011142)
-    #     = 4.84058e-10 * 3.079187 = 1.49050 nH
-    # f = 1 / (2 pi sqrt(1.49050e-9 * 300e-15)) = 1 / (2 pi * 2.11459e-11) = 7.5265 GHz
+    #     = 4 pi 1e-7 * 4 * 180e-6 * 0.981 / 2 * (ln(21.6947) + 0 + 0.19 * 0.011142)
+    #     = 4.43794e-10 * 3.079187 = 1.36652 nH
+    # f = 1 / (2 pi sqrt(1.36652e-9 * 300e-15)) = 1 / (2 pi * 2.02474e-11) = 7.8605 GHz
     values = design()
     values["long_low_peak", "tt"] = 7.5
     code, out, _ = run(capsys, write(tmp_path, values))
     assert code == 0
     match = comparisons(out)["long_low", "tt", "peak"]
     assert float(match.group(5)) == 7.5
-    assert float(match.group(6)) == pytest.approx(7.5265, abs=1e-3)
-    assert float(match.group(7)) == pytest.approx(7.5265 / 7.5, abs=1e-3)
+    assert float(match.group(6)) == pytest.approx(7.8605, abs=1e-3)
+    assert float(match.group(7)) == pytest.approx(7.8605 / 7.5, abs=1e-3)
 
 
 # a factor 2 in one input
@@ -291,7 +292,7 @@ def test_netlist_sizes_in_exponents(tmp_path, capsys):
                        "XL1 ta vdd tb vss inductor3 w=8e-6 s=3e-6 d=161e-6 nr_r=2\n" + VARACTORS + ".ends\n")
     code, out, _ = run(capsys, write(tmp_path, design()), netlist=netlist)
     assert code == 0, out
-    assert "L1 + L2 = 1.491 nH from XL1 (w=8e-6 s=3e-6 d=161e-6 nr_r=2)" in out
+    assert "L1 + L2 = 1.367 nH from XL1 (w=8e-6 s=3e-6 d=161e-6 nr_r=2)" in out
 
 
 def test_larger_spiral_in_the_netlist_fails(tmp_path, capsys):
@@ -568,7 +569,7 @@ def test_netlists_of_the_signoff_run_are_read(tmp_path, capsys):
     values = signoff_folder(tmp_path)
     assert estimate.main([str(values)]) == 0
     out = capsys.readouterr().out
-    assert out.splitlines()[0].startswith("estimate: L1 + L2 = 1.491 nH from XL1 (w=8u s=3u d=161u nr_r=2) in "
+    assert out.splitlines()[0].startswith("estimate: L1 + L2 = 1.367 nH from XL1 (w=8u s=3u d=161u nr_r=2) in "
                                           "10 netlists of signoff's run")
     assert out.splitlines()[-1] == "estimate: PASS"
 

@@ -139,11 +139,15 @@ def test_centre_line_leaves_through_the_marker():
 
 # the spiral
 
-def test_pulser_spiral_below_the_current_sheet():
+def test_pulser_spiral_below_the_published_current_sheet():
     winding = greenhouse.inductance(*PULSER)
     leads = greenhouse.inductance(*PULSER, leads=True)
-    assert 0.9e-9 < winding < leads < spiral.inductance(*PULSER)
-    assert spiral.inductance(*PULSER) / leads - 1 == pytest.approx(0.065, abs=0.01)
+    assert 0.9e-9 < winding < leads < spiral.inductance(*PULSER, spiral.MOHAN)
+    assert spiral.inductance(*PULSER, spiral.MOHAN) / leads - 1 == pytest.approx(0.065, abs=0.01)
+
+
+def test_fitted_model_within_three_percent_of_the_partial_sum():
+    assert spiral.inductance(*PULSER) == pytest.approx(greenhouse.inductance(*PULSER, leads=True), rel=0.03)
 
 
 @pytest.mark.parametrize("geometry", [PULSER, (8e-6, 3e-6, 160e-6, 4)])

@@ -256,3 +256,14 @@ def test_report_without_its_inputs_fails_plainly(monkeypatch, capsys, error):
     monkeypatch.setattr(report, "write", fail)
     assert command.main(["report"]) == 2
     assert capsys.readouterr().err == "sizing: error: build/spice/schmitt.spice is missing; `make` writes it\n"
+
+
+def test_report_shows_the_shift_of_the_fitted_inductance(tmp_path):
+    from howspark import spiral
+    from howspark.sizing import report
+
+    section = report.inductance_section(tmp_path)
+    shift = (math.sqrt(spiral.MOHAN[0] / spiral.C1_FIT) - 1) * 100
+    rows = [line for line in section.splitlines() if line.startswith(("| 0 |", "| 31 |"))]
+    assert len(rows) == 2
+    assert all(line.rstrip(" |").endswith(f"{shift:+.2f}") for line in rows)

@@ -48,7 +48,7 @@ def figures(tmp_path_factory):
 # inductance
 
 @pytest.mark.parametrize("geometry", [PULSER] + OTHERS)
-def test_current_sheet_agrees_with_wheeler(geometry):
+def test_fitted_current_sheet_agrees_with_wheeler(geometry):
     assert spiral.inductance(*geometry) == pytest.approx(spiral.wheeler(*geometry), rel=0.10, abs=0)
 
 
@@ -56,8 +56,9 @@ def test_current_sheet_by_hand():
     # d_out = 120 + 2 * 2 * 8 + 2 * 3 = 158 um, so d_avg = 139 um and rho = 38 / 278
     rho = 38 / 278
     expected = mu_0 * 4 * 139e-6 * 1.07 / 2 * (math.log(2.29 / rho) + 0.19 * rho**2)
-    assert spiral.inductance(*PULSER) == pytest.approx(expected, rel=1e-9, abs=0)
+    assert spiral.inductance(*PULSER, spiral.MOHAN) == pytest.approx(expected, rel=1e-9, abs=0)
     assert 1.0e-9 < expected < 1.1e-9
+    assert spiral.inductance(*PULSER) == pytest.approx(expected * spiral.C1_FIT / 1.07, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("geometry", [PULSER] + OTHERS)
@@ -480,3 +481,91 @@ def test_missing_kit_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(ModelError, match="PDK_ROOT"):
         spiral.read_metals()
+
+
+# the model against the EM solve of the drawn spirals (make em), committed in tests/cases
+
+EM_TABLE = ROOT / "tests" / "cases" / "spiral_em.csv"
+EM_MESH = 3.0
+
+
+def em_geometries():
+    from howspark import em
+
+    return {geometry.name: tuple(value * 1e-6 for value in geometry.sizes[:3]) + (geometry.sizes[3],)
+            for geometry in em.geometries()}
+
+
+def misses(table, coefficients=spiral.SHEET):
+    """Every point where the model leaves the EM table: L within 3 percent of both metal models
+    at 1, 3 and 8 GHz, R at 8 GHz between them, and R within 10 percent of the nearer at 1 and 3 GHz."""
+    found = []
+    for name, sizes in em_geometries().items():
+        for frequency in (1.0, 3.0, 8.0):
+            model = spiral.impedance(*sizes, frequency * 1e9, coefficients)
+            henry = model.imag / (2 * math.pi * frequency * 1e9)
+            surface, volume = (table[name, metal, EM_MESH, frequency] for metal in ("surface", "volume"))
+            for metal, (resistance, inductance, _) in (("surface", surface), ("volume", volume)):
+                if abs(henry * 1e9 / inductance - 1) > 0.03:
+                    found.append(f"{name} L at {frequency:g} GHz: {henry * 1e9:.4f} against {metal} {inductance}")
+            low, high = sorted((surface[0], volume[0]))
+            if frequency == 8.0 and not low <= model.real <= high:
+                found.append(f"{name} R at 8 GHz: {model.real:.3f} outside {low} to {high}")
+            nearer = min((low, high), key=lambda value: abs(value - model.real))
+            if frequency < 8.0 and abs(model.real / nearer - 1) > 0.10:
+                found.append(f"{name} R at {frequency:g} GHz: {model.real:.3f} against {nearer}")
+    return found
+
+
+@pytest.fixture(scope="module")
+def em_table():
+    from howspark import em
+
+    return em.read_table(EM_TABLE)
+
+
+def test_model_holds_the_em_table(em_table):
+    assert misses(em_table) == []
+
+
+@pytest.mark.parametrize("scale", [1.05, 0.95])
+def test_a_five_percent_change_in_the_em_inductance_fails(em_table, scale):
+    changed = {key: (resistance, inductance * scale, quality)
+               for key, (resistance, inductance, quality) in em_table.items()}
+    assert any(" L at " in miss for miss in misses(changed))
+
+
+def test_published_c1_misses_the_em_table(em_table):
+    assert any(" L at " in miss for miss in misses(em_table, spiral.MOHAN))
+
+
+def test_fitted_c1_is_the_fit_of_the_committed_table(em_table):
+    points = [(sizes, frequency * 1e9, inductance * 1e-9)
+              for name, sizes in em_geometries().items()
+              for (geometry, metal, mesh, frequency), (_, inductance, _) in em_table.items()
+              if geometry == name and mesh == EM_MESH]
+    assert len(points) == 12
+    assert spiral.C1_FIT == pytest.approx(spiral.fit_c1(points), abs=5e-4)
+
+
+@pytest.mark.parametrize("freq", [1e9, 3e9, 8e9])
+def test_ngspice_model_is_the_impedance_that_the_fit_uses(tmp_path, freq):
+    # a 1 A current between LA and LB with LC open, the shunt branch on and freq at the point
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f"""* inductor3 one-port with LC open
+x1 la lc lb 0 inductor3 w=8e-6 s=3e-6 d=161e-6 nr_r=2 freq={freq:g}
+i1 lb la dc 0 ac 1
+.control
+ac lin 1 {freq:g} {freq:g}
+let z = v(la) - v(lb)
+let r_ohm = real(z)
+let l_nh = imag(z) / (2 * pi * {freq:g}) * 1e9
+echo "r_ohm = $&r_ohm"
+echo "l_nh = $&l_nh"
+.endc
+.end
+""")
+    found = sim.run(deck, [MODEL], tmp_path / "run")
+    expected = spiral.impedance(8e-6, 3e-6, 161e-6, 2, freq)
+    assert found["r_ohm"] == pytest.approx(expected.real, rel=1e-4)
+    assert found["l_nh"] == pytest.approx(expected.imag / (2 * math.pi * freq) * 1e9, rel=1e-4)

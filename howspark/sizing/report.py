@@ -1,11 +1,12 @@
 """doc/sizing.md: the chosen values, the studies behind them and the figures at three corners."""
 
 import subprocess
-from dataclasses import fields
+from dataclasses import fields, replace
 from pathlib import Path
 
 import tomllib
 
+from howspark import spiral
 from howspark.sizing import bench, cb3, faults, pulse, pulser, schmitt, spike, study, tank, timing
 from howspark.sizing.targets import TARGETS
 
@@ -334,6 +335,21 @@ def tank_section(folder, results):
                   "R2 at the frequency (ohm)"], lines)
 
 
+def inductance_section(folder):
+    """Equation (3) at tt, codes 0 and 31, with Mohan's published c1 and with the model's fitted one."""
+    width, space, diameter, turns = pulser.CHOSEN.spiral
+    published = spiral.inductance(width * 1e-6, space * 1e-6, diameter * 1e-6, turns, spiral.MOHAN)
+    lines = []
+    for code in (0, 31):
+        estimate, _ = tank.estimate(Path(folder) / f"tt_{code}", "tt", code, 12e-3)
+        before = replace(estimate, inductance=published)
+        lines.append([code, f"{(estimate.varactor / 2 + estimate.cpara) * 1e15:.1f}", f"{published * 1e9:.3f}",
+                      f"{before.frequency / 1e9:.3f}", f"{estimate.inductance * 1e9:.3f}",
+                      f"{estimate.frequency / 1e9:.3f}", f"{(estimate.frequency / before.frequency - 1) * 100:+.2f}"])
+    return table(["code", "C_tank (fF)", "L1 + L2, c1 = 1.07 (nH)", "equation (3) (GHz)",
+                  f"L1 + L2, c1 = {spiral.C1_FIT:g} (nH)", "equation (3) (GHz)", "shift (%)"], lines)
+
+
 def faults_section(found, clean):
     names = ("peak_ghz", "band_low_ghz", "band_high_ghz", "fwhm_max_ps", "fwhm_min_ps", "vpp_min_mv", "polarity",
              "first_lobe_min")
@@ -383,7 +399,7 @@ def write(path, folder=ROOT / "build" / "sizing", workers=8):
         tank_values=table(["value", "chosen", "set by"], [[item.name, getattr(pulser.CHOSEN, item.name),
                                                            TANK_REASONS.get(item.name, "")]
                                                           for item in fields(pulser.CHOSEN)]),
-        tank=tanks, rows=rows_section(pulses), pulse_solver=pulse_solver_section(pulses),
+        tank=tanks, inductance=inductance_section(folder / "inductance"), rows=rows_section(pulses), pulse_solver=pulse_solver_section(pulses),
         high=high_section(pulses), pair=pair_section(earlier, pulses),
         faults=faults_section(planted, pulses))
     Path(path).write_text(portable(text))
@@ -487,6 +503,14 @@ at the estimated frequency with and without R2, with the varactors' RF loss and 
 counted and the pair off (`benches/tank_loss.sp`).
 
 {tank}
+
+### The spiral model's inductance
+
+The spiral model's c1 was fitted to the EM solve of the drawn spiral (`make em`), which read 7 to 9
+percent under the current sheet with Mohan's published c1 of 1.07. Equation (3) at tt with the
+same tank capacitance and each inductance shows the shift that the re-centring of the tank takes up.
+
+{inductance}
 
 ### Every binding row on the schematic
 

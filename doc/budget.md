@@ -138,6 +138,35 @@ another bench of this kind. What we tried to make the transients cheaper:
 - Saving only the analysed vectors with `save` made no measurable difference on a six-period run.
 - Fewer settling periods would save about a ninth, but the plan's benches settle for two.
 
+## Repairs of the sized pulser (issue 17), 2026-12-23
+
+Run: `.ci/run` on a clean clone of main at commit f90d77d, with HOME empty, on all 8 cores while
+EM solves and a sizing report shared the machine, so the times only bound an idle run from above.
+
+| Step | Wall time, 8 cores, shared |
+|---|---|
+| `make test` (pytest with 938 tests, guard check) | 137 s |
+| `signoff run signoff/primitives.toml`, whole | 17 s |
+| `signoff run signoff/pulser.toml`, whole | 1089 s |
+| `.ci/run` in all | 20.7 minutes |
+
+The unit added about 90 tests and one operating point a corner for each pulse bench's tank
+figure (a second or two), and no transient. It was not timed on 2 cores.
+
+## EM solve (issue 18), 2026-12-23
+
+`make em` at commit d9e4948 on 3 MPI processes of one thread, with a signoff run and a sizing
+report on the other cores: 12 minutes in all for six solves.
+
+| Solve | Wall time | Memory, Palace's count over its 3 processes |
+|---|---|---|
+| spiral_ct at 3 um, surface and volume | 85 and 98 s | 2.8 and 3.5 GB |
+| pulser's spiral at 3 um, surface and volume | 96 and 109 s | 3.4 and 4.2 GB |
+| pulser's spiral at 2 um, surface and volume | 155 and 188 s | 5.7 and 7.1 GB |
+
+The install of the group (gds2palace, palace-solver, gmsh and what they pull in) takes about
+20 s and 700 MB. It stays out of CI.
+
 ## Margin
 
 CI now takes about 44 minutes on 2 cores, against 60 minutes for CI and 45 minutes for a 2-core

@@ -40,10 +40,19 @@ resistance and ngspice stops with an error on the model's resistor.
 
 The total inductance from LA to LB is the current-sheet expression for an octagonal spiral from
 "Simple Accurate Expressions for Planar Spiral Inductances" (Mohan, del Mar Hershenson, Boyd, Lee;
-IEEE JSSC 1999), section II, with c1 = 1.07, c2 = 2.29, c3 = 0 and c4 = 0.19. The inner diameter
-is d, and the outer diameter is d + 2 nr_r w + 2 (nr_r - 1) s. As a check we also evaluate the
-modified Wheeler expression of the same paper (K1 = 2.25, K2 = 3.55), and the tests require the
-two to agree within 10 percent. At the pulser's spiral they differ by 0.3 percent.
+IEEE JSSC 1999), section II, with c2 = 2.29, c3 = 0 and c4 = 0.19 as published and c1 = 0.981
+fitted to the EM solve of our drawn spirals (see EM solve below), in place of the paper's 1.07.
+The inner diameter is d, and the outer diameter is d + 2 nr_r w + 2 (nr_r - 1) s. The fit takes
+the model's inductance as Im(Z) / omega between LA and LB with its shunt branch on and LC open,
+the quantity that the EM port sees, and centres it on the twelve EM points of the table (two
+geometries, two metal models, 1, 3 and 8 GHz), so that its worst errors either way are equal.
+They are -1.6 and +1.6 percent. The fit is `spiral.fit_c1`, and a test recomputes it from the
+committed table. It holds for what was solved, two-turn spirals of 8 um at 3 um round 120 to
+161 um. Another turn count or width needs its own EM solve before the model is trusted there.
+
+The published current sheet with c1 = 1.07 and the modified Wheeler expression of the same paper
+(K1 = 2.25, K2 = 3.55) stay as second checks, and the tests require the model to lie within 10
+percent of both. At the pulser's spiral the model is 8.3 percent under the published current sheet.
 
 The two halves have equal inductance L_half and a coupling k. Along any radius each half takes
 every other track, so we treat one half as a spiral of nr_r / 2 turns at the same mean diameter
@@ -77,26 +86,22 @@ Splitting every track into 16 thin strips side by side
 percent for the geometries below, and a test holds the difference under 1 percent. The TopMetal1
 underpasses and crossover bands are taken in the plane of TopMetal2 at its thickness.
 
-The table comes from `python3 -m howspark.greenhouse` at commit 16dc30e. The partial sum is the
-winding from via to via. The column with leads continues LA and LB down to the edge of the IND
+The table comes from `python3 -m howspark.greenhouse` at commit MODELCOMMIT. The partial sum is
+the winding from via to via. The column with leads continues LA and LB down to the edge of the IND
 marker, where the kit's deck puts the device's ports.
 
-| w (um) | s (um) | d (um) | nr_r | current sheet (nH) | partial sum (nH) | difference (%) | with leads (nH) | difference (%) |
+| w (um) | s (um) | d (um) | nr_r | current sheet, c1 = 1.07 (nH) | model, c1 = 0.981 (nH) | partial sum (nH) | with leads (nH) | model over leads (%) |
 |---|---|---|---|---|---|---|---|---|
-| 8 | 3 | 120 | 2 | 1.055 | 0.955 | +10.5 | 0.990 | +6.5 |
-| 8 | 3 | 160 | 2 | 1.480 | 1.350 | +9.6 | 1.384 | +6.9 |
-| 8 | 3 | 160 | 4 | 5.246 | 4.870 | +7.7 | 4.993 | +5.1 |
-| 5 | 2 | 100 | 4 | 3.273 | 2.991 | +9.4 | 3.080 | +6.3 |
+| 8 | 3 | 120 | 2 | 1.055 | 0.967 | 0.955 | 0.990 | -2.3 |
+| 8 | 3 | 160 | 2 | 1.480 | 1.356 | 1.350 | 1.384 | -2.0 |
+| 8 | 3 | 160 | 4 | 5.246 | 4.809 | 4.870 | 4.993 | -3.7 |
+| 5 | 2 | 100 | 4 | 3.273 | 3.001 | 2.991 | 3.080 | -2.6 |
 
-The current-sheet value lies 5 to 7 percent above the drawn device with its leads, and 8 to 11
-percent above the winding alone. The model keeps the current-sheet expression all the same,
-because ngspice has to compute the inductance in `.param` expressions from the four sizes that the
-kit's deck measures, and a sum over the drawn path cannot be written that way. Neither estimate
-has been compared with an EM solver or a measurement. We take the partial sum as the closer of the
-two, since it integrates the drawn path directly, while the current-sheet expression replaces the
-turns by sheets of uniform current with no lead gap or crossovers. So the model's inductance reads
-about 6 percent high, and a tank tuned on it lands about 3 percent higher in frequency than the
-model says. The sizing should check its geometry against the partial sum.
+The published current sheet lies 5 to 7 percent above the partial sum with leads. The EM solve
+reads 0.956 to 0.992 nH at spiral_ct, up to 3.5 percent under the partial sum with leads (0.990 nH),
+and the fitted model lies 2 to 4 percent under it. The partial sum cannot be the model itself, because ngspice has to compute the inductance in
+`.param` expressions from the four sizes that the kit's deck measures, and a sum over the drawn
+path cannot be written that way.
 
 ## Series resistance
 
@@ -171,6 +176,67 @@ The kit's ngspice resistor corners leave metal resistance at its nominal value, 
 model. Magic's high-resistance extraction variant has 14.5 mohm per square for TopMetal2, which
 we do not follow.
 
+Against the EM solve the resistance needed no change. At 8 GHz the model's Re(Z) with its shunt
+branch lies between the solve's two metal models at both geometries, and at 1 and 3 GHz it lies
+within 10 percent of the nearer one, which is the meshed metal volume every time (see EM solve).
+The surface impedance model reads 20 percent under the volume's at 0.1 GHz, where the hand
+figure of the DC resistance agrees with the volume, so the surface model's R is a lower bound.
+
+## EM solve
+
+`make em` installs the optional group `em` (gds2palace, palace-solver and gmsh, pinned in
+pyproject.toml) and runs `python3 -m howspark.em`. It draws the spiral with our generator at
+spiral_ct's sizes and at the pulser's (`howspark.sizing.pulser.CHOSEN.spiral`), keeps TopMetal1,
+TopVia2 and TopMetal2, and puts one lumped port on a sheet across the 14 um gap between the ends of
+the LA and LB leads, at the bottom of TopMetal1. LC is left open, so the port sees the differential
+impedance. gds2palace meshes it on its SG13G2 stackup (SG13G2_FEM_200um.xml, with 100 um of oxide
+and air around the layout) at 3 um along every conductor edge, and Palace solves it from 0.1 to
+10 GHz in 0.1 GHz steps, once with a surface impedance on hollow conductors and once with the metal
+meshed as a volume, each on 3 MPI processes of one thread. L, R and Q come from
+Z = 50 (1 + S11) / (1 - S11) after the port sheet's own inductance, 5.3 pH as a flat strip of 14
+by 8 um, is taken off. A negative inductance, a Palace run that fails or writes no port-S.csv, and
+a geometry that the generator refuses each stop the run with an error.
+
+The table is `tests/cases/spiral_em.csv`, written by `make em` at commit d9e4948 with gds2palace
+0.9.2, palace-solver 0.18.1.post5 (Palace v0.18.1) and gmsh 4.15.2. The whole run took 12 minutes.
+
+| geometry | metal model | mesh (um) | f (GHz) | R (ohm) | L (nH) | Q |
+|---|---|---|---|---|---|---|
+| spiral_ct | surface | 3 | 1 | 1.524 | 0.9677 | 4.0 |
+| spiral_ct | surface | 3 | 3 | 1.726 | 0.9559 | 10.4 |
+| spiral_ct | surface | 3 | 8 | 2.401 | 0.9856 | 20.6 |
+| spiral_ct | volume | 3 | 1 | 1.804 | 0.9832 | 3.4 |
+| spiral_ct | volume | 3 | 3 | 2.192 | 0.9736 | 8.4 |
+| spiral_ct | volume | 3 | 8 | 3.376 | 0.9919 | 14.8 |
+| pulser | surface | 3 | 1 | 1.828 | 1.3613 | 4.7 |
+| pulser | surface | 3 | 3 | 2.099 | 1.3542 | 12.2 |
+| pulser | surface | 3 | 8 | 3.237 | 1.4396 | 22.4 |
+| pulser | volume | 3 | 1 | 2.200 | 1.3809 | 3.9 |
+| pulser | volume | 3 | 3 | 2.712 | 1.3760 | 9.6 |
+| pulser | volume | 3 | 8 | 4.567 | 1.4473 | 15.9 |
+| pulser | surface | 2 | 1 | 1.824 | 1.3631 | 4.7 |
+| pulser | surface | 2 | 3 | 2.084 | 1.3565 | 12.3 |
+| pulser | surface | 2 | 8 | 3.191 | 1.4402 | 22.7 |
+| pulser | volume | 2 | 1 | 2.200 | 1.3829 | 4.0 |
+| pulser | volume | 2 | 3 | 2.683 | 1.3782 | 9.7 |
+| pulser | volume | 2 | 8 | 4.417 | 1.4498 | 16.5 |
+
+The mesh check solves the pulser's spiral again at 2 um. L moved by 0.17 percent and R at 8 GHz
+by 1.42 percent in the surface model and 3.28 percent in the volume, under the 1 and 5 percent allowed. A 3 um solve took 1.4 to 1.8 minutes and 2.8 to
+4.2 GB over its three processes, a 2 um one 2.6 to 3.1 minutes and 5.7 to 7.1 GB (Palace's own
+count), with other jobs on the machine.
+
+The model against the solve, with its shunt branch on and LC open:
+
+| geometry | f (GHz) | model L (nH) | EM L, surface and volume (nH) | L error (%) | model R (ohm) | EM R, surface and volume (ohm) |
+|---|---|---|---|---|---|---|
+| spiral_ct | 1 | 0.9675 | 0.9677, 0.9832 | -0.0, -1.6 | 1.814 | 1.524, 1.804 |
+| spiral_ct | 3 | 0.9705 | 0.9559, 0.9736 | +1.5, -0.3 | 2.020 | 1.726, 2.192 |
+| spiral_ct | 8 | 0.9917 | 0.9856, 0.9919 | +0.6, -0.0 | 2.681 | 2.401, 3.376 |
+| pulser | 1 | 1.3674 | 1.3613, 1.3809 | +0.5, -1.0 | 2.228 | 1.828, 2.200 |
+| pulser | 3 | 1.3752 | 1.3542, 1.3760 | +1.6, -0.1 | 2.507 | 2.099, 2.712 |
+| pulser | 8 | 1.4314 | 1.4396, 1.4473 | -0.6, -1.1 | 3.486 | 3.237, 4.567 |
+
 ## Shunt capacitance
 
 The winding's capacitance to substrate is its TopMetal2 area and perimeter times Magic's nominal
@@ -196,28 +262,30 @@ The generator reads these at run time and writes them into the model as values.
 | TopVia2 size, space and enclosure | DRC rules TV2.a, TV2.b, TV2.c and TV2.d | 0.9, 1.06 and 0.5 um |
 | metal temperature coefficient | Rparasitic in the kit's ngspice resistor models | 0.00353 per K |
 
-## Figures at the pulser's spiral
+## Figures at spiral_ct's sizes
 
 For w = 8 um, s = 3 um, d = 120 um and nr_r = 2. The temperatures are those of the locked corners.
 
 | figure | 27 C (tt) | 125 C (slow) | -40 C (fast) |
 |---|---|---|---|
-| inductance LA to LB (nH) | 1.055 | 1.055 | 1.055 |
+| inductance LA to LB (nH) | 0.967 | 0.967 | 0.967 |
 | R_dc (ohm) | 1.680 | 2.261 | 1.283 |
 | R_ac at 7 GHz (ohm) | 2.429 | 3.269 | 1.854 |
 | R_ac at 8 GHz (ohm) | 2.550 | 3.432 | 1.947 |
-| Q at 7 GHz | 19.1 | 14.2 | 25.0 |
-| Q at 8 GHz | 20.8 | 15.5 | 27.2 |
-| Q at 9 GHz | 22.3 | 16.6 | 29.2 |
+| Q at 7 GHz | 17.5 | 13.0 | 22.9 |
+| Q at 8 GHz | 19.1 | 14.2 | 25.0 |
+| Q at 9 GHz | 20.5 | 15.2 | 26.8 |
 | shunt capacitance, LA, LC, LB (fF) | 20.3, 40.6, 20.3 | same | same |
 
 Of the 1.680 ohm at DC, the winding takes 1.267 ohm, the underpasses 0.139 ohm and the four via
-arrays of 16 cuts 0.275 ohm. Each half has 0.344 nH.
+arrays of 16 cuts 0.275 ohm. Each half has 0.316 nH.
 
-The figures come from the Python closed forms at commit 167b3f9. The tests also run the testbench
-`tests/cases/inductor3_ac.sp` in ngspice at the locked corners. It drives 1 A between LA and LB
-at 7 GHz with the shunt branch off and reads L, R and Q, drives LC against LA and LB for the
+The figures come from the Python closed forms at commit MODELCOMMIT. The tests also run the
+testbench `tests/cases/inductor3_ac.sp` in ngspice at the locked corners. It drives 1 A between LA
+and LB at 7 GHz with the shunt branch off and reads L, R and Q, drives LC against LA and LB for the
 common-mode inductance, and reads the capacitance to SUB at 1 MHz with the shunt branch on and
 off. ngspice and Python agree to within 1e-5 at every corner, and the resistance at 125 C is
 1 + 98 tc1 times the one at 27 C. A further deck evaluates the resistance at freq = 1 kHz, 1 GHz
-and 3 GHz, so that ngspice follows the skin factor below the tank's frequency too.
+and 3 GHz, so that ngspice follows the skin factor below the tank's frequency too, and another
+drives LA against LB with the shunt branch on and LC open, which must give the impedance that the
+fit of c1 uses.
