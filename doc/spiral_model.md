@@ -86,7 +86,7 @@ Splitting every track into 16 thin strips side by side
 percent for the geometries below, and a test holds the difference under 1 percent. The TopMetal1
 underpasses and crossover bands are taken in the plane of TopMetal2 at its thickness.
 
-The table comes from `python3 -m howspark.greenhouse` at commit MODELCOMMIT. The partial sum is
+The table comes from `python3 -m howspark.greenhouse` at commit 90b7f37. The partial sum is
 the winding from via to via. The column with leads continues LA and LB down to the edge of the IND
 marker, where the kit's deck puts the device's ports.
 
@@ -280,7 +280,7 @@ For w = 8 um, s = 3 um, d = 120 um and nr_r = 2. The temperatures are those of t
 Of the 1.680 ohm at DC, the winding takes 1.267 ohm, the underpasses 0.139 ohm and the four via
 arrays of 16 cuts 0.275 ohm. Each half has 0.316 nH.
 
-The figures come from the Python closed forms at commit MODELCOMMIT. The tests also run the
+The figures come from the Python closed forms at commit 90b7f37. The tests also run the
 testbench `tests/cases/inductor3_ac.sp` in ngspice at the locked corners. It drives 1 A between LA
 and LB at 7 GHz with the shunt branch off and reads L, R and Q, drives LC against LA and LB for the
 common-mode inductance, and reads the capacitance to SUB at 1 MHz with the shunt branch on and
