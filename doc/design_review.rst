@@ -257,13 +257,13 @@ This table is the project's record of the design review of the plan. It has one 
      - A Palace finite-element solve of the drawn spiral_ct gives 0.97 to 0.99 nH from 1 to 8 GHz against the model's 1.055 to 1.084 nH, and our partial-inductance sum gives 0.990 nH with leads. At the pulser's spiral every centre frequency moves up by about 3.5 percent, so short_band_high at fast would read about 10.2 GHz.
      - high
      - The model's inductance comes from a stated method that agrees with the EM solve within 3 percent, the EM solve becomes a project target (``make em``), and the tank is re-centred.
-     - EM unit (issue 18): ``make em`` at spiral_ct's and the pulser's geometry, and a test that holds the model within 3 percent of the committed EM inductance at 1, 3 and 8 GHz. Sizing IV (issue 23): the tank re-centred on the mended model, every band row inside its window with 10 percent margin at every sign-off corner
+     - EM unit (issue 18): ``make em`` at commit d9e4948 solved both sizes in both metal models (tests/cases/spiral_em.csv); the model's c1 is fitted to it (0.981), and tests/test_spiral_model.py holds the model within 3 percent of every EM point (worst 1.6 percent) and fails on a 5 percent change. Sizing IV (issue 23): the tank re-centred on the mended model, every band row inside its window with 10 percent margin at every sign-off corner
      - open
    * - M2, spiral R(f) has the wrong shape
      - Against the EM reference held outside the project the model's R is 9 percent high at 1 GHz and 23 percent low at 8 GHz, so the tank's Q at 8 GHz reads about 40 percent high. At the pulser's spiral the EM solve's two metal models give 2.41 and 3.38 ohm at 8 GHz against the model's 2.69 ohm.
      - medium
      - The model's R at 8 GHz lies inside the bracket of the two EM metal models, and the sizing reports the rows at both ends of it.
-     - EM unit (issue 18): the surface-impedance and meshed-volume solves, and a test that holds the model's R at 8 GHz inside their bracket and within 10 percent of the nearer one at 1 and 3 GHz. Sizing IV (issue 23): the band rows run again with the spiral's R at both ends of the bracket
+     - EM unit (issue 18): the model's R with its shunt branch lies between the two metal models at 8 GHz and within 10 percent of the nearer one (the meshed volume) at 1 and 3 GHz at both sizes, with no change to the resistance (tests/test_spiral_model.py against tests/cases/spiral_em.csv). Sizing IV (issue 23): the band rows run again with the spiral's R at both ends of the bracket
      - open
    * - Q1, own scripts break on bad input
      - Sixteen of 94 bad inputs broke the rule, from seven causes. Bad run folders and an unwritable stdout gave tracebacks, a stale pulse.dat was read as this run's with exit 0, a full disk left a partial GDS that make took as built, a file without two npn13G2 columns reported a VCE of 1.028 V instead of 1.268 V, the estimate check passed a values.csv older than the netlist, and sim printed half the figures of a deck cut in its first echo.

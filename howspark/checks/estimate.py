@@ -36,14 +36,15 @@ GAUSSIAN = 2 * math.sqrt(2 * math.log(2) * math.log(10)) / math.pi
 # The band window must also reject a long pulse shaped like the short one, whose band is 1.48
 # times its Gaussian estimate (r = 1 / 1.48), and a one-sided exponential burst, 0.58 times
 # (r = 1 / 0.58):                                    k < 1.48 and k < 1 / 0.58
-# The ratios at tt come from `signoff run signoff/pulser.toml` at 48ef478: peak 0.966 (short) to
-# 1.041 (long_high), over all corners 0.966 to 1.054; band 0.792 (long_low) and 0.796
-# (long_high), over all corners 0.756 to 0.823. The long pulse's band is wider than a Gaussian's
-# because its envelope is flatter.
-PEAK_RATIO_TT = 0.966
-BAND_RATIO_TT = 0.792
-PEAK_WINDOW = 1.2   # holds 0.966 to 1.054 and stays under sqrt(2) x 0.966 = 1.37
-BAND_WINDOW = 1.4   # holds 0.756 (1 / 1.32) to 0.823, stays under 1.48 and under 2 x 0.792 = 1.58
+# The ratios at tt come from `signoff run signoff/pulser.toml` at eba2a2c, with the spiral model
+# fitted to the EM solve: peak 0.971 (short) to 1.040 (long_high), over all corners 0.959 to
+# 1.052; band 0.804 (long_low) and 0.786 (long_high), over all corners 0.758 to 0.824. The long
+# pulse's band is wider than a Gaussian's because its envelope is flatter. The run at 48ef478,
+# with Mohan's c1, gave 0.966 to 1.054 and 0.756 to 0.823.
+PEAK_RATIO_TT = 0.971
+BAND_RATIO_TT = 0.786
+PEAK_WINDOW = 1.2   # holds 0.959 to 1.052 and stays under sqrt(2) x 0.959 = 1.36
+BAND_WINDOW = 1.4   # holds 0.758 (1 / 1.32) to 0.824, stays under 1.48 and under 2 x 0.786 = 1.57
 
 
 class EstimateError(RuntimeError):

@@ -300,9 +300,9 @@ From the kit's numbers (1.5 fF/um2 and 0.04 fF/um of edge) the four units are 38
 ## spiral_ct
 
 The tank spiral at test size: two turns of 8 um TopMetal2 at 3 um spacing round a hole of 120 um
-across flats. That comes to 1.05 nH from LA to LB in the current-sheet expression, 0.99 nH in the
-partial-inductance sum over the drawn path with its leads (see the spiral model's page), and 158 um
-across the outer turn. Each turn is an octagonal ring cut at the top and at the bottom. At the top
+across flats. That comes to 0.97 nH from LA to LB in the model (1.05 nH in the current sheet with
+Mohan's published c1), 0.96 to 0.99 nH in the EM solve and 0.99 nH in the partial-inductance sum
+over the drawn path with its leads (see the spiral model's page), and 158 um across the outer turn. Each turn is an octagonal ring cut at the top and at the bottom. At the top
 the turns swap sides: a TopMetal2 band carries the inner turn's left half to the outer turn's
 right half, and a TopMetal1 band under it carries the other pair, with a TopVia2 array at each end.
 LA and LB leave the inner turn at the bottom on TopMetal1 and pass under the outer turn, and LC
@@ -364,27 +364,27 @@ The bench `benches/spiral_ac.sp` drives 1 A from LB into LA with LC grounded.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| inductance at 8 GHz (nH) | 1.087 | 1.087 | 1.087 |
-| Q at 8 GHz | 20.2 | 15.0 | 26.4 |
-| self-resonance (GHz) | 46.8 | 46.8 | 46.8 |
+| inductance at 8 GHz (nH) | 0.994 | 0.994 | 0.994 |
+| Q at 8 GHz | 18.6 | 13.8 | 24.3 |
+| self-resonance (GHz) | 48.9 | 48.9 | 48.9 |
 
-These come from `signoff sim signoff/primitives.toml spiral_ac --corner tt`, and the same with
-`--corner slow` and `--corner fast`, after `make` at commit 16dc30e, on our own netlist. Q falls at
+These come from the whole `signoff run signoff/primitives.toml` at commit eba2a2c, on our own
+netlist, after the model's c1 was fitted to the EM solve (see the spiral model's page). Q falls at
 the slow corner because the model's metal resistance carries its temperature coefficient. The
-inductance reads above the model's 1.055 nH because the self-resonance lifts it by
-1 / (1 - (8 / 46.8)^2) at 8 GHz.
+inductance reads above the model's 0.967 nH because the self-resonance lifts it by
+1 / (1 - (8 / 48.9)^2) at 8 GHz.
 
-Before the model took the slab skin factor (see the spiral model's page), the whole
-`signoff run signoff/primitives.toml` at commit 7f5f465 gave these figures, and the same three
-`signoff sim` runs at commit 023a49b gave them again to the digits shown:
+The two earlier models gave these figures, the first at commit 7f5f465 (whole signoff run) and
+023a49b (three `signoff sim` runs, the same to the digits shown) with the earlier skin factor, the
+second at commit 16dc30e (three `signoff sim` runs) with the slab skin factor, both with Mohan's
+published c1 of 1.07:
 
-| figure, earlier skin factor | tt | slow | fast |
+| figure, earlier models | tt | slow | fast |
 |---|---|---|---|
-| inductance at 8 GHz (nH) | 1.087 | 1.086 | 1.087 |
-| Q at 8 GHz | 15.5 | 11.5 | 20.3 |
-| self-resonance (GHz) | 46.8 | 46.8 | 46.8 |
-
-Only Q moved. It rose by 30 percent at every corner, as the model's resistance at 8 GHz fell.
+| inductance at 8 GHz (nH), both | 1.087 | 1.087 | 1.087 |
+| Q at 8 GHz, earlier skin factor | 15.5 | 11.5 | 20.3 |
+| Q at 8 GHz, slab skin factor | 20.2 | 15.0 | 26.4 |
+| self-resonance (GHz), both | 46.8 | 46.8 | 46.8 |
 
 ## Hand calculations
 
