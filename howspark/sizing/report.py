@@ -205,7 +205,9 @@ HIGH_CORNERS = ("tt",)
 # the pair of the design review's probe, which saturated in long mode (section Pair)
 EARLIER_PAIR = (2, 4)
 TANK_REASONS = {
-    "spiral": "with the varactors, 7.2 GHz at code 0 and 8.5 to 8.7 GHz at code 31 at tt (equation (3), then the pulse runs)",
+    "spiral": "with the varactors, 7.2 GHz at code 0 and 8.5 to 8.7 GHz at code 31 at tt (equation (3), then the pulse "
+              "runs) on the published current sheet; the model fitted to the EM solve puts both about 4 percent higher "
+              "(see The spiral model's inductance), which Sizing IV takes up",
     "varactor_fingers": "the tuning range: the varactors' ratio against the fixed capacitance around them",
     "quench": "R2, about 165 ohm, at least two thirds of the tank's loss at every corner",
     "output_cap": "swing into the 50 ohm loads against the fixed capacitance they add to the tank",
