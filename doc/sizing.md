@@ -1,7 +1,7 @@
 <!-- Written by `python3 -m howspark.sizing report` from howspark/sizing; do not edit. -->
 # Sizing of the trigger and spike stages
 
-Every figure on this page comes from one run of `python3 -m howspark.sizing report` at commit aae46e6, on the written
+Every figure on this page comes from one run of `python3 -m howspark.sizing report` at commit 200fa81, on the written
 schematics of the trigger and the spike circuit with the kit's models at the three locked
 corners. The spike bench (`benches/spike.sp`, written by the sizing code) drives the trigger with
 the 100 MHz square wave of the pulse benches and loads the spike circuit with the oscillator pair
@@ -42,24 +42,24 @@ than the 20 s aimed at for 18 periods (see Cost), and accuracy stays.
 
 | setting | corner | worst deviation from a ten times finer step | 2 percent | seconds, both modes, 3 periods |
 |---|---|---|---|---|
-| gear 2, 2 ps, reltol 1e-4 | slow | +1.72 % (long_vpp_mv) | holds | 14.7 |
-| gear 2, 2 ps, reltol 1e-4 | tt | -1.86 % (long_fwhm_ps) | holds | 13.9 |
-| gear 2, 2 ps, reltol 1e-4 | fast | -0.80 % (short_vpp_mv) | holds | 12.9 |
-| gear 2, 2 ps, reltol 1e-3 | slow | +1.72 % (long_vpp_mv) | holds | 13.5 |
-| gear 2, 2 ps, reltol 1e-3 | tt | -1.87 % (long_fwhm_ps) | holds | 13.5 |
-| gear 2, 2 ps, reltol 1e-3 | fast | -0.94 % (short_vpp_mv) | holds | 9.9 |
-| gear 2, 4 ps, reltol 1e-3 | slow | -2.13 % (short_vpp_mv) | fails | 5.5 |
-| gear 2, 4 ps, reltol 1e-3 | tt | -3.11 % (short_vpp_mv) | fails | 5.5 |
-| gear 2, 4 ps, reltol 1e-3 | fast | -3.22 % (short_vpp_mv) | fails | 5.5 |
+| gear 2, 2 ps, reltol 1e-4 | slow | +1.55 % (long_vpp_mv) | holds | 15.6 |
+| gear 2, 2 ps, reltol 1e-4 | tt | +0.74 % (long_vpp_mv) | holds | 18.6 |
+| gear 2, 2 ps, reltol 1e-4 | fast | -0.77 % (short_vpp_mv) | holds | 15.5 |
+| gear 2, 2 ps, reltol 1e-3 | slow | +1.48 % (long_vpp_mv) | holds | 15.1 |
+| gear 2, 2 ps, reltol 1e-3 | tt | +0.64 % (long_vpp_mv) | holds | 17.0 |
+| gear 2, 2 ps, reltol 1e-3 | fast | -1.10 % (short_vpp_mv) | holds | 13.3 |
+| gear 2, 4 ps, reltol 1e-3 | slow | -4.90 % (long_fwhm_ps) | fails | 8.0 |
+| gear 2, 4 ps, reltol 1e-3 | tt | -2.73 % (short_vpp_mv) | fails | 8.6 |
+| gear 2, 4 ps, reltol 1e-3 | fast | -3.60 % (short_vpp_mv) | fails | 10.3 |
 | gear 2, 20 ps, reltol 1e-3 | slow | failed | ngspice exited with 1; see build/sizing/solver/gear_2_20_ps_reltol_1e-3/slow/run/run.log |  |
-| gear 2, 20 ps, reltol 1e-3 | tt | -10.88 % (short_vpp_mv) | fails | 2.6 |
+| gear 2, 20 ps, reltol 1e-3 | tt | -10.91 % (short_vpp_mv) | fails | 3.6 |
 | gear 2, 20 ps, reltol 1e-3 | fast | failed | ngspice exited with 1; see build/sizing/solver/gear_2_20_ps_reltol_1e-3/fast/run/run.log |  |
-| trapezoidal, 1 ps, reltol 1e-3 | slow | +4.32 % (long_vpp_mv) | fails | 26.4 |
-| trapezoidal, 1 ps, reltol 1e-3 | tt | +3.03 % (long_vpp_mv) | fails | 28.1 |
-| trapezoidal, 1 ps, reltol 1e-3 | fast | +1.91 % (long_peak_ma) | holds | 25.7 |
-| backward Euler, 1 ps, reltol 1e-3 | slow | -6.21 % (short_vpp_mv) | fails | 22.3 |
-| backward Euler, 1 ps, reltol 1e-3 | tt | -6.12 % (short_vpp_mv) | fails | 20.5 |
-| backward Euler, 1 ps, reltol 1e-3 | fast | -6.11 % (long_vpp_mv) | fails | 25.4 |
+| trapezoidal, 1 ps, reltol 1e-3 | slow | +3.95 % (long_vpp_mv) | fails | 26.7 |
+| trapezoidal, 1 ps, reltol 1e-3 | tt | +2.56 % (long_vpp_mv) | fails | 28.6 |
+| trapezoidal, 1 ps, reltol 1e-3 | fast | +1.95 % (long_peak_ma) | holds | 25.6 |
+| backward Euler, 1 ps, reltol 1e-3 | slow | -6.93 % (short_vpp_mv) | fails | 24.1 |
+| backward Euler, 1 ps, reltol 1e-3 | tt | -6.70 % (short_vpp_mv) | fails | 26.6 |
+| backward Euler, 1 ps, reltol 1e-3 | fast | -6.58 % (long_vpp_mv) | fails | 27.3 |
 
 ## Trigger
 
@@ -114,37 +114,37 @@ its tail is slow to turn off.
 
 | figure | npn slow | npn tt | npn fast | npn undegenerated slow | npn undegenerated tt | npn undegenerated fast | nmos slow | nmos tt | nmos fast |
 |---|---|---|---|---|---|---|---|---|---|
-| spike peak, short mode (mA) | 10.8 | 12 | 13.3 | 19.6 | 28.6 | 37.9 | 8.33 | 13.6 | 19.6 |
-| spike peak, long mode (mA) | 10.8 | 12 | 13.8 | 19.9 | 29 | 39 | 8.74 | 13.7 | 19.9 |
-| spike FWHM, short mode (ps) | 340 | 320 | 268 | 379 | 287 | 270 | 408 | 353 | 299 |
-| spike FWHM, long mode (ps) | 2091 | 2027 | 2140 | 2148 | 2031 | 2076 | 2223 | 2127 | 2211 |
-| stand-in envelope FWHM, short mode (ps) | 362 | 318 | 273 | 396 | 345 | 259 | 364 | 379 | 336 |
-| stand-in envelope FWHM, long mode (ps) | 2017 | 2015 | 2137 | 2229 | 2143 | 2191 | 2083 | 2173 | 2303 |
-| stand-in swing, short mode (mV) | 471 | 562 | 629 | 741 | 812 | 558 | 383 | 682 | 759 |
-| stand-in swing, long mode (mV) | 541 | 637 | 704 | 752 | 842 | 802 | 465 | 749 | 788 |
-| tail node, lowest, short mode (V) | 0.21 | 0.249 | 0.313 | 0.134 | 0.151 | 0.167 | 0.228 | 0.254 | 0.305 |
-| tail node, lowest, long mode (V) | 0.211 | 0.25 | 0.314 | 0.135 | 0.152 | 0.172 | 0.229 | 0.255 | 0.305 |
-| T4 4 ns after the edge over its peak, short mode | 0.000599 | 3.8e-05 | 2.84e-05 | 0.000331 | 1.35e-05 | 1.74e-06 | 0.0504 | 0.0121 | 0.00656 |
-| T4 4 ns after the edge over its peak, long mode | 0.0166 | 0.000207 | 0.000112 | 0.0094 | 8.42e-05 | 3.7e-05 | 0.143 | 0.0209 | 0.0147 |
-| supply power, short mode (mW) | 1.71 | 2.5 | 3.43 | 2.01 | 3 | 4.2 | 1.92 | 2.75 | 3.86 |
-| supply power, long mode (mW) | 3.02 | 3.92 | 5.26 | 4.79 | 7.24 | 11.4 | 3.11 | 4.84 | 7.47 |
-| peak spread over the corners, short mode | 1.23 | 1.23 | 1.23 | 1.94 | 1.94 | 1.94 | 2.35 | 2.35 | 2.35 |
-| Q3 largest VCE over both modes (V) | 0.844 | 0.922 | 0.975 | 0.83 | 0.913 | 0.962 | 0.873 | 0.917 | 0.95 |
-| Q3 largest VCB over both modes (V) | 0.641 | 0.736 | 0.789 | 0.628 | 0.721 | 0.77 | 0.672 | 0.721 | 0.744 |
+| spike peak, short mode (mA) | 10.8 | 12 | 13.3 | 19.7 | 28.7 | 37.7 | 8.24 | 13.7 | 19.6 |
+| spike peak, long mode (mA) | 10.8 | 12 | 13.8 | 19.9 | 29 | 39.2 | 8.73 | 13.7 | 19.9 |
+| spike FWHM, short mode (ps) | 329 | 313 | 264 | 372 | 300 | 267 | 399 | 340 | 294 |
+| spike FWHM, long mode (ps) | 2127 | 2003 | 2119 | 2088 | 1956 | 2132 | 2140 | 2158 | 2206 |
+| stand-in envelope FWHM, short mode (ps) | 349 | 314 | 274 | 403 | 348 | 265 | 379 | 374 | 339 |
+| stand-in envelope FWHM, long mode (ps) | 2015 | 2042 | 2128 | 2204 | 2153 | 2195 | 2117 | 2195 | 2319 |
+| stand-in swing, short mode (mV) | 475 | 576 | 633 | 749 | 832 | 673 | 385 | 691 | 771 |
+| stand-in swing, long mode (mV) | 545 | 643 | 710 | 759 | 855 | 684 | 466 | 755 | 803 |
+| tail node, lowest, short mode (V) | 0.21 | 0.252 | 0.316 | 0.135 | 0.151 | 0.166 | 0.229 | 0.254 | 0.308 |
+| tail node, lowest, long mode (V) | 0.211 | 0.253 | 0.317 | 0.135 | 0.152 | 0.17 | 0.23 | 0.255 | 0.308 |
+| T4 4 ns after the edge over its peak, short mode | 0.000599 | 3.79e-05 | 2.87e-05 | 0.000329 | 1.43e-05 | 1.19e-06 | 0.051 | 0.0121 | 0.00656 |
+| T4 4 ns after the edge over its peak, long mode | 0.0166 | 0.000206 | 0.000112 | 0.00939 | 8.4e-05 | 3.69e-05 | 0.142 | 0.0209 | 0.0147 |
+| supply power, short mode (mW) | 1.71 | 2.5 | 3.43 | 2.01 | 3.01 | 4.2 | 1.92 | 2.75 | 3.86 |
+| supply power, long mode (mW) | 3.02 | 3.92 | 5.25 | 4.79 | 7.24 | 11.4 | 3.1 | 4.83 | 7.47 |
+| peak spread over the corners, short mode | 1.23 | 1.23 | 1.23 | 1.91 | 1.91 | 1.91 | 2.38 | 2.38 | 2.38 |
+| Q3 largest VCE over both modes (V) | 0.844 | 0.923 | 0.975 | 0.83 | 0.913 | 0.963 | 0.873 | 0.917 | 0.95 |
+| Q3 largest VCB over both modes (V) | 0.642 | 0.737 | 0.79 | 0.628 | 0.721 | 0.771 | 0.671 | 0.721 | 0.744 |
 | Q3 least VCB over both modes (V) | -0.741 | -0.868 | -0.953 | -0.742 | -0.868 | -0.953 | -0.751 | -0.869 | -0.953 |
 | Q4A largest VCE over both modes (V) | 0.981 | 1.03 | 1.11 | 0.988 | 1.04 | 1.12 |  |  |  |
 | Q4A largest VCB over both modes (V) | 0.647 | 0.622 | 0.645 | 0.65 | 0.628 | 0.658 |  |  |  |
-| Q4A least VCB over both modes (V) | -0.609 | -0.65 | -0.64 | -0.68 | -0.747 | -0.781 |  |  |  |
+| Q4A least VCB over both modes (V) | -0.61 | -0.647 | -0.638 | -0.68 | -0.747 | -0.782 |  |  |  |
 | Q4B largest VCE over both modes (V) | 0.981 | 1.03 | 1.11 | 0.988 | 1.04 | 1.12 |  |  |  |
 | Q4B largest VCB over both modes (V) | 0.647 | 0.622 | 0.645 | 0.65 | 0.628 | 0.658 |  |  |  |
-| Q4B least VCB over both modes (V) | -0.609 | -0.65 | -0.64 | -0.68 | -0.747 | -0.781 |  |  |  |
-| Q5 largest VCE over both modes (V) | 1.06 | 1.13 | 1.16 | 1.32 | 1.5 | 1.57 | 1.01 | 1.2 | 1.32 |
-| Q5 largest VCB over both modes (V) | 0.577 | 0.681 | 0.765 | 0.806 | 0.981 | 0.937 | 0.52 | 0.784 | 0.915 |
-| Q5 least VCB over both modes (V) | -0.619 | -0.733 | -0.817 | -0.744 | -0.854 | -0.895 | -0.542 | -0.802 | -0.866 |
-| Q6 largest VCE over both modes (V) | 0.956 | 1.01 | 1.05 | 1.17 | 1.29 | 1.3 | 0.911 | 1.08 | 1.15 |
-| Q6 largest VCB over both modes (V) | 0.619 | 0.733 | 0.817 | 0.744 | 0.854 | 0.895 | 0.542 | 0.802 | 0.866 |
-| Q6 least VCB over both modes (V) | -0.577 | -0.681 | -0.765 | -0.806 | -0.981 | -0.937 | -0.52 | -0.784 | -0.915 |
-| QD largest VCE over both modes (V) | 0.844 | 0.922 | 0.975 | 0.83 | 0.913 | 0.962 |  |  |  |
+| Q4B least VCB over both modes (V) | -0.61 | -0.647 | -0.638 | -0.68 | -0.747 | -0.782 |  |  |  |
+| Q5 largest VCE over both modes (V) | 1.06 | 1.13 | 1.16 | 1.31 | 1.5 | 1.57 | 1.01 | 1.2 | 1.31 |
+| Q5 largest VCB over both modes (V) | 0.566 | 0.67 | 0.754 | 0.795 | 0.971 | 0.947 | 0.506 | 0.773 | 0.903 |
+| Q5 least VCB over both modes (V) | -0.606 | -0.722 | -0.807 | -0.737 | -0.829 | -0.785 | -0.527 | -0.792 | -0.855 |
+| Q6 largest VCE over both modes (V) | 0.954 | 1.01 | 1.05 | 1.17 | 1.29 | 1.3 | 0.909 | 1.08 | 1.14 |
+| Q6 largest VCB over both modes (V) | 0.606 | 0.722 | 0.807 | 0.737 | 0.829 | 0.785 | 0.527 | 0.792 | 0.855 |
+| Q6 least VCB over both modes (V) | -0.566 | -0.67 | -0.754 | -0.795 | -0.971 | -0.947 | -0.506 | -0.773 | -0.903 |
+| QD largest VCE over both modes (V) | 0.844 | 0.923 | 0.975 | 0.83 | 0.913 | 0.963 |  |  |  |
 | QD largest VCB over both modes (V) | 0 | 0 | 0 | 0 | 0 | 0 |  |  |  |
 | QD least VCB over both modes (V) | 0 | 0 | 0 | 0 | 0 | 0 |  |  |  |
 
@@ -158,9 +158,9 @@ tau2 = RB (CBE3 + short cap + CB3) + R_T7 CB3, equation (2) with T7 in series.
 
 | corner | RB (kohm) | CBE3 (fF) | short cap (fF) | T7 drain (fF) | CB3 (fF) | T7 on (ohm) | tau1 (ps) | tau2 (ps) | tau2 to tt | short spike FWHM over tau1 | long spike FWHM over tau2 | long envelope FWHM (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow | 8.72 | 9.4 | 20.6 | 2.73 | 280 | 252 | 285 | 2768 | 1.104 | 1.19 | 0.76 | 2017 |
-| tt | 7.78 | 8.9 | 21.0 | 2.70 | 286 | 166 | 254 | 2506 | 1.000 | 1.26 | 0.81 | 2015 |
-| fast | 6.94 | 8.1 | 22.4 | 2.69 | 305 | 132 | 231 | 2368 | 0.945 | 1.16 | 0.90 | 2137 |
+| slow | 8.72 | 9.4 | 20.6 | 2.73 | 280 | 252 | 285 | 2768 | 1.104 | 1.15 | 0.77 | 2015 |
+| tt | 7.78 | 8.9 | 21.0 | 2.70 | 286 | 166 | 254 | 2506 | 1.000 | 1.23 | 0.80 | 2042 |
+| fast | 6.94 | 8.1 | 22.4 | 2.69 | 305 | 132 | 231 | 2368 | 0.945 | 1.15 | 0.89 | 2128 |
 
 ### CB3 at its real bias
 
@@ -196,9 +196,9 @@ The chosen solver on the spike bench, 18 periods in each mode, one core each.
 
 | corner | seconds for both modes, 18 periods each | seconds a transient |
 |---|---|---|
-| slow | 62.1 | 31.1 |
-| tt | 82.3 | 41.1 |
-| fast | 71.7 | 35.8 |
+| slow | 67.5 | 33.7 |
+| tt | 86.9 | 43.4 |
+| fast | 84.1 | 42.0 |
 
 ## The oscillator and the whole pulser
 
@@ -212,7 +212,7 @@ tap of tune_dac's string that the code selects (vss at code 0, 31 / 32 of vdd at
 
 | value | chosen | set by |
 |---|---|---|
-| spiral | (8.0, 3.0, 161.0, 2) | with the varactors, 7.2 GHz at code 0 and 8.5 to 8.7 GHz at code 31 at tt (equation (3), then the pulse runs) |
+| spiral | (8.0, 3.0, 161.0, 2) | with the varactors, 7.2 GHz at code 0 and 8.5 to 8.7 GHz at code 31 at tt (equation (3), then the pulse runs) on the published current sheet; the model fitted to the EM solve puts both about 4 percent higher (see The spiral model's inductance), which Sizing IV takes up |
 | varactor_fingers | 58 | the tuning range: the varactors' ratio against the fixed capacitance around them |
 | quench | (2.0, 1.0) | R2, about 165 ohm, at least two thirds of the tank's loss at every corner |
 | output_cap | 9.0 | swing into the 50 ohm loads against the fixed capacitance they add to the tank |
@@ -233,12 +233,23 @@ counted and the pair off (`benches/tank_loss.sp`).
 
 | corner | code | C1 = C2 (fF) | varactor Q | pair (fF) | loads (fF) | spiral (fF) | L1 + L2 (nH) | equation (3) (GHz) | FFT peak, long mode (GHz) | ratio | R2's share of the loss | R2 at the frequency (ohm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow | 0 | 413 | 30 | 33.6 | 60.6 | 13.2 | 1.491 | 7.36 | 7.20 | 1.022 | 0.733 | 177 |
-| slow | 31 | 219 | 45 | 33.6 | 60.6 | 13.2 | 1.491 | 8.85 | 8.40 | 1.054 | 0.735 | 177 |
-| tt | 0 | 431 | 34 | 30.7 | 56.1 | 13.2 | 1.491 | 7.34 | 7.30 | 1.006 | 0.786 | 164 |
-| tt | 31 | 224 | 47 | 30.7 | 56.1 | 13.2 | 1.491 | 8.96 | 8.60 | 1.041 | 0.783 | 164 |
-| fast | 0 | 446 | 39 | 27.8 | 51.4 | 13.2 | 1.491 | 7.34 | 7.20 | 1.019 | 0.829 | 152 |
-| fast | 31 | 230 | 47 | 27.8 | 51.4 | 13.2 | 1.491 | 9.05 | 8.70 | 1.040 | 0.823 | 152 |
+| slow | 0 | 413 | 30 | 33.6 | 60.6 | 13.2 | 1.367 | 7.68 | 7.50 | 1.025 | 0.715 | 177 |
+| slow | 31 | 219 | 45 | 33.6 | 60.6 | 13.2 | 1.367 | 9.25 | 8.80 | 1.051 | 0.718 | 177 |
+| tt | 0 | 431 | 34 | 30.7 | 56.1 | 13.2 | 1.367 | 7.67 | 7.60 | 1.009 | 0.770 | 164 |
+| tt | 31 | 224 | 47 | 30.7 | 56.1 | 13.2 | 1.367 | 9.35 | 9.00 | 1.039 | 0.768 | 164 |
+| fast | 0 | 446 | 39 | 27.8 | 51.4 | 13.2 | 1.367 | 7.67 | 7.60 | 1.009 | 0.816 | 152 |
+| fast | 31 | 230 | 47 | 27.8 | 51.4 | 13.2 | 1.367 | 9.45 | 9.10 | 1.039 | 0.810 | 152 |
+
+### The spiral model's inductance
+
+The spiral model's c1 was fitted to the EM solve of the drawn spiral (`make em`), which read 7 to 9
+percent under the current sheet with Mohan's published c1 of 1.07. Equation (3) at tt with the
+same tank capacitance and each inductance shows the shift that the re-centring of the tank takes up.
+
+| code | C_tank (fF) | L1 + L2, c1 = 1.07 (nH) | equation (3) (GHz) | L1 + L2, c1 = 0.981 (nH) | equation (3) (GHz) | shift (%) |
+|---|---|---|---|---|---|---|
+| 0 | 315.4 | 1.491 | 7.341 | 1.367 | 7.667 | +4.44 |
+| 31 | 211.9 | 1.491 | 8.956 | 1.367 | 9.353 | +4.44 |
 
 ### Every binding row on the schematic
 
@@ -249,27 +260,27 @@ count tune_dac's current, and the rows with mismatch samples are not run here.
 
 | row | limit | slow | tt | fast | least margin |
 |---|---|---|---|---|---|
-| short_band_low | >= 3.1 | 5.864 | 5.793 | 5.616 | +81 % |
-| short_band_high | <= 10.6 | 9.005 | 9.507 | 9.864 | +7 % |
-| short_fwhm | <= 500 | 385.3 | 324.7 | 266.3 | +23 % |
-| short_vpp | >= 200 | 427.3 | 452 | 454.3 | +114 % |
-| short_power | <= 6 | 1.712 | 2.498 | 3.436 | +43 % |
+| short_band_low | >= 3.1 | 6.168 | 6.103 | 5.915 | +91 % |
+| short_band_high | <= 10.6 | 9.335 | 9.843 | 10.22 | +4 % |
+| short_fwhm | <= 500 | 378.6 | 321.4 | 267.8 | +24 % |
+| short_vpp | >= 200 | 435.2 | 464.6 | 460.6 | +118 % |
+| short_power | <= 6 | 1.712 | 2.498 | 3.434 | +43 % |
 | short_vce | <= 1.5 | 1.165 | 1.268 | 1.259 | +15 % |
 | short_polarity | >= 1 | 1 | 1 | 1 | +0 % |
-| low_band_low | >= 6 | 6.814 | 6.896 | 6.848 | +14 % |
-| low_band_high | <= 8.5 | 7.472 | 7.6 | 7.518 | +11 % |
-| low_fwhm_min | >= 1500 | 2098 | 2037 | 2118 | +36 % |
-| low_fwhm_max | <= 2500 | 2100 | 2038 | 2120 | +15 % |
-| low_vpp | >= 200 | 471.6 | 501.6 | 512.1 | +136 % |
-| low_power | <= 6 | 3.033 | 3.917 | 5.25 | +12 % |
-| low_vce | <= 1.5 | 1.165 | 1.267 | 1.259 | +16 % |
+| low_band_low | >= 6 | 7.148 | 7.246 | 7.196 | +19 % |
+| low_band_high | <= 8.5 | 7.806 | 7.932 | 7.878 | +7 % |
+| low_fwhm_min | >= 1500 | 2098 | 2061 | 2134 | +37 % |
+| low_fwhm_max | <= 2500 | 2099 | 2063 | 2136 | +15 % |
+| low_vpp | >= 200 | 478 | 509 | 520.8 | +139 % |
+| low_power | <= 6 | 3.033 | 3.917 | 5.25 | +13 % |
+| low_vce | <= 1.5 | 1.165 | 1.267 | 1.258 | +16 % |
 | low_polarity | >= 1 | 1 | 1 | 1 | +0 % |
-| high_band_low | >= 7.25 | 7.99 | 8.246 | 8.312 | +10 % |
-| high_band_high | <= 10.25 | 8.707 | 8.946 | 9.001 | +12 % |
-| high_fwhm_min | >= 1500 | 2097 | 2039 | 2103 | +36 % |
-| high_fwhm_max | <= 2500 | 2098 | 2041 | 2105 | +16 % |
-| high_vpp | >= 200 | 579 | 628.9 | 663.8 | +189 % |
-| high_power | <= 6 | 3.034 | 3.916 | 5.248 | +13 % |
+| high_band_low | >= 7.25 | 8.398 | 8.669 | 8.753 | +16 % |
+| high_band_high | <= 10.25 | 9.109 | 9.374 | 9.427 | +8 % |
+| high_fwhm_min | >= 1500 | 2109 | 2049 | 2109 | +37 % |
+| high_fwhm_max | <= 2500 | 2110 | 2050 | 2111 | +16 % |
+| high_vpp | >= 200 | 585.2 | 636.4 | 672.4 | +193 % |
+| high_power | <= 6 | 3.033 | 3.916 | 5.248 | +13 % |
 | high_vce | <= 1.5 | 1.165 | 1.268 | 1.26 | +15 % |
 | high_polarity | >= 1 | 1 | 1 | 1 | +0 % |
 
@@ -279,9 +290,9 @@ The specification holds short mode at code 31 at tt only, in stretch rows.
 
 | stretch row | corner | limit | value | margin |
 |---|---|---|---|---|
-| short_high_band_low | tt | >= 3.1 | 7.005 | +126 % |
-| short_high_band_high | tt | <= 10.6 | 10.91 | -3 % |
-| short_high_fwhm | tt | <= 500 | 312.8 | +37 % |
+| short_high_band_low | tt | >= 3.1 | 7.395 | +139 % |
+| short_high_band_high | tt | <= 10.6 | 11.33 | -7 % |
+| short_high_fwhm | tt | <= 500 | 313.9 | +37 % |
 
 ### Pair
 
@@ -296,10 +307,10 @@ table is the long_high case at slow for both pairs, at the chosen step and a ten
 
 | T5 and T6 emitters | maximum step (ps) | peak_ghz | band_low_ghz | band_high_ghz | fwhm_max_ps | vpp_min_mv | power_mw |
 |---|---|---|---|---|---|---|---|
-| 2 and 4 | 2 | 8.5 | 7.972 | 9.156 | 2082 | 569.8 | 3.024 |
-| 2 and 4 | 0.2 | 8.6 | 8.112 | 9.226 | 2071 | 555.5 | 3.023 |
-| 4 and 8 | 2 | 8.4 | 7.99 | 8.707 | 2098 | 579 | 3.034 |
-| 4 and 8 | 0.2 | 8.5 | 8.063 | 8.759 | 2092 | 570.5 | 3.034 |
+| 2 and 4 | 2 | 8.9 | 8.392 | 9.568 | 2090 | 575.3 | 3.024 |
+| 2 and 4 | 0.2 | 9 | 8.529 | 9.633 | 2080 | 562.6 | 3.022 |
+| 4 and 8 | 2 | 8.8 | 8.398 | 9.109 | 2110 | 585.2 | 3.033 |
+| 4 and 8 | 0.2 | 8.9 | 8.47 | 9.164 | 2104 | 578.2 | 3.034 |
 
 ### Solver on the whole schematic
 
@@ -308,16 +319,16 @@ and the peak and band edges within one spectral line (0.1 GHz).
 
 | case | corner | worst of vpp, FWHM, power | spectral lines apart | 2 percent, one line | seconds at a tenth of the step | seconds, one transient |
 |---|---|---|---|---|---|---|
-| short | slow | 0.78 % | 0.24 | holds | 666 | 63 |
-| short | tt | 1.37 % | 0.21 | holds | 701 | 67 |
-| short | fast | 1.12 % | 0.15 | holds | 646 | 71 |
-| long_low | slow | 1.93 % | 0.52 | holds | 641 | 68 |
-| long_low | tt | 1.42 % | 0.55 | holds | 586 | 80 |
-| long_low | fast | 0.11 % | 0.22 | holds | 602 | 91 |
-| long_high | slow | 1.48 % | 1.00 | holds | 574 | 79 |
-| long_high | tt | 0.67 % | 1.00 | holds | 506 | 70 |
-| long_high | fast | 0.77 % | 0.44 | holds | 378 | 46 |
-| short_high | tt | 1.37 % | 0.44 | holds | 448 | 48 |
+| short | slow | 0.78 % | 0.25 | holds | 766 | 93 |
+| short | tt | 1.37 % | 0.27 | holds | 843 | 94 |
+| short | fast | 1.12 % | 0.17 | holds | 736 | 93 |
+| long_low | slow | 1.69 % | 0.45 | holds | 744 | 92 |
+| long_low | tt | 1.12 % | 0.52 | holds | 677 | 87 |
+| long_low | fast | 0.04 % | 0.26 | holds | 689 | 93 |
+| long_high | slow | 1.21 % | 1.00 | holds | 666 | 101 |
+| long_high | tt | 0.40 % | 1.00 | holds | 533 | 95 |
+| long_high | fast | 0.71 % | 0.46 | holds | 421 | 60 |
+| short_high | tt | 1.37 % | 0.47 | holds | 495 | 53 |
 
 ### The spec faults
 
@@ -326,21 +337,21 @@ fault's figure and, in brackets, the clean one.
 
 | fault | case | corner | peak_ghz | band_low_ghz | band_high_ghz | fwhm_max_ps | fwhm_min_ps | vpp_min_mv | polarity | first_lobe_min |
 |---|---|---|---|---|---|---|---|---|---|---|
-| t5_t6_equal | short | slow | 7.5 (7.4) | 5.35 (5.86) | 10.3 (9.01) | 216 (385) | 215 (385) | 1.39e-07 (427) | 0 (1) | 0.0665 (0.201) |
-| t5_t6_equal | short | tt | 7.7 (7.6) | 5.38 (5.79) | 10.8 (9.51) | 211 (325) | 135 (324) | 1.24 (452) | 0 (1) | 0.0931 (0.264) |
-| t5_t6_equal | short | fast | 7.7 (7.6) | 5.45 (5.62) | 10.6 (9.86) | 212 (266) | 211 (266) | 424 (454) | 0 (1) | 0.237 (0.304) |
-| t5_t6_equal | long_low | slow | 7.2 (7.2) | 6.77 (6.81) | 7.59 (7.47) | 1.82e+03 (2.1e+03) | 1.75e+03 (2.1e+03) | 472 (472) | 0 (1) | 0.0567 (0.179) |
-| t5_t6_equal | long_low | tt | 7.3 (7.3) | 6.85 (6.9) | 7.61 (7.6) | 1.93e+03 (2.04e+03) | 1.92e+03 (2.04e+03) | 507 (502) | 1 (1) | 0.0615 (0.232) |
-| t5_t6_equal | long_low | fast | 7.1 (7.2) | 6.76 (6.85) | 7.46 (7.52) | 2.07e+03 (2.12e+03) | 2.07e+03 (2.12e+03) | 521 (512) | 1 (1) | 0.193 (0.261) |
-| t5_t6_equal | long_high | slow | 8.5 (8.4) | 8.02 (7.99) | 8.84 (8.71) | 1.9e+03 (2.1e+03) | 1.9e+03 (2.1e+03) | 584 (579) | 1 (1) | 0.197 (0.19) |
-| t5_t6_equal | long_high | tt | 8.6 (8.6) | 8.24 (8.25) | 8.98 (8.95) | 1.98e+03 (2.04e+03) | 1.98e+03 (2.04e+03) | 641 (629) | 1 (1) | 0.182 (0.242) |
-| t5_t6_equal | long_high | fast | 8.6 (8.7) | 8.22 (8.31) | 8.92 (9) | 2.07e+03 (2.11e+03) | 2.07e+03 (2.1e+03) | 683 (664) | 1 (1) | 0.226 (0.268) |
-| quench_raised | short | slow | 7 (7.4) | 5.67 (5.86) | 7.85 (9.01) | 516 (385) | 515 (385) | 729 (427) | 1 (1) | 0.165 (0.201) |
-| quench_raised | short | tt | 7 (7.6) | 5.32 (5.79) | 7.71 (9.51) | 456 (325) | 456 (324) | 808 (452) | 1 (1) | 0.191 (0.264) |
-| quench_raised | short | fast | 7 (7.6) | 5.16 (5.62) | 7.67 (9.86) | 415 (266) | 415 (266) | 791 (454) | 1 (1) | 0.203 (0.304) |
-| quench_raised | long_low | slow | 6.2 (7.2) | 5.75 (6.81) | 18.5 (7.47) | 2.55e+03 (2.1e+03) | 2.55e+03 (2.1e+03) | 790 (472) | 1 (1) | 0.152 (0.179) |
-| quench_raised | long_low | tt | 5.5 (7.3) | 5.09 (6.9) | 16.6 (7.6) | 2.24e+03 (2.04e+03) | 2.24e+03 (2.04e+03) | 918 (502) | 1 (1) | 0.165 (0.232) |
-| quench_raised | long_low | fast | 4.9 (7.2) | 4.5 (6.85) | 24.2 (7.52) | 2.22e+03 (2.12e+03) | 2.22e+03 (2.12e+03) | 981 (512) | 1 (1) | 0.168 (0.261) |
-| quench_raised | long_high | slow | 6.9 (8.4) | 6.43 (7.99) | 20.6 (8.71) | 2.5e+03 (2.1e+03) | 2.49e+03 (2.1e+03) | 1.01e+03 (579) | 1 (1) | 0.165 (0.19) |
-| quench_raised | long_high | tt | 6 (8.6) | 5.6 (8.25) | 18.2 (8.95) | 2.24e+03 (2.04e+03) | 2.24e+03 (2.04e+03) | 1.2e+03 (629) | 1 (1) | 0.179 (0.242) |
-| quench_raised | long_high | fast | 5.3 (8.7) | 4.9 (8.31) | 16 (9) | 2.27e+03 (2.11e+03) | 2.27e+03 (2.1e+03) | 1.29e+03 (664) | 1 (1) | 0.183 (0.268) |
+| t5_t6_equal | short | slow | 7.8 (7.7) | 5.63 (6.17) | 10.6 (9.34) | 214 (379) | 213 (378) | 3.3e-07 (435) | 0 (1) | 0.0546 (0.189) |
+| t5_t6_equal | short | tt | 8.4 (7.9) | 5.91 (6.1) | 12.6 (9.84) | 183 (321) | 140 (321) | 2.26 (465) | 0 (1) | 0.0941 (0.249) |
+| t5_t6_equal | short | fast | 8.1 (8) | 5.74 (5.91) | 11 (10.2) | 214 (268) | 214 (267) | 435 (461) | 0 (1) | 0.224 (0.295) |
+| t5_t6_equal | long_low | slow | 7.6 (7.5) | 7.12 (7.15) | 7.91 (7.81) | 1.81e+03 (2.1e+03) | 1.8e+03 (2.1e+03) | 478 (478) | 0 (1) | 0.249 (0.171) |
+| t5_t6_equal | long_low | tt | 7.6 (7.6) | 7.2 (7.25) | 22.8 (7.93) | 1.88e+03 (2.06e+03) | 1.88e+03 (2.06e+03) | 515 (509) | 0 (1) | 0.172 (0.225) |
+| t5_t6_equal | long_low | fast | 7.5 (7.6) | 7.12 (7.2) | 7.82 (7.88) | 2.08e+03 (2.14e+03) | 2.08e+03 (2.13e+03) | 531 (521) | 1 (1) | 0.179 (0.254) |
+| t5_t6_equal | long_high | slow | 8.9 (8.8) | 8.3 (8.4) | 9.54 (9.11) | 1.91e+03 (2.11e+03) | 1.77e+03 (2.11e+03) | 590 (585) | 0 (1) | 0.0515 (0.182) |
+| t5_t6_equal | long_high | tt | 9.1 (9) | 8.67 (8.67) | 9.41 (9.37) | 1.99e+03 (2.05e+03) | 1.98e+03 (2.05e+03) | 649 (636) | 0 (1) | 0.167 (0.236) |
+| t5_t6_equal | long_high | fast | 9 (9.1) | 8.66 (8.75) | 9.36 (9.43) | 2.08e+03 (2.11e+03) | 2.07e+03 (2.11e+03) | 692 (672) | 1 (1) | 0.215 (0.263) |
+| quench_raised | short | slow | 7.3 (7.7) | 5.97 (6.17) | 8.21 (9.34) | 508 (379) | 507 (378) | 737 (435) | 1 (1) | 0.156 (0.189) |
+| quench_raised | short | tt | 7.3 (7.9) | 5.62 (6.1) | 8.07 (9.84) | 449 (321) | 448 (321) | 819 (465) | 1 (1) | 0.183 (0.249) |
+| quench_raised | short | fast | 7.3 (8) | 5.44 (5.91) | 8.02 (10.2) | 414 (268) | 413 (267) | 819 (461) | 1 (1) | 0.198 (0.295) |
+| quench_raised | long_low | slow | 6.5 (7.5) | 6.09 (7.15) | 19.5 (7.81) | 2.51e+03 (2.1e+03) | 2.5e+03 (2.1e+03) | 800 (478) | 1 (1) | 0.145 (0.171) |
+| quench_raised | long_low | tt | 5.8 (7.6) | 5.43 (7.25) | 17.6 (7.93) | 2.24e+03 (2.06e+03) | 2.24e+03 (2.06e+03) | 921 (509) | 1 (1) | 0.16 (0.225) |
+| quench_raised | long_low | fast | 5.2 (7.6) | 4.85 (7.2) | 15.8 (7.88) | 2.25e+03 (2.14e+03) | 2.25e+03 (2.13e+03) | 984 (521) | 1 (1) | 0.165 (0.254) |
+| quench_raised | long_high | slow | 7.3 (8.8) | 6.83 (8.4) | 21.8 (9.11) | 2.49e+03 (2.11e+03) | 2.48e+03 (2.11e+03) | 1.02e+03 (585) | 1 (1) | 0.158 (0.182) |
+| quench_raised | long_high | tt | 6.4 (9) | 6.01 (8.67) | 19.4 (9.37) | 2.25e+03 (2.05e+03) | 2.24e+03 (2.05e+03) | 1.21e+03 (636) | 1 (1) | 0.175 (0.236) |
+| quench_raised | long_high | fast | 5.7 (9.1) | 5.3 (8.75) | 17.2 (9.43) | 2.28e+03 (2.11e+03) | 2.28e+03 (2.11e+03) | 1.29e+03 (672) | 1 (1) | 0.181 (0.263) |
