@@ -8,8 +8,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from howspark import sim, spiral, tankcap
-from howspark.extract import ExtractError, lines, number
+from howspark import netlist, sim, spiral, tankcap
+from howspark.extract import ExtractError, number
 
 CELL = "uwb_pulser"
 MODEL = "inductor3"
@@ -116,45 +116,31 @@ def read_text(path):
 
 # netlist
 
-def tank_inductance(path):
+def tank_inductance(path, text=None):
     """(L1 + L2 in H, the instance it came from) of the one inductor3 in .subckt uwb_pulser."""
-    cell, inside, found = False, False, []
-    for line in lines(read_text(path)):
-        words = re.sub(r"\s*=\s*", "=", line).split()
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == CELL
-            cell |= inside
-        elif head == ".ends":
-            inside = False
-        elif inside and not head.startswith("."):
-            names = [word for word in words if "=" not in word]
-            if len(names) > 1 and names[-1].lower() == MODEL:
-                found.append(words)
-    if not cell:
-        raise EstimateError(f"{path}: no .subckt {CELL}")
+    try:
+        cell = netlist.subckt(read_text(path) if text is None else text, CELL, str(path))
+    except netlist.NetlistError as error:
+        raise EstimateError(str(error)) from None
+    found = cell.of_model(MODEL)
     if len(found) != 1:
-        names = ", ".join(instance[0] for instance in found) or "none"
+        names = ", ".join(instance.name for instance in found) or "none"
         raise EstimateError(f"{path}: {len(found)} {MODEL} instances in .subckt {CELL} ({names}), "
                             f"where the tank has one")
 
-    words = found[0]
-    given = {}
-    for word in words:
-        key, _, value = word.partition("=")
-        if value and key.lower() in spiral.SIZES:
-            given[key.lower()] = value
-    missing = [key for key in spiral.SIZES if key not in given]
+    instance = found[0]
+    missing = [key for key in spiral.SIZES if not instance.params.get(key)]
     if missing:
-        raise EstimateError(f"{path}: {words[0]} has no {', '.join(missing)}")
+        raise EstimateError(f"{path}: {instance.name} has no {', '.join(missing)}")
+    given = {key: instance.params[key] for key in spiral.SIZES}
     try:
-        sizes = {key: number(given[key], f"{path}: {key} of {words[0]}") for key in spiral.SIZES}
+        sizes = {key: number(given[key], f"{path}: {key} of {instance.name}") for key in spiral.SIZES}
         inductance = spiral.inductance(**sizes)
     except ExtractError as error:
         raise EstimateError(str(error)) from None
     except ValueError as error:
-        raise EstimateError(f"{path}: {words[0]}: {error}") from None
-    return inductance, f"{words[0]} ({' '.join(f'{key}={given[key]}' for key in spiral.SIZES)})"
+        raise EstimateError(f"{path}: {instance.name}: {error}") from None
+    return inductance, f"{instance.name} ({' '.join(f'{key}={given[key]}' for key in spiral.SIZES)})"
 
 
 def varactors(text, source):
@@ -207,8 +193,9 @@ def simulated_netlist(values, bench, corner):
 
 def check_netlist(path, values):
     """(L1 + L2, its instance) of a netlist that signoff simulated, after its varactors and age are checked."""
-    inductance, instance = tank_inductance(path)
-    check_varactors(read_text(path), str(path))
+    text = read_text(path)
+    inductance, instance = tank_inductance(path, text)
+    check_varactors(text, str(path))
     try:
         if Path(values).stat().st_mtime < path.stat().st_mtime:
             raise EstimateError(f"{values} is older than {path}, so its figures come from an earlier netlist; "
