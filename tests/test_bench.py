@@ -209,7 +209,8 @@ def test_tank_cap_by_hand_at_tt_and_code_0(tmp_path):
 
     netlist = ROOT / "build" / "spice" / "uwb_pulser.spice"
     head = sim.header(sim.corner("tt"), kit().path("ngspice") / "models")
-    figure = bench.tank_cap(netlist, tmp_path / "bench", head, 0.0).total
+    measured = bench.tank_cap(netlist, tmp_path / "bench", head, 0.0)
+    figure = measured.total
 
     # The sizing's own operating-point deck gives the varactor and the pair's junctions (at tt and
     # vtune 0: 430.7 fF a varactor, Cbe 34.7 and 69.3 fF, Cbc 1.6 and 3.2 fF). The output
@@ -228,4 +229,10 @@ def test_tank_cap_by_hand_at_tt_and_code_0(tmp_path):
                + loaded / 2
                + (end_a + end_b) / 4)
     assert 300e-15 < by_hand < 330e-15
-    assert figure == pytest.approx(by_hand, rel=0.02)
+    assert figure == pytest.approx(by_hand, rel=0.005, abs=0)
+
+    # The 50 ohm load takes each output capacitor from 122.9 to 112.2 fF, which lowers the figure
+    # by 5.4 fF (1.7 percent); at 25 ohm it would lower it by 1.4 fF. The load's share is held on
+    # its own as well, term by term.
+    assert measured.of_kind("output") == pytest.approx(2 * loaded, rel=0.005, abs=0)
+    assert (output - loaded) / 2 > 0.015 * figure

@@ -143,7 +143,7 @@ def test_summary_needs_tt(results):
 def test_size_for_tau2():
     per_um2 = 8.8e-15
     area = cb3.size_for(2e-9, 3000.0, 20e-15, per_um2)
-    assert equations.tau2(3000.0, 20e-15, area * per_um2) == pytest.approx(2e-9, rel=1e-9)
+    assert equations.tau2(3000.0, 20e-15, area * per_um2) == pytest.approx(2e-9, rel=1e-9, abs=0)
     with pytest.raises(cb3.StudyError, match="alone gives"):
         cb3.size_for(2e-9, 3000.0, 700e-15, per_um2)
 

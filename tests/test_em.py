@@ -20,7 +20,7 @@ def s_line(frequency, impedance):
 
 def test_port_sheet_by_hand():
     # Terman's flat strip of 14 um by 8 um: 2e-7 x 14e-6 x (ln 3.5 + 0.5 + 0.2235 x 8 / 14) = 5.27 pH
-    assert em.port_inductance(14, 8) == pytest.approx(5.265e-12, rel=1e-3)
+    assert em.port_inductance(14, 8) == pytest.approx(5.265e-12, rel=1e-3, abs=0)
     with pytest.raises(em.EmError, match="port sheet"):
         em.port_inductance(0, 8)
 
@@ -31,7 +31,7 @@ def test_impedance_from_s11_by_hand():
     reflection = (impedance - 50) / (impedance + 50)
     ((frequency, resistance, inductance, quality),) = em.impedances([(8.0, reflection)], 5e-12)
     assert (frequency, resistance) == (8.0, pytest.approx(2.0))
-    assert inductance == pytest.approx(0.995e-9)
+    assert inductance == pytest.approx(0.995e-9, rel=1e-6, abs=0)
     assert quality == pytest.approx(2 * math.pi * 8e9 * 0.995e-9 / 2)
 
 
@@ -48,7 +48,7 @@ def test_port_file_round_trip(tmp_path):
     path.write_text(GOOD_S + s_line(1.0, complex(1.5, 6.1)) + s_line(8.0, complex(2.4, 49.6)))
     rows = em.impedances(em.read_s11(path), 0)
     assert em.at(rows, 8.0)[1] == pytest.approx(2.4)
-    assert em.at(rows, 1.0)[2] == pytest.approx(6.1 / (2 * math.pi * 1e9))
+    assert em.at(rows, 1.0)[2] == pytest.approx(6.1 / (2 * math.pi * 1e9), rel=1e-6, abs=0)
     with pytest.raises(em.EmError, match="no point at 3 GHz"):
         em.at(rows, 3.0)
 

@@ -40,7 +40,7 @@ def test_square_loop_against_grover(side):
     girth = WIDTH + THICKNESS
     expected = 0.008e-6 * side * 100 * (math.log(side / girth) + 0.2235 * girth / side + 0.726)
     corners = [(0, 0), (side, 0), (side, side), (0, side), (0, 0)]
-    assert greenhouse.partial_sum(corners, WIDTH, THICKNESS) == pytest.approx(expected, rel=0.005)
+    assert greenhouse.partial_sum(corners, WIDTH, THICKNESS) == pytest.approx(expected, rel=0.005, abs=0)
 
 
 def test_square_loop_needs_its_mutual_terms():
@@ -50,7 +50,7 @@ def test_square_loop_needs_its_mutual_terms():
     selves = 4 * greenhouse.bar(side, WIDTH, THICKNESS)
     opposite = greenhouse.mutual(((0, 0), (side, 0)), ((side, side), (0, side)), WIDTH)
     assert opposite < 0
-    assert greenhouse.partial_sum(corners, WIDTH, THICKNESS) == pytest.approx(selves + 4 * opposite, rel=1e-12)
+    assert greenhouse.partial_sum(corners, WIDTH, THICKNESS) == pytest.approx(selves + 4 * opposite, rel=1e-12, abs=0)
     assert -4 * opposite / (selves + 4 * opposite) > 0.1
 
 
@@ -65,7 +65,7 @@ def test_square_loop_needs_its_mutual_terms():
 ], ids=["45 apart", "45 at a corner", "135 at a corner", "sharp corner", "45 over", "135 beyond", "vertical"])
 def test_inclined_mutual_against_quadrature(first, second):
     scaled = [tuple((x * 1e-4, y * 1e-4) for x, y in segment) for segment in (first, second)]
-    assert greenhouse.inclined(*scaled) == pytest.approx(neumann(*scaled), rel=1e-8)
+    assert greenhouse.inclined(*scaled) == pytest.approx(neumann(*scaled), rel=1e-8, abs=0)
 
 
 @pytest.mark.parametrize("first, second", [
@@ -78,7 +78,7 @@ def test_parallel_mutual_against_quadrature(first, second):
     (x1, y1), (x2, y2) = scaled[0]
     (x3, y3), _ = scaled[1]
     spacing = abs((x3 - x1) * (y2 - y1) - (y3 - y1) * (x2 - x1)) / math.dist(*scaled[0])
-    assert greenhouse.parallel(*scaled, spacing) == pytest.approx(neumann(*scaled), rel=1e-8)
+    assert greenhouse.parallel(*scaled, spacing) == pytest.approx(neumann(*scaled), rel=1e-8, abs=0)
 
 
 def test_perpendicular_segments_have_no_mutual():
@@ -147,14 +147,14 @@ def test_pulser_spiral_below_the_published_current_sheet():
 
 
 def test_fitted_model_within_three_percent_of_the_partial_sum():
-    assert spiral.inductance(*PULSER) == pytest.approx(greenhouse.inductance(*PULSER, leads=True), rel=0.03)
+    assert spiral.inductance(*PULSER) == pytest.approx(greenhouse.inductance(*PULSER, leads=True), rel=0.03, abs=0)
 
 
 @pytest.mark.parametrize("geometry", [PULSER, (8e-6, 3e-6, 160e-6, 4)])
 def test_centre_filaments_within_a_percent_of_thin_strips(geometry):
     points = greenhouse.centre_line(*geometry)
     filaments = greenhouse.partial_sum(points, geometry[0], 0.0)
-    assert filaments == pytest.approx(greenhouse.thin_strips(points, geometry[0], 8), rel=0.01)
+    assert filaments == pytest.approx(greenhouse.thin_strips(points, geometry[0], 8), rel=0.01, abs=0)
 
 
 def test_offset_of_a_square_by_hand():

@@ -14,10 +14,10 @@ from howspark.sizing.schematics import ROOT, Device, Schematic
 
 def test_tau1_and_tau2_by_hand():
     # 3 kohm on 10 fF of CBE3 and 5 fF more is 45 ps; with 300 fF of CB3 behind 100 ohm, 945 + 30 ps
-    assert equations.tau1(3000, 10e-15, 5e-15) == pytest.approx(45e-12, rel=1e-12)
-    assert equations.tau2(3000, 15e-15, 300e-15, 100) == pytest.approx(975e-12, rel=1e-12)
-    assert equations.tau1(6000, 10e-15, 5e-15) != pytest.approx(45e-12, rel=0.5)
-    assert equations.tau2(3000, 15e-15, 600e-15, 100) != pytest.approx(975e-12, rel=0.5)
+    assert equations.tau1(3000, 10e-15, 5e-15) == pytest.approx(45e-12, rel=1e-12, abs=0)
+    assert equations.tau2(3000, 15e-15, 300e-15, 100) == pytest.approx(975e-12, rel=1e-12, abs=0)
+    assert equations.tau1(6000, 10e-15, 5e-15) != pytest.approx(45e-12, rel=0.5, abs=0)
+    assert equations.tau2(3000, 15e-15, 600e-15, 100) != pytest.approx(975e-12, rel=0.5, abs=0)
 
 
 def test_omega0_by_hand():

@@ -34,9 +34,9 @@ def test_sides_add_in_series_and_across_counts_whole(first, second):
     parts = (Part("A", "varactor", ("ta", "vtf"), first), Part("B", "varactor", ("tb", "vtf"), second),
              Part("C1", "wiring", ("ta", "tb"), 5e-15), Part("C2", "wiring", ("tb", "ta"), 2e-15))
     found = TankCap(("ta", "tb"), parts)
-    assert found.side("ta") == pytest.approx(first)
-    assert found.across() == pytest.approx(7e-15)
-    assert found.total == pytest.approx(240e-15 + 7e-15)
+    assert found.side("ta") == pytest.approx(first, rel=1e-6, abs=0)
+    assert found.across() == pytest.approx(7e-15, rel=1e-6, abs=0)
+    assert found.total == pytest.approx(240e-15 + 7e-15, rel=1e-6, abs=0)
 
 
 def test_a_side_without_capacitance_fails():
@@ -54,7 +54,7 @@ def test_explicit_capacitors_and_the_shunt_branch():
     assert [(part.source, part.kind) for part in parts] == [("XMVA", "varactor"), ("XMVB", "varactor"),
                                                             ("C1", "wiring"), ("C2", "wiring")]
     found = TankCap(tank.sides, parts)
-    assert found.total == pytest.approx((410e-15 * 400e-15) / 810e-15 + 3e-15)
+    assert found.total == pytest.approx((410e-15 * 400e-15) / 810e-15 + 3e-15, rel=1e-6, abs=0)
 
 
 def test_the_shunt_branch_counts_when_on():
@@ -62,7 +62,7 @@ def test_the_shunt_branch_counts_when_on():
     parts = tankcap.parts(tank, {"cvar_0": 400.0, "cvar_1": 400.0}, "cell")
     spiral = [part for part in parts if part.kind == "spiral"]
     assert [part.nets for part in spiral] == [("ta", "vss"), ("tb", "vss")]
-    assert spiral[0].farads == pytest.approx(26.3e-15, rel=0.01)
+    assert spiral[0].farads == pytest.approx(26.3e-15, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("lines, message", [
