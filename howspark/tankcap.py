@@ -8,7 +8,9 @@ value. Every other net is taken as AC ground or the 50 ohm load, so the two side
 and a capacitance across the tank counts whole.
 """
 
+import argparse
 import math
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -206,7 +208,7 @@ def parts(tank, printed, source="netlist"):
         if name not in printed:
             raise TankCapError(f"the tank deck printed no {name}")
         value = printed[name] * 1e-15
-        if not (math.isfinite(value) and value >= 0):
+        if not (math.isfinite(value) and value > 0):
             raise TankCapError(f"the tank deck printed {name} = {printed[name]:g} fF")
         return value
 
@@ -231,6 +233,8 @@ def parts(tank, printed, source="netlist"):
             farads = number(value, f"{source}: value of {instance.name}")
         except ExtractError as error:
             raise TankCapError(str(error)) from None
+        if not (math.isfinite(farads) and farads > 0):
+            raise TankCapError(f"{source}: {instance.name} of {value} F is no capacitance")
         found.append(Part(instance.name, "wiring", instance.nets, farads))
     found += spiral_parts(tank.inductor, source)
     # a capacitance between two nets of one side, or off the tank, does not load it
@@ -259,3 +263,25 @@ def measure(netlist_path, folder, corner="tt", head=None, vtune=0.0, tail_curren
     except sim.SimError as error:
         raise TankCapError(str(error)) from None
     return TankCap(tank.sides, parts(tank, printed, str(netlist_path)))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m howspark.tankcap",
+                                     description="Print the tank capacitance of equation (3) from a netlist's instances.")
+    parser.add_argument("netlist", type=Path, help="a netlist holding .subckt uwb_pulser")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--vtune", type=float, default=0.0, help="volts on the varactors' gates")
+    parser.add_argument("--tail", type=float, default=12e-3, help="the pair's tail current in A")
+    parser.add_argument("--folder", type=Path, default=Path("build") / "sim" / "tankcap")
+    args = parser.parse_args(argv)
+
+    def figures():
+        found = measure(args.netlist, args.folder, args.corner, vtune=args.vtune, tail_current=args.tail)
+        return {"tank_cap_ff": found.total * 1e15, **{f"side_{net}_ff": found.side(net) * 1e15 for net in found.sides},
+                "across_ff": found.across() * 1e15}
+
+    return sim.print_figures("tankcap", figures, (TankCapError, sim.SimError))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -4,9 +4,11 @@ from pathlib import Path
 
 import pytest
 
+from conftest import python
 from howspark import tankcap
 from howspark.tankcap import Part, TankCap
 
+ROOT = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).parent / "cases" / "estimate_pulser.spice"
 
 
@@ -114,3 +116,35 @@ def test_garbled_netlist_fails(tmp_path, text, message):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(tankcap.TankCapError, match="cannot read"):
         tankcap.measure(tmp_path / "none.spice", tmp_path / "run")
+
+
+@pytest.mark.parametrize("value, message", [("1e400", "C1 of 1e400"), ("0", "C1 of 0"), ("-2f", "C1 of -2f")],
+                         ids=["infinite", "zero", "negative"])
+def test_capacitor_that_is_no_capacitance_fails(tmp_path, value, message):
+    tank = tankcap.classify(cell(*TANK, f"C1 ta 0 {value}"), "cell")
+    figures = {"cvar_0": 400.0, "cvar_1": 400.0}
+    with pytest.raises(tankcap.TankCapError, match=f"{message} F is no capacitance"):
+        tankcap.parts(tank, figures, "cell")
+
+
+@pytest.mark.parametrize("figure", [float("inf"), float("nan"), 0.0])
+def test_part_that_is_no_capacitance_fails(figure):
+    tank = tankcap.classify(cell(*TANK), "cell")
+    with pytest.raises(tankcap.TankCapError, match="cvar_1 = "):
+        tankcap.parts(tank, {"cvar_0": 400.0, "cvar_1": figure}, "cell")
+
+
+def test_command_line_refuses_a_wrong_argument():
+    result = python("-m", "howspark.tankcap", "--nokit")
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "usage: python3 -m howspark.tankcap" in result.stderr
+    assert "unrecognized arguments: --nokit" in result.stderr or "the following arguments are required" in result.stderr
+
+
+def test_command_line_prints_the_tank_figure(tmp_path):
+    result = python("-m", "howspark.tankcap", str(ROOT / "build" / "spice" / "uwb_pulser.spice"),
+                    "--folder", str(tmp_path / "run"))
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert 300 < float(lines["tank_cap_ff"]) < 330
