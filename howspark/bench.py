@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from howspark import analysis, sim, tankcap
+from howspark import analysis, netlist as reader, sim, tankcap
 from howspark.sizing import dac, pulse
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,6 +55,12 @@ def settings(environ=os.environ):
         raise BenchError(f"SIGNOFF_VDD = {vdd}")
     found["vdd"] = vdd
     found["sample"] = bool(environ.get("SIGNOFF_SEED"))
+
+    # the estimate check compares the netlist it reads with this record, not with file times
+    try:
+        reader.record_digest(folder, found["SIGNOFF_NETLIST"])
+    except reader.NetlistError as error:
+        raise BenchError(str(error)) from None
     return found
 
 

@@ -1,7 +1,9 @@
 """Subcircuits and instances of a SPICE netlist, as the benches and checks read them."""
 
+import hashlib
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from howspark.extract import lines
 
@@ -53,7 +55,9 @@ def instance(line, source):
     # a primitive element: two nets and a value or model
     if len(names) < 3:
         raise NetlistError(f"{source}: {line!r} is not an element with two nets")
-    return Instance(words[0], tuple(names[1:3]), kind, {"value": names[3]} if len(names) > 3 else {}, line)
+    if len(names) < 4:
+        raise NetlistError(f"{source}: {line!r} has two nets and no value")
+    return Instance(words[0], tuple(names[1:3]), kind, {"value": names[3]}, line)
 
 
 def subckts(text, source="netlist"):
@@ -101,3 +105,41 @@ def flat_devices(text, cell, model, source="netlist"):
             raise NetlistError(f"{source}: {child.name} of {cell} holds {model} devices inside .subckt "
                                f"{inner.name}; the benches probe only those placed in {cell} itself")
     return top.of_model(model)
+
+
+# the SHA-256 of the netlist that a bench ran on, written into its run folder at run time
+DIGEST_FILE = "netlist.sha256"
+HEX = re.compile(r"[0-9a-f]{64}")
+
+
+def digest(path):
+    """SHA-256 of a file's bytes, in hex."""
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as error:
+        raise NetlistError(f"{path}: cannot read ({error.strerror})") from None
+
+
+def record_digest(folder, path):
+    """Write the digest of the netlist at path into folder, as sha256sum prints it."""
+    target = Path(folder) / DIGEST_FILE
+    try:
+        target.write_text(f"{digest(path)}  {Path(path).name}\n")
+    except OSError as error:
+        raise NetlistError(f"{target}: cannot write ({error.strerror})") from None
+    return target
+
+
+def recorded_digest(folder):
+    """The digest that a bench recorded in folder; a missing or garbled record raises NetlistError."""
+    target = Path(folder) / DIGEST_FILE
+    try:
+        words = target.read_text().split()
+    except FileNotFoundError:
+        raise NetlistError(f"{target}: no record of the netlist these figures were simulated on; "
+                           f"run signoff again") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"{target}: cannot read ({getattr(error, 'strerror', None) or error})") from None
+    if not words or not HEX.fullmatch(words[0]):
+        raise NetlistError(f"{target}: not a SHA-256 record")
+    return words[0]

@@ -29,6 +29,18 @@ def test_settings_of_a_corner_and_a_sample(tmp_path):
     assert bench.settings(environ(tmp_path))["vdd"] == 1.2
 
 
+def test_settings_record_the_netlist_as_it_is_at_run_time(tmp_path):
+    import hashlib
+
+    settings = environ(tmp_path)
+    bench.settings(settings)
+    recorded = (tmp_path / "netlist.sha256").read_text().split()
+    assert recorded == [hashlib.sha256(b"* cells\n").hexdigest(), "cells.spice"]
+    Path(settings["SIGNOFF_NETLIST"]).write_text("* other cells\n")
+    bench.settings(settings)
+    assert (tmp_path / "netlist.sha256").read_text().split()[0] == hashlib.sha256(b"* other cells\n").hexdigest()
+
+
 @pytest.mark.parametrize("changes, message", [
     ({"SIGNOFF_DIR": None}, "SIGNOFF_DIR not set"),
     ({"SIGNOFF_VDD": "1,2"}, "no number"),

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from howspark import netlist as reader
 from howspark import spiral
 from howspark.checks import estimate
 
@@ -78,7 +79,18 @@ def write(folder, values, netlist="schematic", extra=(), name="values.csv"):
     return path
 
 
-def run(capsys, values, *options, netlist=NETLIST):
+def record(values, netlist):
+    """The digest of netlist recorded for every bench and corner beside values, as the pulse benches write it."""
+    for bench, corners in BENCHES.items():
+        for corner in corners:
+            folder = Path(values).parent / bench / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            reader.record_digest(folder, netlist)
+
+
+def run(capsys, values, *options, netlist=NETLIST, recorded=True):
+    if recorded and Path(netlist).is_file():
+        record(values, netlist)
     code = estimate.main([str(values), "--netlist", str(netlist), *options])
     out, err = capsys.readouterr()
     return code, out, err
@@ -537,23 +549,38 @@ def test_netlist_without_varactors_fails(tmp_path, capsys):
     expect_error(capsys, write(tmp_path, design()), f"{netlist}: no MOS varactor on ta or tb", netlist=netlist)
 
 
-def test_values_older_than_the_netlist_fail(tmp_path, capsys):
-    import os
-
-    netlist = netlist_from(tmp_path, NETLIST.read_text())
+def test_netlist_other_than_the_recorded_one_fails(tmp_path, capsys):
     values = write(tmp_path, design())
-    stamp = netlist.stat().st_mtime
-    os.utime(values, (stamp - 1, stamp - 1))
-    expect_error(capsys, values, f"{values} is older than {netlist}", netlist=netlist)
-    os.utime(values, (stamp + 1, stamp + 1))
-    code, out, err = run(capsys, values, netlist=netlist)
-    assert code == 0, out + err
+    record(values, NETLIST)
+    netlist = netlist_from(tmp_path, NETLIST.read_text().replace("d=161u", "d=170u"))
+    code, out, err = run(capsys, values, netlist=netlist, recorded=False)
+    assert code == 2, out + err
+    assert f"{netlist} is not the netlist that long_high ran on at fast (its SHA-256 differs from" in err
+    assert err.count("is not the netlist") == 10
+
+
+@pytest.mark.parametrize("text, message", [(None, "no record of the netlist"), ("", "not a SHA-256 record"),
+                                           ("12ab  cells.spice\n", "not a SHA-256 record")],
+                         ids=["missing", "empty", "short"])
+def test_missing_or_garbled_record_fails(tmp_path, capsys, text, message):
+    values = write(tmp_path, design())
+    record(values, NETLIST)
+    target = tmp_path / "short" / "tt" / reader.DIGEST_FILE
+    if text is None:
+        target.unlink()
+    else:
+        target.write_text(text)
+    code, out, err = run(capsys, values, recorded=False)
+    assert code == 2, out + err
+    assert f"{target}: {message}" in err
+    assert err.count(message) == 1
 
 
 # the netlists that signoff wrote beside values.csv
 
 def signoff_folder(tmp_path, text=None, skip=()):
-    """values.csv with a cells.spice for every bench and corner, as signoff leaves them."""
+    """values.csv with a cells.spice and its recorded digest for every bench and corner, as signoff
+    and the pulse benches leave them."""
     folder = tmp_path / "spec"
     folder.mkdir()
     for bench, corners in BENCHES.items():
@@ -562,7 +589,23 @@ def signoff_folder(tmp_path, text=None, skip=()):
                 continue
             (folder / bench / corner).mkdir(parents=True)
             (folder / bench / corner / "cells.spice").write_text(text or NETLIST.read_text())
+            reader.record_digest(folder / bench / corner, folder / bench / corner / "cells.spice")
     return write(folder, design())
+
+
+def test_run_whose_netlists_changed_after_it_fails(tmp_path, capsys):
+    import os
+
+    # every cells.spice edited after the run, with its time set back an hour before values.csv's
+    values = signoff_folder(tmp_path)
+    stamp = values.stat().st_mtime - 3600
+    for path in values.parent.glob("*/*/cells.spice"):
+        path.write_text(path.read_text().replace("d=161u", "d=170u"))
+        os.utime(path, (stamp, stamp))
+    code, out, err = run_default(capsys, values)
+    assert code == 2, out + err
+    assert err.count("is not the netlist that") == 10
+    assert "PASS" not in out
 
 
 def test_netlists_of_the_signoff_run_are_read(tmp_path, capsys):
@@ -597,8 +640,7 @@ def test_each_point_uses_its_own_netlist(tmp_path, capsys):
     # a larger spiral in one corner's netlist moves only that corner's peak estimate
     values = signoff_folder(tmp_path)
     (values.parent / "short" / "slow" / "cells.spice").write_text(NETLIST.read_text().replace("d=161u", "d=322u"))
-    import os
-    os.utime(values)
+    reader.record_digest(values.parent / "short" / "slow", values.parent / "short" / "slow" / "cells.spice")
     code, out, _ = run_default(capsys, values)
     assert code == 1
     assert failed(out) == [("short", "slow", "peak")]
@@ -615,6 +657,7 @@ def test_stdout_that_cannot_be_written_fails(tmp_path):
     import sys
 
     values = write(tmp_path, design())
+    record(values, NETLIST)
     with open("/dev/full", "w") as full:
         result = subprocess.run([sys.executable, "-m", "howspark.checks.estimate", str(values), "--netlist",
                                  str(NETLIST)], cwd=Path(__file__).parents[1], stdout=full, stderr=subprocess.PIPE,

@@ -191,18 +191,31 @@ def simulated_netlist(values, bench, corner):
     return Path(values).parent / bench / corner / "cells.spice"
 
 
-def check_netlist(path, values):
-    """(L1 + L2, its instance) of a netlist that signoff simulated, after its varactors and age are checked."""
+def check_netlist(path):
+    """(L1 + L2, its instance) of a netlist that signoff simulated, after its varactors are checked."""
     text = read_text(path)
     inductance, instance = tank_inductance(path, text)
     check_varactors(text, str(path))
-    try:
-        if Path(values).stat().st_mtime < path.stat().st_mtime:
-            raise EstimateError(f"{values} is older than {path}, so its figures come from an earlier netlist; "
-                                f"run signoff again")
-    except OSError as error:
-        raise EstimateError(f"{error.filename}: {error.strerror}") from None
     return inductance, instance
+
+
+def check_digests(where, values):
+    """Problems of each point whose netlist differs from the one its bench recorded at run time."""
+    problems, digests = [], {}
+    for (bench, corner), path in sorted(where.items()):
+        folder = simulated_netlist(values, bench, corner).parent
+        try:
+            recorded = netlist.recorded_digest(folder)
+            if path not in digests:
+                digests[path] = netlist.digest(path)
+        except netlist.NetlistError as error:
+            problems.append(str(error))
+            continue
+        if digests[path] != recorded:
+            problems.append(f"{path} is not the netlist that {bench} ran on at {corner} (its SHA-256 differs from "
+                            f"{folder / netlist.DIGEST_FILE}), so the figures come from another netlist; "
+                            f"run signoff again")
+    return problems
 
 
 # values.csv
@@ -363,9 +376,11 @@ def main(argv=None):
     read = {}
     for path in sorted(set(where.values())):
         try:
-            read[path] = check_netlist(path, args.values)
+            read[path] = check_netlist(path)
         except EstimateError as error:
             problems += error.problems
+    if points:
+        problems += check_digests({point: path for point, path in where.items() if path in read}, args.values)
     if problems:
         for problem in problems:
             print(f"estimate: error: {problem}", file=sys.stderr)
