@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import python
 from howspark import models, rfextract, sim
 from howspark.sizing import cb3, equations
 
@@ -188,3 +189,27 @@ def test_a_figure_at_or_below_zero_fails(value):
 def test_unknown_candidate_fails():
     with pytest.raises(cb3.StudyError, match="no CB3 candidate 'varactor'"):
         cb3.candidate("varactor")
+
+
+# the command
+
+def test_folder_that_is_a_file_fails(tmp_path):
+    taken = tmp_path / "taken"
+    taken.write_text("kept\n")
+    result = python("-m", "howspark.sizing.cb3", "--folder", taken)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.strip() == (f"cb3: error: {taken}: cannot be the run folder "
+                                     f"(a file of that name is in the way)")
+    assert taken.read_text() == "kept\n"
+
+
+def test_folder_without_write_permission_fails(tmp_path):
+    locked = tmp_path / "locked"
+    locked.mkdir()
+    locked.chmod(0o555)
+    result = python("-m", "howspark.sizing.cb3", "--folder", locked, privileged=False)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.strip() == f"cb3: error: {locked}: cannot be the run folder (not writable)"
+    assert list(locked.iterdir()) == []

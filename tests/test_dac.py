@@ -3,6 +3,7 @@ of the static bench's step, output resistance and supply current."""
 
 import pytest
 
+from conftest import python
 from howspark import sim
 from howspark.sizing import dac, schematics
 from howspark.sizing.schematics import ROOT
@@ -207,3 +208,34 @@ def test_static_refuses_a_missing_or_garbled_netlist(tmp_path):
     binary.write_bytes(b"\xff\xfe\x00")
     with pytest.raises(sim.SimError):
         dac.static(binary, tmp_path)
+
+
+# the command
+
+def command(tmp_path, what, folder, **kwargs):
+    netlist = tmp_path / "tune_dac.spice"
+    netlist.write_text(schematics.spice(dac.schematic()))
+    return python("-m", "howspark.sizing.dac", what, "--netlist", netlist, "--folder", folder, **kwargs)
+
+
+@pytest.mark.parametrize("what", ["switches", "static"])
+def test_folder_that_is_a_file_fails(tmp_path, what):
+    taken = tmp_path / "taken"
+    taken.write_text("kept\n")
+    result = command(tmp_path, what, taken)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.strip() == f"dac: error: {taken / what}: cannot be the run folder (Not a directory)"
+    assert taken.read_text() == "kept\n"
+
+
+@pytest.mark.parametrize("what", ["switches", "static"])
+def test_folder_without_write_permission_fails(tmp_path, what):
+    locked = tmp_path / "locked"
+    locked.mkdir()
+    locked.chmod(0o555)
+    result = command(tmp_path, what, locked, privileged=False)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.strip() == f"dac: error: {locked / what}: cannot be the run folder (Permission denied)"
+    assert list(locked.iterdir()) == []

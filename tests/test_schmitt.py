@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import python
 from howspark import models, sim
 from howspark.sizing import schmitt
 from howspark.sizing.schematics import render
@@ -149,3 +150,28 @@ def test_missing_bench_or_figure_fails(tmp_path):
         schmitt.study(tmp_path, good, ["tt"], refine=10, deck=stub)
     with pytest.raises(schmitt.StudyError, match="printed no vt_plus_v"):
         schmitt.study(tmp_path, good, ["tt"], deck=stub)
+
+
+# the command
+
+def test_folder_that_is_a_file_fails(tmp_path):
+    taken = tmp_path / "taken"
+    taken.write_text("kept\n")
+    result = python("-m", "howspark.sizing.schmitt", "--netlist", written(tmp_path, subcircuit()), "--folder", taken)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.strip() == (f"schmitt: error: {taken}: cannot be the run folder "
+                                     f"(a file of that name is in the way)")
+    assert taken.read_text() == "kept\n"
+
+
+def test_folder_without_write_permission_fails(tmp_path):
+    locked = tmp_path / "locked"
+    locked.mkdir()
+    locked.chmod(0o555)
+    result = python("-m", "howspark.sizing.schmitt", "--netlist", written(tmp_path, subcircuit()), "--folder", locked,
+                    privileged=False)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.strip() == f"schmitt: error: {locked}: cannot be the run folder (not writable)"
+    assert list(locked.iterdir()) == []

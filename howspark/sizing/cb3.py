@@ -130,11 +130,11 @@ def parameters():
 def run(folder, corners=CORNERS, deck=DECK):
     """Run the deck at each corner in folder/CORNER; returns {corner: {figure: value}}."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     sizes = folder / "sizes.spice"
     try:
+        sim.prepare(folder)
         sizes.write_text(parameters())
-    except KitError as error:
+    except (sim.SimError, KitError) as error:
         raise StudyError(str(error)) from None
     results = {}
     for corner in corners:

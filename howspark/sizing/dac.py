@@ -169,8 +169,7 @@ def ron_deck():
 
 def on_resistance(folder, corners=CORNERS):
     """{corner: {"nmos": [ohm at each tap], "pmos": [...]}} from ngspice."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = sim.prepare(folder)
     deck = folder / "switch_ron.sp"
     deck.write_text(ron_deck())
     table = {}
@@ -294,8 +293,7 @@ def static(netlist, folder, corner="tt", deck=None):
         raise DacError(f"{netlist}: no such netlist; `make netlists` writes it from xschem/{CELL}.sch")
     if not re.search(rf"^\.subckt {CELL}\s", sim.read(netlist), re.M):
         raise DacError(f"{netlist}: holds no subcircuit {CELL}")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = sim.prepare(folder)
     if deck is None:
         deck = folder / "static.sp"
         deck.write_text(static_deck())

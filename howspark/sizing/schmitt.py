@@ -167,8 +167,7 @@ def study(folder, netlist=NETLIST, corners=CORNERS, refine=1, deck=BENCH):
     """Bench figures of the written schematic at each corner, as {corner: {figure: value}}."""
     if isinstance(corners, str) or not corners:
         raise StudyError(f"corners = {corners!r} is not a list of corner names")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = sim.prepare(folder)
     read_netlist(netlist)
     deck = refined(deck, folder, refine)
 
