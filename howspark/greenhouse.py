@@ -6,7 +6,7 @@ import sys
 
 from scipy.constants import mu_0
 
-from howspark import spiral
+from howspark import sim, spiral
 from howspark.layout import spiral as generator
 from howspark.layout.base import new_layout
 from howspark.models import ModelError
@@ -254,11 +254,11 @@ def main(argv=None):
         parser.error(f"--strips {arguments.strips} is not a count of at least 1")
     geometries = arguments.geometries or COMPARED
     try:
-        print(strip_table(geometries, arguments.strips) if arguments.strips else table(geometries))
+        text = strip_table(geometries, arguments.strips) if arguments.strips else table(geometries)
     except (ModelError, ValueError) as error:
         print(f"howspark.greenhouse: {error}", file=sys.stderr)
         return 1
-    return 0
+    return sim.emit("howspark.greenhouse", [text])
 
 
 if __name__ == "__main__":

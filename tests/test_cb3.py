@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import python
+from conftest import python, python_into_full_stdout
 from howspark import models, rfextract, sim
 from howspark.sizing import cb3, equations
 
@@ -213,3 +213,12 @@ def test_folder_without_write_permission_fails(tmp_path):
     assert result.stdout == ""
     assert result.stderr.strip() == f"cb3: error: {locked}: cannot be the run folder (not writable)"
     assert list(locked.iterdir()) == []
+
+
+def test_stdout_that_cannot_be_written_fails():
+    script = ("import sys; from howspark.sizing import cb3; "
+              "cb3.run = lambda folder: {corner: dict.fromkeys(cb3.figure_names(), 1.0) for corner in cb3.CORNERS}; "
+              "sys.exit(cb3.main([]))")
+    result = python_into_full_stdout("-c", script)
+    assert result.returncode == 2
+    assert result.stderr.strip() == "cb3: error: cannot write to standard output (No space left on device)"

@@ -3,7 +3,7 @@ of the static bench's step, output resistance and supply current."""
 
 import pytest
 
-from conftest import python
+from conftest import python, python_into_full_stdout
 from howspark import sim
 from howspark.sizing import dac, schematics
 from howspark.sizing.schematics import ROOT
@@ -239,3 +239,15 @@ def test_folder_without_write_permission_fails(tmp_path, what):
     assert result.stdout == ""
     assert result.stderr.strip() == f"dac: error: {locked / what}: cannot be the run folder (Permission denied)"
     assert list(locked.iterdir()) == []
+
+
+@pytest.mark.parametrize("what, stand_in", [
+    ("switches", "dac.on_resistance = lambda folder, corners: "
+                 "{corner: {'nmos': [1e3] * dac.CODES, 'pmos': [1e3] * dac.CODES} for corner in corners}"),
+    ("static", "dac.static = lambda netlist, folder, corner: dict.fromkeys(dac.STATIC_FIGURES, 1.0)"),
+], ids=["switches", "static"])
+def test_stdout_that_cannot_be_written_fails(what, stand_in):
+    script = f"import sys; from howspark.sizing import dac; {stand_in}; sys.exit(dac.main([{what!r}]))"
+    result = python_into_full_stdout("-c", script)
+    assert result.returncode == 2
+    assert result.stderr.strip() == "dac: error: cannot write to standard output (No space left on device)"

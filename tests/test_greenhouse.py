@@ -7,6 +7,7 @@ import pytest
 from scipy.constants import mu_0
 from scipy.integrate import dblquad
 
+from conftest import python_into_full_stdout
 from howspark import greenhouse, spiral
 from howspark import layout as gen
 from howspark.kit import kit
@@ -209,3 +210,10 @@ def test_command_refuses_garbled_arguments(capsys, arguments, message):
 def test_command_reports_a_spiral_it_cannot_draw(capsys):
     assert greenhouse.main(["8,3,120,3"]) == 1
     assert "even whole number" in capsys.readouterr().err
+
+
+def test_stdout_that_cannot_be_written_fails():
+    result = python_into_full_stdout("-m", "howspark.greenhouse")
+    assert result.returncode == 2
+    assert result.stderr.strip() == ("howspark.greenhouse: error: cannot write to standard output "
+                                     "(No space left on device)")

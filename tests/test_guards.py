@@ -5,6 +5,7 @@ import os
 import klayout.db as db
 import pytest
 
+from conftest import python_into_full_stdout
 from howspark import cells
 from howspark import kit as kitmod
 from howspark import layout as gen
@@ -241,3 +242,16 @@ def test_bad_arguments(capsys):
         guards.main([])
     assert stop.value.code == 2
     assert "GDS" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("ringed", [True, False], ids=["pass", "fail"])
+def test_stdout_that_cannot_be_written_fails(tmp_path, ringed):
+    if ringed:
+        path = cells.build("guard_ring", tmp_path)
+    else:
+        layout = gen.new_layout()
+        top, _ = npn_top(layout)
+        path = save(layout, top, tmp_path / "pcell.gds")
+    result = python_into_full_stdout("-m", "howspark.checks.guards", path)
+    assert result.returncode == 2
+    assert result.stderr.strip() == "guards: error: cannot write to standard output (No space left on device)"

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import python
+from conftest import python, python_into_full_stdout
 from howspark import models, sim
 from howspark.sizing import schmitt
 from howspark.sizing.schematics import render
@@ -175,3 +175,12 @@ def test_folder_without_write_permission_fails(tmp_path):
     assert result.stdout == ""
     assert result.stderr.strip() == f"schmitt: error: {locked}: cannot be the run folder (not writable)"
     assert list(locked.iterdir()) == []
+
+
+def test_stdout_that_cannot_be_written_fails():
+    script = ("import sys; from howspark.sizing import schmitt; "
+              "schmitt.study = lambda *args, **kwargs: {'tt': dict.fromkeys(schmitt.FIGURES, 1.0)}; "
+              "sys.exit(schmitt.main([]))")
+    result = python_into_full_stdout("-c", script)
+    assert result.returncode == 2
+    assert result.stderr.strip() == "schmitt: error: cannot write to standard output (No space left on device)"

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from howspark import sim
 from howspark.kit import KitError, kit
 from howspark.layout.mos import ROLE_ATTRIBUTE
 
@@ -239,18 +240,16 @@ def main(argv=None):
         devices += count
         failures += lines
         failed += bool(lines)
-    for line in failures:
-        print(line)
+    if sim.emit("guards", failures):
+        return 2
 
     if errors:
         print(f"guards: {errors} of {len(args.files)} files could not be read", file=sys.stderr)
         return 2
     if failures:
-        print(f"guards: FAIL in {failed} of {len(args.files)} files")
-        return 1
-    print(f"guards: pass, every device sits in a closed tap ring within {DISTANCE} um "
-          f"({devices} devices, {len(args.files)} files)")
-    return 0
+        return sim.emit("guards", [f"guards: FAIL in {failed} of {len(args.files)} files"]) or 1
+    return sim.emit("guards", [f"guards: pass, every device sits in a closed tap ring within {DISTANCE} um "
+                               f"({devices} devices, {len(args.files)} files)"])
 
 
 if __name__ == "__main__":

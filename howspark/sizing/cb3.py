@@ -233,23 +233,19 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         results = run(args.folder)
+        lines = [f"{corner} {name} = {value:g}" for corner, found in results.items() for name, value in found.items()]
+        table = summary(results)
+        lines += ["", markdown(table), ""]
+        chosen = candidate(CHOSEN)
+        reference = table[CHOSEN][REFERENCE]
+        for cbe3 in CBE3_RANGE:
+            area = size_for(TAU2, results[REFERENCE]["rb_ohm"], cbe3, reference["ceff_per_um2"] * 1e-15)
+            lines.append(f"{CHOSEN}: {area:.1f} um2 ({area / chosen.area * chosen.fingers:.1f} fingers) for tau2 = "
+                         f"{TAU2 * 1e9:g} ns at tt with CBE3 = {cbe3 * 1e15:g} fF")
     except StudyError as error:
         print(f"cb3: error: {error}", file=sys.stderr)
         return 2
-    for corner, found in results.items():
-        for name, value in found.items():
-            print(f"{corner} {name} = {value:g}")
-    table = summary(results)
-    print()
-    print(markdown(table))
-    chosen = candidate(CHOSEN)
-    reference = table[CHOSEN][REFERENCE]
-    print()
-    for cbe3 in CBE3_RANGE:
-        area = size_for(TAU2, results[REFERENCE]["rb_ohm"], cbe3, reference["ceff_per_um2"] * 1e-15)
-        print(f"{CHOSEN}: {area:.1f} um2 ({area / chosen.area * chosen.fingers:.1f} fingers) for tau2 = "
-              f"{TAU2 * 1e9:g} ns at tt with CBE3 = {cbe3 * 1e15:g} fF")
-    return 0
+    return sim.emit("cb3", lines)
 
 
 if __name__ == "__main__":

@@ -316,19 +316,22 @@ def main(argv=None):
     try:
         if args.what == "switches":
             table = on_resistance(args.folder / "switches", corners)
-            print("| tap | share of vdd | " + " | ".join(f"nmos {c} (kohm) | pmos {c} (kohm)" for c in corners) + " |")
-            print("|---|---|" + "---|---|" * len(corners))
+            heads = " | ".join(f"nmos {c} (kohm) | pmos {c} (kohm)" for c in corners)
+            lines = [f"| tap | share of vdd | {heads} |", "|---|---|" + "---|---|" * len(corners)]
             for index in range(CODES):
                 cells = " | ".join(f"{table[c]['nmos'][index] / 1e3:.4g} | {table[c]['pmos'][index] / 1e3:.4g}"
                                    for c in corners)
-                print(f"| {index} | {index / CODES:.4f} | {cells} |")
+                lines.append(f"| {index} | {index / CODES:.4f} | {cells} |")
+            if sim.emit("dac", lines):
+                return 2
+
             nmos_max, pmos_min = choose(table)
-            print(f"nmos_tap_max = {nmos_max}")
-            print(f"pmos_tap_min = {pmos_min}")
-        else:
-            for corner in corners:
-                for name, value in static(args.netlist, args.folder / "static", corner).items():
-                    print(f"{corner}.{name} = {value:.6g}")
+            return sim.emit("dac", [f"nmos_tap_max = {nmos_max}", f"pmos_tap_min = {pmos_min}"])
+
+        for corner in corners:
+            found = static(args.netlist, args.folder / "static", corner)
+            if sim.emit("dac", [f"{corner}.{name} = {value:.6g}" for name, value in found.items()]):
+                return 2
     except sim.SimError as error:
         print(f"dac: error: {error}", file=sys.stderr)
         return 2

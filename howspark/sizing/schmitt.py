@@ -218,10 +218,7 @@ def main(argv=None):
     except sim.SimError as error:
         print(f"schmitt: error: {error}", file=sys.stderr)
         return 2
-    print(table(results))
-    for miss in misses(results):
-        print(f"miss: {miss}")
-    return 0
+    return sim.emit("schmitt", [table(results)] + [f"miss: {miss}" for miss in misses(results)])
 
 
 if __name__ == "__main__":
