@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import python, python_into_full_stdout
 from howspark import models, rfextract, sim
 from howspark.sizing import cb3, equations
 
@@ -188,3 +189,36 @@ def test_a_figure_at_or_below_zero_fails(value):
 def test_unknown_candidate_fails():
     with pytest.raises(cb3.StudyError, match="no CB3 candidate 'varactor'"):
         cb3.candidate("varactor")
+
+
+# the command
+
+def test_folder_that_is_a_file_fails(tmp_path):
+    taken = tmp_path / "taken"
+    taken.write_text("kept\n")
+    result = python("-m", "howspark.sizing.cb3", "--folder", taken)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.strip() == (f"cb3: error: {taken}: cannot be the run folder "
+                                     f"(a file of that name is in the way)")
+    assert taken.read_text() == "kept\n"
+
+
+def test_folder_without_write_permission_fails(tmp_path):
+    locked = tmp_path / "locked"
+    locked.mkdir()
+    locked.chmod(0o555)
+    result = python("-m", "howspark.sizing.cb3", "--folder", locked, privileged=False)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.strip() == f"cb3: error: {locked}: cannot be the run folder (not writable)"
+    assert list(locked.iterdir()) == []
+
+
+def test_stdout_that_cannot_be_written_fails():
+    script = ("import sys; from howspark.sizing import cb3; "
+              "cb3.run = lambda folder: {corner: dict.fromkeys(cb3.figure_names(), 1.0) for corner in cb3.CORNERS}; "
+              "sys.exit(cb3.main([]))")
+    result = python_into_full_stdout("-c", script)
+    assert result.returncode == 2
+    assert result.stderr.strip() == "cb3: error: cannot write to standard output (No space left on device)"

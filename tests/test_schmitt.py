@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import python, python_into_full_stdout
 from howspark import models, sim
 from howspark.sizing import schmitt
 from howspark.sizing.schematics import render
@@ -149,3 +150,37 @@ def test_missing_bench_or_figure_fails(tmp_path):
         schmitt.study(tmp_path, good, ["tt"], refine=10, deck=stub)
     with pytest.raises(schmitt.StudyError, match="printed no vt_plus_v"):
         schmitt.study(tmp_path, good, ["tt"], deck=stub)
+
+
+# the command
+
+def test_folder_that_is_a_file_fails(tmp_path):
+    taken = tmp_path / "taken"
+    taken.write_text("kept\n")
+    result = python("-m", "howspark.sizing.schmitt", "--netlist", written(tmp_path, subcircuit()), "--folder", taken)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.strip() == (f"schmitt: error: {taken}: cannot be the run folder "
+                                     f"(a file of that name is in the way)")
+    assert taken.read_text() == "kept\n"
+
+
+def test_folder_without_write_permission_fails(tmp_path):
+    locked = tmp_path / "locked"
+    locked.mkdir()
+    locked.chmod(0o555)
+    result = python("-m", "howspark.sizing.schmitt", "--netlist", written(tmp_path, subcircuit()), "--folder", locked,
+                    privileged=False)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.strip() == f"schmitt: error: {locked}: cannot be the run folder (not writable)"
+    assert list(locked.iterdir()) == []
+
+
+def test_stdout_that_cannot_be_written_fails():
+    script = ("import sys; from howspark.sizing import schmitt; "
+              "schmitt.study = lambda *args, **kwargs: {'tt': dict.fromkeys(schmitt.FIGURES, 1.0)}; "
+              "sys.exit(schmitt.main([]))")
+    result = python_into_full_stdout("-c", script)
+    assert result.returncode == 2
+    assert result.stderr.strip() == "schmitt: error: cannot write to standard output (No space left on device)"

@@ -169,8 +169,7 @@ def ron_deck():
 
 def on_resistance(folder, corners=CORNERS):
     """{corner: {"nmos": [ohm at each tap], "pmos": [...]}} from ngspice."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = sim.prepare(folder)
     deck = folder / "switch_ron.sp"
     deck.write_text(ron_deck())
     table = {}
@@ -294,8 +293,7 @@ def static(netlist, folder, corner="tt", deck=None):
         raise DacError(f"{netlist}: no such netlist; `make netlists` writes it from xschem/{CELL}.sch")
     if not re.search(rf"^\.subckt {CELL}\s", sim.read(netlist), re.M):
         raise DacError(f"{netlist}: holds no subcircuit {CELL}")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = sim.prepare(folder)
     if deck is None:
         deck = folder / "static.sp"
         deck.write_text(static_deck())
@@ -318,19 +316,22 @@ def main(argv=None):
     try:
         if args.what == "switches":
             table = on_resistance(args.folder / "switches", corners)
-            print("| tap | share of vdd | " + " | ".join(f"nmos {c} (kohm) | pmos {c} (kohm)" for c in corners) + " |")
-            print("|---|---|" + "---|---|" * len(corners))
+            heads = " | ".join(f"nmos {c} (kohm) | pmos {c} (kohm)" for c in corners)
+            lines = [f"| tap | share of vdd | {heads} |", "|---|---|" + "---|---|" * len(corners)]
             for index in range(CODES):
                 cells = " | ".join(f"{table[c]['nmos'][index] / 1e3:.4g} | {table[c]['pmos'][index] / 1e3:.4g}"
                                    for c in corners)
-                print(f"| {index} | {index / CODES:.4f} | {cells} |")
+                lines.append(f"| {index} | {index / CODES:.4f} | {cells} |")
+            if sim.emit("dac", lines):
+                return 2
+
             nmos_max, pmos_min = choose(table)
-            print(f"nmos_tap_max = {nmos_max}")
-            print(f"pmos_tap_min = {pmos_min}")
-        else:
-            for corner in corners:
-                for name, value in static(args.netlist, args.folder / "static", corner).items():
-                    print(f"{corner}.{name} = {value:.6g}")
+            return sim.emit("dac", [f"nmos_tap_max = {nmos_max}", f"pmos_tap_min = {pmos_min}"])
+
+        for corner in corners:
+            found = static(args.netlist, args.folder / "static", corner)
+            if sim.emit("dac", [f"{corner}.{name} = {value:.6g}" for name, value in found.items()]):
+                return 2
     except sim.SimError as error:
         print(f"dac: error: {error}", file=sys.stderr)
         return 2
