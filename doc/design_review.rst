@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table is the project's record of the design review of the plan. It has one row for each finding in its sections Ordinary operation (O1 to O5), Limits, errors and mode changes (L1 to L5), Budgets (B1 to B4) and Also noted (N1 to N6), one row for each of the two cases of the second review in issue 6 (R1 and R2), and one row for each finding of the Review at the primitives' landing (P1 to P8), the Review of the unit plan (U1 to U5), the Review of the sized pulser (S1 to S5, M1, M2, Q1 and Q2) and the Review of the plan for the layout (V1 to V5). Every row names the unit of the Howspark architecture's Order of work, or the run, that will cover it. A row stays open until that unit or run exists and passes, so a fix that is only written into the plan still counts as open. The rows O1 to R2 use the unit numbers of the plan as it stood when they were written; the later rows name each unit and its issue.
+This table is the project's record of the design review of the plan. It has one row for each finding in its sections Ordinary operation (O1 to O5), Limits, errors and mode changes (L1 to L5), Budgets (B1 to B4) and Also noted (N1 to N6), one row for each of the two cases of the second review in issue 6 (R1 and R2), and one row for each finding of the Review at the primitives' landing (P1 to P8), the Review of the unit plan (U1 to U5), the Review of the sized pulser (S1 to S5, M1, M2, Q1 and Q2) the Review of the plan for the layout (V1 to V5) and the Review at the landing of the repairs and the EM check (H1, Q3 and Q4). Every row names the unit of the Howspark architecture's Order of work, or the run, that will cover it. A row stays open until that unit or run exists and passes, so a fix that is only written into the plan still counts as open. The rows O1 to R2 use the unit numbers of the plan as it stood when they were written; the later rows name each unit and its issue.
 
 .. list-table::
    :header-rows: 1
@@ -307,3 +307,21 @@ This table is the project's record of the design review of the plan. It has one 
      - The crossing study also runs tune_dac's static deck over the same combinations and lists every miss.
      - crossing study (issue 20): tune_dac's static deck at the 64 combinations and the reruns, printing monotonicity, DNL and the output voltage and resistance at codes 0 and 31, with every miss listed
      - open
+   * - H1, fitted spiral model trusted beyond its solves
+     - With c1 fitted to our Palace solve of two turns of 8 um track, L of a held-out EM reference at 12 um tracks and 200 um inner diameter lies within 1.5 percent, but against the partial-inductance sum the model spreads by about 10 percent over geometry, and its R at 8 GHz is 15 to 23 percent low at 12 um tracks.
+     - medium
+     - The model is trusted only at the geometries of the committed EM table. Every other geometry is refused with an error that names ``make em``, until that table holds rows for it and the fit is made again.
+     - Repairs at the EM landing (issue 29): howspark.spiral refuses a geometry outside the solved family, a test holds every inductor3 of the committed schematics and built netlists inside it, and a test sees 12 um at 200 um refused. Sizing IV (issue 23) and the oscillator layout (issue 25) own any new solve and refit
+     - open
+   * - Q3, study commands break on bad input
+     - Seventeen of 74 new bad inputs broke the rule. The sizing studies cb3, dac and schmitt gave tracebacks on a run folder that is a file or not writable, six commands gave tracebacks on a stdout that cannot be written, the estimate check judged staleness by file times, tankcap returned inf for a 1e400 F capacitor, and ``python3 -m howspark.tankcap`` took any argument and printed nothing.
+     - medium
+     - Each case becomes a test, and each cause is mended. The studies make their run folders through the shared ``sim.prepare``, every command writes through ``sim.emit``, each pulse bench records the SHA-256 of the netlist it ran on and the estimate check compares content, tankcap refuses a part that is no capacitance, and tankcap has a command line.
+     - Repairs at the EM landing (issue 29): tests in tests/test_cb3.py, test_dac.py, test_schmitt.py, test_greenhouse.py, test_guards.py, test_tankcap.py, test_estimate.py and test_bench.py, each seen to fail on the code before its mend
+     - closed
+   * - Q4, two surviving mutants
+     - tankcap's 50 ohm load halved moved tank_cap_ff by 1.2 percent and passed the hand test, and the netlist reader raised an IndexError on an element with two nets and no value.
+     - medium
+     - The hand test holds the figure within 0.5 percent and the load's share term by term. The hand tests compared farads and henries with pytest.approx's default absolute floor of 1e-12, which hid any error, so every such comparison now sets no floor. The reader refuses the element by name.
+     - Repairs at the EM landing (issue 29): tests/test_bench.py fails with the load at 25 ohm, and tests/test_netlist.py feeds tests/cases/netlist_no_value.spice
+     - closed
