@@ -110,6 +110,57 @@ def test_bad_table_fails(tmp_path, body, message):
         em.read_table(tmp_path / "none.csv")
 
 
+# the sizes each geometry was solved at
+
+SIZES = "# spiral_ct: w = 8 um, s = 3 um, d = 120 um, 2 turns; pulser: w = 8 um, s = 3 um, d = 161 um, 2 turns\n"
+ROWS = ("spiral_ct,surface,3,8,2.40,0.99,20.6\nspiral_ct,volume,3,8,3.38,0.99,14.8\n"
+        "pulser,surface,3,8,3.24,1.44,22.4\npulser,volume,3,8,4.57,1.45,15.9\n")
+
+
+def sized(tmp_path, sizes, body=ROWS):
+    path = tmp_path / "spiral_em.csv"
+    path.write_text("# generated\n" + sizes + ",".join(em.COLUMNS) + "\n" + body)
+    return path
+
+
+def test_solved_sizes_are_read(tmp_path):
+    found = em.read_geometries(sized(tmp_path, SIZES))
+    assert found == (em.Geometry("spiral_ct", 8.0, 3.0, 120.0, 2), em.Geometry("pulser", 8.0, 3.0, 161.0, 2))
+
+
+def test_sizes_line_reads_back():
+    geometries = (em.Geometry("spiral_ct", 8.0, 3.0, 120.0, 2), em.Geometry("wide", 12.005, 3.5, 200.01, 4))
+    line = em.sizes_line(geometries)
+    assert line == "# spiral_ct: w = 8 um, s = 3 um, d = 120 um, 2 turns; wide: w = 12.005 um, s = 3.5 um, d = 200.01 um, 4 turns"
+    assert em.parse_sizes(line[2:], "table") == geometries
+
+
+def test_committed_table_names_the_sizes_of_its_rows():
+    path = em.ROOT / "tests" / "cases" / "spiral_em.csv"
+    found = {geometry.name: geometry.sizes for geometry in em.read_geometries(path)}
+    assert found == {"spiral_ct": (8.0, 3.0, 120.0, 2), "pulser": (8.0, 3.0, 161.0, 2)}
+
+
+@pytest.mark.parametrize("sizes, body, message", [
+    ("", ROWS, "no line of solved sizes"),
+    (SIZES + SIZES, ROWS, "2 lines of solved sizes"),
+    (SIZES.replace("d = 120 um", "d = 1x0 um"), ROWS, "'1x0' is not a size"),
+    (SIZES.replace("d = 161 um", "d = 0 um"), ROWS, "'0' is not a size"),
+    (SIZES.replace(", 2 turns;", ", 0 turns;"), ROWS, "0 turns"),
+    (SIZES.replace("; pulser:", ", pulser:"), ROWS, "is not name: w = "),
+    (SIZES.replace("pulser:", "spiral_ct:"), ROWS, "names spiral_ct twice"),
+    (SIZES, ROWS.replace("pulser,", "other,"), "rows for other but no sizes"),
+    (SIZES, "spiral_ct,surface,3,8,2.40,0.99,20.6\n", "sizes for pulser but no rows"),
+    (SIZES, "", "no rows"),
+], ids=["no sizes", "two lines", "not a number", "zero", "no turns", "one entry", "repeated", "rows unsized",
+        "sizes without rows", "empty"])
+def test_garbled_sizes_fail(tmp_path, sizes, body, message):
+    with pytest.raises(em.EmError, match=message):
+        em.read_geometries(sized(tmp_path, sizes, body))
+    with pytest.raises(em.EmError, match="cannot read"):
+        em.read_geometries(tmp_path / "none.csv")
+
+
 def test_without_the_group_the_error_names_it(monkeypatch, capsys):
     monkeypatch.setitem(sys.modules, "gds2palace", None)
     with pytest.raises(em.EmError, match="the optional group 'em' is not installed"):
