@@ -222,7 +222,8 @@ def table(geometries):
              "|---|---|---|---|---|---|---|---|---|"]
     for width, space, diameter, turns in geometries:
         sizes = (width * 1e-6, space * 1e-6, diameter * 1e-6, turns)
-        published, model = spiral.inductance(*sizes, spiral.MOHAN), spiral.inductance(*sizes)
+        # The comparison spans turn counts the EM table never solved, so the model answers untrusted here.
+        published, model = spiral.inductance(*sizes, spiral.MOHAN), spiral.inductance(*sizes, trusted=False)
         winding, led = inductance(*sizes), inductance(*sizes, leads=True)
         lines.append(f"| {width:g} | {space:g} | {diameter:g} | {turns:g} | {published * 1e9:.3f} | {model * 1e9:.3f} "
                      f"| {winding * 1e9:.3f} | {led * 1e9:.3f} | {(model / led - 1) * 100:+.1f} |")

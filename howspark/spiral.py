@@ -19,8 +19,8 @@ from howspark.models import ModelError
 MOHAN = (1.07, 2.29, 0.0, 0.19)
 WHEELER = (2.25, 3.55)
 # The model's current sheet takes c1 fitted to the EM solve of our drawn spirals (fit_c1 on the
-# committed table of make em), which reads 7 to 9 percent under Mohan's 1.07. The fit holds for
-# two-turn spirals of 8 um at 3 um round 120 to 161 um, the sizes solved.
+# committed table of make em), which reads 7 to 9 percent under Mohan's 1.07. The fit holds only
+# for the family of geometries that table solved, and solved refuses any other.
 C1_FIT = 0.981
 SHEET = (C1_FIT, *MOHAN[1:])
 
@@ -29,6 +29,16 @@ TNOM = 27.0
 FREQUENCY = 8e9
 LARGEST = 1e-3
 SIZES = ("w", "s", "d", "nr_r")
+ROOT = Path(__file__).resolve().parent.parent
+EM_TABLE = ROOT / "tests" / "cases" / "spiral_em.csv"
+# Sizes match the table's in whole nanometres, the layout's database unit. That is well under
+# the 5 nm drawing grid, so no two drawable spirals fall together, and far over the float noise
+# of sizes written in metres (8e-6 m is 7.999999999999999 um).
+NANOMETRE = 1e-9
+
+
+class SpiralError(ValueError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -102,6 +112,66 @@ def check(w, s, d, nr_r):
     return sizes["w"], sizes["s"], sizes["d"], int(turns)
 
 
+# solved family
+
+@dataclass(frozen=True)
+class Family:
+    """Spirals of one track width, spacing and turn count, in nm, across the inner diameters solved."""
+
+    width: int
+    space: int
+    turns: int
+    smallest: int
+    largest: int
+
+    def holds(self, width, space, diameter, turns):
+        return ((width, space, turns) == (self.width, self.space, self.turns)
+                and self.smallest <= diameter <= self.largest)
+
+    def describe(self):
+        return (f"w = {self.width / 1000:g} um, s = {self.space / 1000:g} um, {self.turns} turns, "
+                f"d from {self.smallest / 1000:g} to {self.largest / 1000:g} um")
+
+
+def nanometres(metres):
+    return round(metres / NANOMETRE)
+
+
+@cache
+def read_family(path):
+    from howspark import em
+
+    try:
+        geometries = em.read_geometries(path)
+    except em.EmError as error:
+        raise SpiralError(f"spiral: the model's solved family comes from the EM table, and {error}; "
+                          "`make em` writes that table") from None
+    diameters = {}
+    for geometry in geometries:
+        key = (nanometres(geometry.width * 1e-6), nanometres(geometry.space * 1e-6), geometry.turns)
+        diameters.setdefault(key, []).append(nanometres(geometry.diameter * 1e-6))
+    return tuple(Family(*key, min(found), max(found)) for key, found in diameters.items())
+
+
+def family(path=None):
+    """The families of the EM table (the committed one unless path is given): each track width,
+    spacing and turn count it solved, with the range of inner diameters solved at those."""
+    return read_family(Path(path or EM_TABLE).resolve())
+
+
+def solved(w, s, d, nr_r):
+    """The four sizes as check gives them, or SpiralError if the EM table's family does not hold them."""
+    w, s, d, nr_r = check(w, s, d, nr_r)
+    families = family()
+    if not any(member.holds(nanometres(w), nanometres(s), nanometres(d), nr_r) for member in families):
+        raise SpiralError(
+            f"spiral: w = {nanometres(w) / 1000:g} um, s = {nanometres(s) / 1000:g} um, "
+            f"d = {nanometres(d) / 1000:g} um, {nr_r} turns lies outside what the EM table {EM_TABLE} solved "
+            f"({'; '.join(member.describe() for member in families)}), and the model's c1 and resistance "
+            "are not trusted there; solve that spiral with `make em` and commit its table first")
+    return w, s, d, nr_r
+
+
 def diameters(w, s, d, nr_r):
     """Mean diameter d_avg and fill ratio rho, with d_in = d (Mohan et al., section II)."""
     outer = d + 2 * nr_r * w + 2 * (nr_r - 1) * s
@@ -116,10 +186,14 @@ def current_sheet(turns, average, fill, coefficients=SHEET):
 
 # inductance
 
-def inductance(w, s, d, nr_r, coefficients=SHEET):
+def inductance(w, s, d, nr_r, coefficients=SHEET, *, trusted=True):
     """Inductance in H from LA to LB, the current-sheet expression of Mohan et al., section II, with
-    the model's fitted c1 (or Mohan's own coefficients, MOHAN)."""
-    w, s, d, nr_r = check(w, s, d, nr_r)
+    the model's fitted c1, refused outside the solved family unless trusted is False. Any other
+    coefficients, such as Mohan's own (MOHAN), are a published expression and answer anywhere."""
+    if trusted and tuple(coefficients) == SHEET:
+        w, s, d, nr_r = solved(w, s, d, nr_r)
+    else:
+        w, s, d, nr_r = check(w, s, d, nr_r)
     return current_sheet(nr_r, *diameters(w, s, d, nr_r), coefficients)
 
 
@@ -146,7 +220,7 @@ def wheeler(w, s, d, nr_r):
     return k1 * mu_0 * nr_r * nr_r * average / (1 + k2 * fill)
 
 
-def halves(w, s, d, nr_r):
+def halves(w, s, d, nr_r, *, trusted=True):
     """Inductance in H of each half of the winding, and their coupling k.
 
     Along any radius each half takes every other track, so we treat it as a spiral of nr_r / 2
@@ -154,7 +228,7 @@ def halves(w, s, d, nr_r):
     from the current-sheet expression. k is then whatever keeps 2 L_half (1 + k) equal to the
     total, so the differential inductance is exactly the current-sheet value.
     """
-    w, s, d, nr_r = check(w, s, d, nr_r)
+    w, s, d, nr_r = solved(w, s, d, nr_r) if trusted else check(w, s, d, nr_r)
     average, fill = diameters(w, s, d, nr_r)
     turns = nr_r / 2
     half = current_sheet(turns, average, (turns * w + (turns - 1) * (w + 2 * s)) / average)
@@ -216,9 +290,9 @@ def cuts(w, metals):
     return side * side
 
 
-def resistance(w, s, d, nr_r, freq=FREQUENCY, temperature=TNOM, metals=None):
+def resistance(w, s, d, nr_r, freq=FREQUENCY, temperature=TNOM, metals=None, *, trusted=True):
     """Series resistance in ohm from LA to LB at freq (Hz) and temperature (C); freq=0 gives DC."""
-    w, s, d, nr_r = check(w, s, d, nr_r)
+    w, s, d, nr_r = solved(w, s, d, nr_r) if trusted else check(w, s, d, nr_r)
     metals = metals or kit_metals()
     if not (isinstance(freq, Real) and math.isfinite(freq) and freq >= 0):
         raise ValueError(f"spiral: freq = {freq!r} is not a frequency")
@@ -233,27 +307,30 @@ def resistance(w, s, d, nr_r, freq=FREQUENCY, temperature=TNOM, metals=None):
     return (top2 + top1 + vias) * (1 + metals.tc1 * (temperature - TNOM))
 
 
-def quality(w, s, d, nr_r, freq, temperature=TNOM, metals=None):
+def quality(w, s, d, nr_r, freq, temperature=TNOM, metals=None, *, trusted=True):
     """Q = omega L / R_ac of the winding alone, LA to LB."""
     if not (isinstance(freq, Real) and freq > 0):
         raise ValueError(f"spiral: freq = {freq!r} is not above zero")
-    reactance = 2 * math.pi * freq * inductance(w, s, d, nr_r)
-    return reactance / resistance(w, s, d, nr_r, freq, temperature, metals)
+    reactance = 2 * math.pi * freq * inductance(w, s, d, nr_r, trusted=trusted)
+    return reactance / resistance(w, s, d, nr_r, freq, temperature, metals, trusted=trusted)
 
 
-def impedance(w, s, d, nr_r, freq, coefficients=SHEET, temperature=TNOM, metals=None):
+def impedance(w, s, d, nr_r, freq, coefficients=SHEET, temperature=TNOM, metals=None, *, trusted=True):
     """Z in ohm from LA to LB of the model with its shunt branch on and LC open, as a one-port
-    between LA and LB sees it: the two halves, their coupling and the capacitors to SUB."""
+    between LA and LB sees it: the two halves, their coupling and the capacitors to SUB. It takes
+    the model's resistance whatever the coefficients, so it is refused outside the solved family
+    unless trusted is False."""
     import numpy as np
 
     if not (isinstance(freq, Real) and freq > 0):
         raise ValueError(f"spiral: freq = {freq!r} is not above zero")
+    w, s, d, nr_r = solved(w, s, d, nr_r) if trusted else check(w, s, d, nr_r)
     omega = 2 * math.pi * freq
-    total = inductance(w, s, d, nr_r, coefficients)
-    half, coupling = halves(w, s, d, nr_r)
+    total = inductance(w, s, d, nr_r, coefficients, trusted=False)
+    half, coupling = halves(w, s, d, nr_r, trusted=False)
     half *= total / (2 * half * (1 + coupling))
-    end = resistance(w, s, d, nr_r, freq, temperature, metals) / 2
-    side_a, centre, side_b = shunt_capacitance(w, s, d, nr_r, metals)
+    end = resistance(w, s, d, nr_r, freq, temperature, metals, trusted=False) / 2
+    side_a, centre, side_b = shunt_capacitance(w, s, d, nr_r, metals, trusted=False)
 
     # nodes LA, the first half's start, LC, the second half's end, LB; SUB is ground
     admittance = np.zeros((5, 5), dtype=complex)
@@ -282,13 +359,13 @@ def impedance(w, s, d, nr_r, freq, coefficients=SHEET, temperature=TNOM, metals=
 
 # shunt capacitance
 
-def shunt_capacitance(w, s, d, nr_r, metals=None):
+def shunt_capacitance(w, s, d, nr_r, metals=None, *, trusted=True):
     """Capacitance in F of the TopMetal2 winding to substrate, split as (LA, LC, LB).
 
     Each half puts half of its capacitance at either end, so LC, where the halves meet, takes
     half of the whole and LA and LB a quarter each.
     """
-    w, s, d, nr_r = check(w, s, d, nr_r)
+    w, s, d, nr_r = solved(w, s, d, nr_r) if trusted else check(w, s, d, nr_r)
     metals = metals or kit_metals()
     winding, _, _ = lengths(w, s, d, nr_r)
     total = metals.area_cap * winding * w + metals.perimeter_cap * 2 * winding

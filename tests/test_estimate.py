@@ -295,12 +295,34 @@ def test_netlist_sizes_in_exponents(tmp_path, capsys):
     assert "L1 + L2 = 1.367 nH from XL1 (w=8e-6 s=3e-6 d=161e-6 nr_r=2)" in out
 
 
-def test_larger_spiral_in_the_netlist_fails(tmp_path, capsys):
+def solve_larger(tmp_path, monkeypatch):
+    """The committed EM table with the pulser's rows repeated at twice its diameter, as if `make em` had
+    solved that spiral, so that the model answers there."""
+    from howspark import em
+
+    lines = spiral.EM_TABLE.read_text().splitlines()
+    lines = [line + "; larger: w = 8 um, s = 3 um, d = 322 um, 2 turns" if em.SIZES.match(line[2:]) else line
+             for line in lines]
+    lines += [line.replace("pulser,", "larger,", 1) for line in lines if line.startswith("pulser,")]
+    path = tmp_path / "spiral_em.csv"
+    path.write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(spiral, "EM_TABLE", path)
+
+
+def test_larger_spiral_in_the_netlist_fails(tmp_path, capsys, monkeypatch):
+    solve_larger(tmp_path, monkeypatch)
     netlist = tmp_path / "uwb_pulser.spice"
     netlist.write_text(NETLIST.read_text().replace("d=161u", "d=322u"))
     code, out, _ = run(capsys, write(tmp_path, design()), netlist=netlist)
     assert code == 1
     assert len(failed(out)) == 10
+
+
+def test_unsolved_spiral_in_the_netlist_cannot_be_estimated(tmp_path, capsys):
+    netlist = netlist_from(tmp_path, NETLIST.read_text().replace("d=161u", "d=322u"))
+    expect_error(capsys, write(tmp_path, design()), "d = 322 um, 2 turns lies outside what the EM table",
+                 netlist=netlist)
+    expect_error(capsys, write(tmp_path, design()), "`make em`", netlist=netlist)
 
 
 # input the check cannot read
@@ -593,8 +615,9 @@ def test_one_netlist_of_the_run_with_rfmode_0_fails(tmp_path, capsys):
     assert err.count("the varactors differ") == 1
 
 
-def test_each_point_uses_its_own_netlist(tmp_path, capsys):
+def test_each_point_uses_its_own_netlist(tmp_path, capsys, monkeypatch):
     # a larger spiral in one corner's netlist moves only that corner's peak estimate
+    solve_larger(tmp_path, monkeypatch)
     values = signoff_folder(tmp_path)
     (values.parent / "short" / "slow" / "cells.spice").write_text(NETLIST.read_text().replace("d=161u", "d=322u"))
     import os

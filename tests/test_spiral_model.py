@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "models" / "inductor3.lib"
 DECK = ROOT / "tests" / "cases" / "inductor3_ac.sp"
 PULSER = (8e-6, 3e-6, 120e-6, 2)
+# outside the EM table's family, so the model answers them only untrusted
 OTHERS = [(5e-6, 2e-6, 100e-6, 3), (12e-6, 4e-6, 200e-6, 4)]
 
 
@@ -49,7 +50,8 @@ def figures(tmp_path_factory):
 
 @pytest.mark.parametrize("geometry", [PULSER] + OTHERS)
 def test_fitted_current_sheet_agrees_with_wheeler(geometry):
-    assert spiral.inductance(*geometry) == pytest.approx(spiral.wheeler(*geometry), rel=0.10, abs=0)
+    model = spiral.inductance(*geometry, trusted=geometry == PULSER)
+    assert model == pytest.approx(spiral.wheeler(*geometry), rel=0.10, abs=0)
 
 
 def test_current_sheet_by_hand():
@@ -63,9 +65,11 @@ def test_current_sheet_by_hand():
 
 @pytest.mark.parametrize("geometry", [PULSER] + OTHERS)
 def test_halves_add_up_to_the_total(geometry):
-    half, coupling = spiral.halves(*geometry)
+    trusted = geometry == PULSER
+    half, coupling = spiral.halves(*geometry, trusted=trusted)
     assert 0 < coupling < 1
-    assert 2 * half * (1 + coupling) == pytest.approx(spiral.inductance(*geometry), rel=1e-12, abs=0)
+    assert 2 * half * (1 + coupling) == pytest.approx(spiral.inductance(*geometry, trusted=trusted), rel=1e-12,
+                                                      abs=0)
 
 
 # resistance
@@ -146,7 +150,7 @@ def test_narrowest_track_with_one_cut():
     width = metals.cut_size + 2 * metals.cut_enclosure
     assert spiral.cuts(width, metals) == 1
     with pytest.raises(ValueError, match="too narrow for a TopVia2 cut"):
-        spiral.resistance(width - 1e-9, 3e-6, 120e-6, 2)
+        spiral.resistance(width - 1e-9, 3e-6, 120e-6, 2, trusted=False)
 
 
 # shunt capacitance
@@ -168,12 +172,15 @@ def test_deck_holds_the_pulser_spiral():
 
 @pytest.mark.parametrize("name", ["pulser", "three"])
 def test_ngspice_differential_at_7ghz(figures, name):
+    # ngspice does not know the solved family, so the three-turn spiral checks its closed forms untrusted
     geometry = sizes(name)
+    trusted = name == "pulser"
     freq = instances()[name]["freq"]
     assert freq == 7e9
-    assert figures["tt"][f"{name}_l_nh"] == pytest.approx(spiral.inductance(*geometry) * 1e9, rel=1e-3)
-    assert figures["tt"][f"{name}_q"] == pytest.approx(spiral.quality(*geometry, freq), rel=1e-3)
-    assert figures["tt"][f"{name}_r_ohm"] == pytest.approx(spiral.resistance(*geometry, freq),
+    assert figures["tt"][f"{name}_l_nh"] == pytest.approx(spiral.inductance(*geometry, trusted=trusted) * 1e9,
+                                                          rel=1e-3)
+    assert figures["tt"][f"{name}_q"] == pytest.approx(spiral.quality(*geometry, freq, trusted=trusted), rel=1e-3)
+    assert figures["tt"][f"{name}_r_ohm"] == pytest.approx(spiral.resistance(*geometry, freq, trusted=trusted),
                                                             rel=1e-3)
 
 
@@ -493,7 +500,7 @@ def em_geometries():
     from howspark import em
 
     return {geometry.name: tuple(value * 1e-6 for value in geometry.sizes[:3]) + (geometry.sizes[3],)
-            for geometry in em.geometries()}
+            for geometry in em.read_geometries(EM_TABLE)}
 
 
 def misses(table, coefficients=spiral.SHEET):

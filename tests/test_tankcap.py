@@ -65,6 +65,12 @@ def test_the_shunt_branch_counts_when_on():
     assert spiral[0].farads == pytest.approx(26.3e-15, rel=0.01)
 
 
+def test_the_shunt_branch_of_an_unsolved_spiral_is_refused():
+    tank = tankcap.classify(cell(TANK[0].replace("w=8u", "w=12u").replace("d=161u", "d=200u"), *TANK[1:]), "cell")
+    with pytest.raises(tankcap.TankCapError, match=r"XL1: spiral: w = 12 um, .* lies outside .*`make em`"):
+        tankcap.parts(tank, {"cvar_0": 400.0, "cvar_1": 400.0}, "cell")
+
+
 @pytest.mark.parametrize("lines, message", [
     ((*TANK, "XD1 ta vss dantenna"), r"XD1 \(dantenna\) on the tank"),
     ((*TANK, TANK[0].replace("XL1", "XL2")), "2 inductor3 instances"),
