@@ -3,8 +3,10 @@
 import pytest
 
 from howspark import spiral
+from howspark.sizing import pulser, tank
 
 UNSOLVED = (12e-6, 3e-6, 200e-6, 2)
+WIDE = pulser.variant(spiral=(12.0, 3.0, 200.0, 2))
 GUARDED = [
     ("inductance", lambda sizes, **options: spiral.inductance(*sizes, **options)),
     ("halves", lambda sizes, **options: spiral.halves(*sizes, **options)),
@@ -118,3 +120,20 @@ def test_missing_or_garbled_table_fails(tmp_path, monkeypatch, sizes, rows, mess
         with pytest.raises(spiral.SpiralError, match=message) as error:
             call((8e-6, 3e-6, 120e-6, 2))
         assert "`make em`" in str(error.value) and str(path) in str(error.value)
+
+
+# the sizing's tank
+
+def test_schematic_with_an_unsolved_spiral_is_refused():
+    with pytest.raises(spiral.SpiralError, match="make em"):
+        pulser.schematic(WIDE)
+
+
+def test_tank_benches_with_an_unsolved_spiral_are_refused(tmp_path):
+    with pytest.raises(spiral.SpiralError, match="make em"):
+        tank.params(WIDE, "tt", 0, 8e9, 1e-3)
+    for study in (lambda: tank.estimate(tmp_path, "tt", 0, 12e-3, tank=WIDE),
+                  lambda: tank.loss(tmp_path, "tt", 0, 8e9, tank=WIDE)):
+        with pytest.raises(spiral.SpiralError, match="make em"):
+            study()
+    assert list(tmp_path.iterdir()) == []

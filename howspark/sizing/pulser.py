@@ -8,6 +8,7 @@ couple each side to its 50 ohm load.
 
 from dataclasses import dataclass, replace
 
+from howspark import spiral
 from howspark.sizing import schmitt, spike
 from howspark.sizing.schematics import Device, Schematic
 
@@ -34,6 +35,8 @@ class Tank:
                 raise ValueError(f"tank: {name} = {value!r} is not a whole number of at least 1")
         if max(self.t5_emitters, self.t6_emitters) > 10:
             raise ValueError("tank: an npn13G2 has at most 10 emitters")
+        width, space, diameter, turns = self.spiral
+        spiral.solved(width * 1e-6, space * 1e-6, diameter * 1e-6, turns)
 
 
 CHOSEN = Tank()

@@ -45,6 +45,7 @@ def vtune(corner, code):
 
 
 def params(tank, corner, code, frequency, tail_current, level=None):
+    tank.check()
     width, space, diameter, turns = tank.spiral
     level = vtune(corner, code) if level is None else level
     values = {"t5_emitters": tank.t5_emitters, "t6_emitters": tank.t6_emitters,
