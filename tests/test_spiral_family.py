@@ -1,10 +1,14 @@
 """The spiral model answers only inside the family of geometries that the EM table solved."""
 
+import re
+from pathlib import Path
+
 import pytest
 
-from howspark import spiral
+from howspark import cells, em, spiral
 from howspark.sizing import pulser, tank
 
+ROOT = Path(__file__).resolve().parents[1]
 UNSOLVED = (12e-6, 3e-6, 200e-6, 2)
 WIDE = pulser.variant(spiral=(12.0, 3.0, 200.0, 2))
 GUARDED = [
@@ -137,3 +141,114 @@ def test_tank_benches_with_an_unsolved_spiral_are_refused(tmp_path):
         with pytest.raises(spiral.SpiralError, match="make em"):
             study()
     assert list(tmp_path.iterdir()) == []
+
+
+# every spiral that a schematic or a netlist holds
+
+def schematic_spirals(path):
+    """(where, {size: text}) of every inductor3 symbol in an xschem schematic."""
+    found = []
+    text = path.read_text()
+    for match in re.finditer(r"^C \{[^}]*inductor3\.sym\} [^{\n]*\{", text, re.M):
+        end = match.end()
+        quoted = False
+        while end < len(text) and (quoted or text[end] != "}"):
+            quoted ^= text[end] == '"' and text[end - 1] != "\\"
+            end += 1
+        # the format attribute quotes w=@w and the like, which are no sizes
+        attributes = re.sub(r'\w+="(?:[^"\\]|\\.)*"', "", text[match.end():end])
+        pairs = dict(re.findall(r"(\w+)=(\S+)", attributes))
+        found.append((f"xschem/{path.name} {pairs.get('name', '?')}", {key: pairs.get(key) for key in spiral.SIZES}))
+    return found
+
+
+def netlist_spirals(text, source, values=None):
+    """(where, {size: text}) of every inductor3 instance in SPICE text, with {name} taken from values."""
+    from howspark import netlist
+    from howspark.extract import lines
+
+    found = []
+    for line in lines(text):
+        words = netlist.EQUALS.sub("=", line).split()
+        names = [word for word in words if "=" not in word]
+        # xschem writes an X line and the kit's deck an L line, each with four nets before the model
+        if words[0][0].lower() not in "xl" or len(names) != 6 or names[5].lower() != "inductor3":
+            continue
+        params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        sizes = {}
+        for key in spiral.SIZES:
+            value = params.get(key)
+            if value is not None and value.startswith("{"):
+                value = (values or {}).get(value.strip("{}"), value)
+            sizes[key] = value
+        found.append((f"{source} {words[0]}", sizes))
+    return found
+
+
+def file_spirals(folder, pattern, values=None):
+    return [entry for path in sorted((ROOT / folder).glob(pattern))
+            for entry in netlist_spirals(path.read_text(), f"{folder}/{path.name}", values)]
+
+
+def every_spiral():
+    """{source: [(where, {size: text})]} of every spiral that a schematic, netlist, bench or the sizing holds."""
+    from howspark.sizing import bench
+
+    # the tank bench's spiral takes the sizes that the sizing writes into its header
+    header = tank.params(pulser.CHOSEN, "tt", 0, 8e9, 1e-3)
+    values = dict(pair.split("=") for pair in header.split()[1:])
+    width, space, diameter, turns = pulser.CHOSEN.spiral
+    return {
+        "schematics": [entry for path in sorted((ROOT / "xschem").glob("*.sch")) for entry in schematic_spirals(path)],
+        "netlists": file_spirals("build/spice", "*.spice"),
+        "extracted": file_spirals("build/own", "*.spice"),
+        "models": file_spirals("models", "*"),
+        "benches": file_spirals("benches", "*.sp", values)
+                   + netlist_spirals(bench.TANK, "howspark.sizing.bench TANK"),
+        "sizing": [("howspark.sizing.pulser CHOSEN", {"w": f"{width}u", "s": f"{space}u", "d": f"{diameter}u",
+                                                       "nr_r": str(turns)})],
+    }
+
+
+def built(path):
+    path = ROOT / path
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; `make` writes it")
+    return path
+
+
+def test_every_schematic_with_a_spiral_was_netlisted_and_extracted():
+    owned = re.search(r"^OWN := (.*)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
+    schematics = {path.stem for path in (ROOT / "xschem").glob("*.sch") if schematic_spirals(path)}
+    assert {"spiral_ct", "uwb_pulser"} <= schematics
+    assert set(owned) <= schematics
+    for cell in schematics:
+        count = len(schematic_spirals(ROOT / "xschem" / f"{cell}.sch"))
+        assert len(netlist_spirals(built(f"build/spice/{cell}.spice").read_text(), cell)) == count
+    for cell in owned:
+        assert len(netlist_spirals(built(f"build/own/{cell}.spice").read_text(), cell)) == 1
+
+
+def test_every_spiral_drawn_netlisted_or_sized_lies_in_the_solved_family():
+    from howspark.extract import ExtractError, number
+
+    found = every_spiral()
+    assert [source for source, entries in found.items() if not entries] == ["models"]
+    outside = []
+    for where, sizes in (entry for entries in found.values() for entry in entries):
+        try:
+            metres = [number(sizes[key] or "", f"{where}: {key}") for key in spiral.SIZES[:3]]
+            spiral.solved(*metres, sizes["nr_r"])
+        except (ValueError, ExtractError) as error:
+            outside.append(f"{where}: {error}")
+    assert outside == []
+
+
+def test_spiral_ct_and_the_pulser_spiral_are_both_rows_of_the_table():
+    def nanometres(width, space, diameter, turns):
+        return tuple(spiral.nanometres(size * 1e-6) for size in (width, space, diameter)) + (turns,)
+
+    solved = {nanometres(*geometry.sizes) for geometry in em.read_geometries(spiral.EM_TABLE)}
+    drawn = nanometres(cells.SPIRAL_WIDTH, cells.SPIRAL_SPACE, cells.SPIRAL_DIAMETER, cells.SPIRAL_TURNS)
+    assert drawn in solved
+    assert nanometres(*pulser.CHOSEN.spiral) in solved
