@@ -13,6 +13,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from howspark import spiral
 from howspark.kit import KitError, kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -204,6 +205,10 @@ def extract(cell, gds, schematic, out, folder):
     inductors = kit_inductors(read(netlist), str(netlist))
     if len(inductors) != 1:
         raise ExtractError(f"{netlist}: {len(inductors)} inductor3 devices, where {cell} draws one")
+    try:
+        spiral.solved(*(inductors[0].sizes[key] for key in SIZES))
+    except ValueError as error:
+        raise ExtractError(f"{netlist}: {inductors[0].name}: {error}") from None
 
     # capacitance of the spiral metal
     copy = strip_fill_blockers(gds, folder / f"{cell}.magic.gds")

@@ -9,6 +9,8 @@ from howspark import extract
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
 KIT = (FIXTURES / "kit_lvs_inductor3.cir").read_text()
+# the kit's small probe spiral lies outside the EM table's family, so the whole run takes spiral_ct's sizes
+SOLVED = KIT.replace("w=2u s=2.097u d=25.866u", "w=8u s=3u d=120u")
 MAGIC = (FIXTURES / "magic_spiral.spice").read_text()
 PORTS = ["LA", "LC", "LB", "SUB"]
 
@@ -112,7 +114,7 @@ def arguments(tmp_path, schematic=SCHEMATIC.encode()):
             "--out", str(tmp_path / "out.spice"), "--folder", str(tmp_path / "run")]
 
 
-def stand_in(lvs_writes=True, magic_writes=True, magic_finishes=True):
+def stand_in(lvs_writes=True, magic_writes=True, magic_finishes=True, deck=SOLVED):
     def run(command, folder, log, timeout):
         folder.mkdir(parents=True, exist_ok=True)
         if command[0] == "magic":
@@ -122,7 +124,7 @@ def stand_in(lvs_writes=True, magic_writes=True, magic_finishes=True):
             return subprocess.CompletedProcess(command, 0, status + "\n", "")
         if lvs_writes:
             (folder / "lvs").mkdir(exist_ok=True)
-            (folder / "lvs" / "spiral_ct_extracted.cir").write_text(KIT)
+            (folder / "lvs" / "spiral_ct_extracted.cir").write_text(deck)
         return subprocess.CompletedProcess(command, 0, "", "")
     return run
 
@@ -146,10 +148,19 @@ def test_unreadable_schematic_fails(tmp_path, capsys, monkeypatch, schematic):
 
 
 def test_another_cells_netlist_in_the_run_folder_is_not_read(tmp_path, monkeypatch):
-    old_file(tmp_path / "run" / "lvs" / "tank_extracted.cir", KIT.replace("w=2u", "w=9u"))
+    old_file(tmp_path / "run" / "lvs" / "tank_extracted.cir", SOLVED.replace("w=8u", "w=9u"))
     monkeypatch.setattr(extract, "run", stand_in())
     assert extract.main(arguments(tmp_path)) == 0
-    assert " w=2e-06 " in (tmp_path / "out.spice").read_text()
+    assert " w=8e-06 " in (tmp_path / "out.spice").read_text()
+
+
+def test_spiral_outside_the_solved_family_is_not_written(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(extract, "run", stand_in(deck=KIT))
+    assert extract.main(arguments(tmp_path)) == 2
+    err = capsys.readouterr().err
+    assert "L$1: spiral: w = 2 um, s = 2.097 um, d = 25.866 um, 2 turns lies outside" in err
+    assert "`make em`" in err
+    assert not (tmp_path / "out.spice").exists()
 
 
 def test_deck_that_writes_nothing_beside_an_old_netlist_fails(tmp_path, capsys, monkeypatch):
