@@ -50,6 +50,29 @@ They are -1.6 and +1.6 percent. The fit is `spiral.fit_c1`, and a test recompute
 committed table. It holds for what was solved, two-turn spirals of 8 um at 3 um round 120 to
 161 um. Another turn count or width needs its own EM solve before the model is trusted there.
 
+### Solved family
+
+The model answers only inside the family that the committed EM table solved. `howspark.spiral`
+reads the table's line of solved sizes and groups its geometries by track width, spacing and turn
+count; each group covers the inner diameters from its smallest to its largest solved one. Today
+that is one group, w = 8 um, s = 3 um and 2 turns with d from 120 to 161 um. Sizes are compared
+in whole nanometres, the layout's database unit, which is finer than the 5 nm drawing grid and
+coarser than the float error of sizes written in metres.
+
+Inductance with the fitted c1, the halves, resistance, Q, the one-port impedance and the shunt
+capacitance refuse any other geometry with `spiral.SpiralError`, which names `make em`. A missing
+or garbled table refuses every geometry the same way. Once `make em` has solved a geometry and
+its table is committed, the family grows to hold it and the refit of c1 from that table stands.
+The sizing's tank, the extraction and the signoff checks that read a netlist's spiral all ask the
+model this way.
+
+Comparisons answer anywhere. The current sheet with Mohan's published coefficients and the
+modified Wheeler expression are not our fit and are never refused. The partial-inductance table
+below and the tests of the closed forms' algebra at other sizes call the model with
+`trusted=False`. ngspice cannot refuse a geometry, so a test holds every inductor3 in the
+schematics, the built and extracted netlists, the benches and the sizing's tank inside the
+family, and requires spiral_ct's and the pulser's spirals to be rows of the table.
+
 The published current sheet with c1 = 1.07 and the modified Wheeler expression of the same paper
 (K1 = 2.25, K2 = 3.55) stay as second checks, and the tests require the model to lie within 10
 percent of both. At the pulser's spiral the model is 8.3 percent under the published current sheet.
@@ -86,8 +109,9 @@ Splitting every track into 16 thin strips side by side
 percent for the geometries below, and a test holds the difference under 1 percent. The TopMetal1
 underpasses and crossover bands are taken in the plane of TopMetal2 at its thickness.
 
-The table comes from `python3 -m howspark.greenhouse` at commit 90b7f37. The partial sum is
-the winding from via to via. The column with leads continues LA and LB down to the edge of the IND
+The table comes from `python3 -m howspark.greenhouse` at commit 90b7f37. The model's column for
+the four-turn spirals lies outside the solved family and is there for comparison only. The partial
+sum is the winding from via to via. The column with leads continues LA and LB down to the edge of the IND
 marker, where the kit's deck puts the device's ports.
 
 | w (um) | s (um) | d (um) | nr_r | current sheet, c1 = 1.07 (nH) | model, c1 = 0.981 (nH) | partial sum (nH) | with leads (nH) | model over leads (%) |
