@@ -72,7 +72,7 @@ in `signoff/pending`, so it ends in `SIGNOFF OPEN`. CI runs both configurations 
 | `make` | installs the Python dependencies, rewrites models/inductor3.lib, writes every GDS into build/gds, every schematic netlist into build/spice, our own extracted netlist of spiral_ct into build/own, and the RF netlists of varactor and mos_cap into build/rf |
 | `make signoff` | the main job: `make`, then `signoff run` on every configuration in signoff/, whole |
 | `make test` | the tests: `make`, then pytest and the own checks (`make check-guards`) |
-| `make em` | installs the optional group `em` (gds2palace, palace-solver, gmsh) and solves the drawn spiral at spiral_ct's and the pulser's sizes with Palace in both metal models, then again at a 2 um mesh at the pulser's; prints L, R and Q at 1, 3 and 8 GHz and writes build/em/spiral_em.csv, whose committed copy is tests/cases/spiral_em.csv. About 12 minutes and up to 7 GB on 3 cores, outside CI |
+| `make em` | installs the optional group `em` (gds2palace, palace-solver, gmsh) and solves the drawn spiral at spiral_ct's and the pulser's sizes with Palace in both metal models, then again at a 2 um mesh at the pulser's; prints L, R and Q at 1, 3 and 8 GHz and writes build/em/spiral_em.csv, whose committed copy is tests/cases/spiral_em.csv. The spiral model reads the family of geometries it trusts from that copy and refuses any other. About 12 minutes and up to 7 GB on 3 cores, outside CI |
 | `make blocks` | writes the drawn blocks' GDS into build/gds (tune_dac so far, by `python3 -m howspark.blocks.tune_dac OUT.gds`) |
 | `make check-guards` | requires every npn13G2 and every matched MOS pair in the built GDS to sit in a closed ring of its tap |
 | `make check-estimate` | after `signoff run signoff/pulser.toml`: each pulse bench's FFT peak against equation (3) with that corner's tank capacitance and the spiral model, and each long-mode bench's 10 dB band against 1.137 / FWHM, corner by corner from spec/values.csv. It reads the netlist that signoff simulated for each bench and corner, and fails when its varactors are not the sizing's or when values.csv is older than it |
