@@ -574,7 +574,7 @@ def test_netlist_without_varactors_fails(tmp_path, capsys):
 def test_netlist_other_than_the_recorded_one_fails(tmp_path, capsys):
     values = write(tmp_path, design())
     record(values, NETLIST)
-    netlist = netlist_from(tmp_path, NETLIST.read_text().replace("d=161u", "d=170u"))
+    netlist = netlist_from(tmp_path, NETLIST.read_text().replace("d=161u", "d=150u"))
     code, out, err = run(capsys, values, netlist=netlist, recorded=False)
     assert code == 2, out + err
     assert f"{netlist} is not the netlist that long_high ran on at fast (its SHA-256 differs from" in err
@@ -604,7 +604,7 @@ def signoff_folder(tmp_path, text=None, skip=()):
     """values.csv with a cells.spice and its recorded digest for every bench and corner, as signoff
     and the pulse benches leave them."""
     folder = tmp_path / "spec"
-    folder.mkdir()
+    folder.mkdir(parents=True)
     for bench, corners in BENCHES.items():
         for corner in corners:
             if (bench, corner) in skip:
@@ -619,15 +619,16 @@ def test_run_whose_netlists_changed_after_it_fails(tmp_path, capsys):
     import os
 
     # every cells.spice edited after the run, with its time set back an hour before values.csv's
-    values = signoff_folder(tmp_path)
-    stamp = values.stat().st_mtime - 3600
-    for path in values.parent.glob("*/*/cells.spice"):
-        path.write_text(path.read_text().replace("d=161u", "d=170u"))
-        os.utime(path, (stamp, stamp))
-    code, out, err = run_default(capsys, values)
-    assert code == 2, out + err
-    assert err.count("is not the netlist that") == 10
-    assert "PASS" not in out
+    for old, new in (("d=161u", "d=170u"), ("d=161u", "d=150u")):
+        values = signoff_folder(tmp_path / new)
+        stamp = values.stat().st_mtime - 3600
+        for path in values.parent.glob("*/*/cells.spice"):
+            path.write_text(path.read_text().replace(old, new))
+            os.utime(path, (stamp, stamp))
+        code, out, err = run_default(capsys, values)
+        assert code == 2, out + err
+        assert err.count("is not the netlist that") == 10
+        assert "PASS" not in out
 
 
 def test_netlists_of_the_signoff_run_are_read(tmp_path, capsys):

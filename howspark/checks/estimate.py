@@ -380,7 +380,8 @@ def main(argv=None):
         except EstimateError as error:
             problems += error.problems
     if points:
-        problems += check_digests({point: path for point, path in where.items() if path in read}, args.values)
+        problems += check_digests({point: path for point, path in where.items() if Path(path).is_file()},
+                                  args.values)
     if problems:
         for problem in problems:
             print(f"estimate: error: {problem}", file=sys.stderr)
