@@ -26,8 +26,39 @@ class SimError(RuntimeError):
     pass
 
 
+# the model sections of the kit's corner libraries that a corner may name
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SECTIONS = ("typ", "wcs", "bcs")
+NAME = re.compile(r"[A-Za-z0-9_.-]+")
+
+
+def checked_entry(entry):
+    """A corner given as a dict (name, process, vdd, temp and optionally res, cap and hbt), such as a
+    combination of the crossing study; anything the kit's corner libraries do not hold raises SimError."""
+    missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+    if missing:
+        raise SimError(f"the corner {entry!r} has no {', '.join(missing)}")
+    if not isinstance(entry["name"], str) or not NAME.fullmatch(entry["name"]):
+        raise SimError(f"the corner name {entry['name']!r} is not one word")
+    if entry["process"] not in PROCESSES:
+        raise SimError(f"corner {entry['name']}: no MOS section {entry['process']!r}; known: {', '.join(PROCESSES)}")
+    for key in ("res", "cap", "hbt"):
+        if entry.get(key, "typ") not in SECTIONS:
+            raise SimError(f"corner {entry['name']}: no {key} section {entry[key]!r}; known: {', '.join(SECTIONS)}")
+    for key, low in (("vdd", 0.0), ("temp", -273.15)):
+        value = entry[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= low:
+            raise SimError(f"corner {entry['name']}: {key} = {value!r}")
+    unknown = sorted(set(entry) - {"name", "process", "vdd", "temp", "res", "cap", "hbt"})
+    if unknown:
+        raise SimError(f"corner {entry['name']}: unknown key {', '.join(unknown)}")
+    return dict(entry)
+
+
 def corner(name, limits=LIMITS):
-    """The locked corner of that name, as a dict of its keys."""
+    """The locked corner of that name as a dict of its keys, or a corner given as such a dict."""
+    if isinstance(name, dict):
+        return checked_entry(name)
     try:
         table = tomllib.loads(Path(limits).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -193,6 +224,39 @@ def figures(log, source="ngspice output"):
     if not found:
         raise SimError(f"{source}: no figure printed")
     return found
+
+
+# what ngspice's `rusage traniter tranpoints trantime` prints after each transient
+COUNTS = {"newton_iterations": re.compile(r"^Transient iterations = (\d+)\s*$"),
+          "time_points": re.compile(r"^Transient timepoints = (\d+)\s*$"),
+          "cpu_seconds": re.compile(r"^Transient analysis time = ([0-9.eE+-]+)\s*$")}
+# the control lines that print them
+RUSAGE = "rusage traniter tranpoints trantime"
+
+
+def solver_counts(log, source="ngspice output"):
+    """ngspice's own counts of the transients in a run's log, summed over them: Newton iterations,
+    time points and the analysis's CPU seconds. A log without them, or with a count missing from
+    one transient, raises SimError."""
+    found = {name: [] for name in COUNTS}
+    for line in log.splitlines():
+        for name, pattern in COUNTS.items():
+            match = pattern.match(line.strip())
+            if match:
+                try:
+                    value = float(match.group(1))
+                except ValueError:
+                    raise SimError(f"{source}: {line.strip()!r} is no count") from None
+                if not math.isfinite(value) or value < 0:
+                    raise SimError(f"{source}: {line.strip()!r} is no count")
+                found[name].append(value)
+    lengths = {len(values) for values in found.values()}
+    if lengths == {0}:
+        raise SimError(f"{source}: no transient counts; the deck must run `{RUSAGE}` after each tran")
+    if len(lengths) != 1:
+        raise SimError(f"{source}: the transient counts are incomplete "
+                       f"({', '.join(f'{len(values)} {name}' for name, values in found.items())})")
+    return {name: sum(values) for name, values in found.items()}
 
 
 def main(argv=None):

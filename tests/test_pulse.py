@@ -17,6 +17,7 @@ rsup vdd 0 600
 .control
 set wr_vecnames
 tran 1p 170n 0 2p
+rusage traniter tranpoints trantime
 let isup = -i(vsup)
 {lets}
 {write}

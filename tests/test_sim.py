@@ -39,6 +39,29 @@ def test_figures_at_two_corners(tmp_path):
     assert typical["ratio"] == slow["ratio"] == pytest.approx(0.75, rel=1e-6)
 
 
+HOT = {"name": "ff_bcs_hot", "process": "ff", "vdd": 1.32, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"}
+
+
+def test_corner_given_as_an_entry(tmp_path):
+    found = sim.run(deck(tmp_path, DIVIDER), [], tmp_path / "run", HOT)
+    assert found["out_v"] == pytest.approx(0.99, rel=1e-6)
+    text = (tmp_path / "run" / "run.sp").read_text()
+    for line in ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", ".temp 125", ".param vdd=1.32"):
+        assert line in text
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"process": "fff"}, "no MOS section 'fff'"), ({"res": "worst"}, "no res section 'worst'"),
+    ({"vdd": 0}, "vdd = 0"), ({"temp": float("nan")}, "temp = nan"), ({"vdd": "1.2"}, "vdd = '1.2'"),
+    ({"name": "ff hot"}, "not one word"), ({"seed": 3}, "unknown key seed"), ({"process": None}, "no MOS section"),
+])
+def test_corner_entry_that_the_kit_cannot_give_fails(tmp_path, change, message):
+    with pytest.raises(sim.SimError, match=message):
+        sim.run(deck(tmp_path, DIVIDER), [], tmp_path / "run", {**HOT, **change})
+    with pytest.raises(sim.SimError, match="has no temp"):
+        sim.corner({key: value for key, value in HOT.items() if key != "temp"})
+
+
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(sim.SimError, match="no corner 'warm'"):
         sim.run(deck(tmp_path, DIVIDER), [], tmp_path / "run", "warm")
@@ -221,3 +244,49 @@ def test_stdout_that_cannot_be_written_fails(tmp_path):
     result = python_into_full_stdout("-m", "howspark.sim", deck(tmp_path, DIVIDER), "--folder", tmp_path / "run")
     assert result.returncode == 2
     assert result.stderr.strip() == "sim: error: cannot write to standard output (No space left on device)"
+
+
+# ngspice's own counts of a run's transients
+
+COUNTS = """Transient iterations = 281168
+Transient timepoints = 90753
+Transient analysis time = 34.3207
+"""
+
+
+def test_counts_of_two_transients_are_summed():
+    found = sim.solver_counts(COUNTS + "other line\n" + COUNTS.replace("281168", "1000"))
+    assert found == {"newton_iterations": 282168, "time_points": 181506, "cpu_seconds": pytest.approx(68.6414)}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("points = 3\n", "no transient counts"),
+    (COUNTS + COUNTS.replace("Transient timepoints = 90753\n", ""), "incomplete"),
+    (COUNTS.replace("= 34.3207", "= 3.4e+0.1"), "is no count"),
+    (COUNTS.replace("= 34.3207", "= -1"), "is no count"),
+])
+def test_counts_missing_or_garbled_fail(log, message):
+    with pytest.raises(sim.SimError, match=message):
+        sim.solver_counts(log)
+
+
+def test_counts_of_a_real_run(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(f"""* an RC step
+v1 a 0 pulse(0 1 0 1n 1n 5n 10n)
+r1 a b 1k
+c1 b 0 1p
+.control
+tran 10p 20n 0 10p
+{sim.RUSAGE}
+let points = length(time)
+echo "points = $&points"
+.endc
+.end
+""")
+    found = sim.run(deck, [], tmp_path / "run")
+    counts = sim.solver_counts((tmp_path / "run" / "run.log").read_text())
+    # a 10 ps maximum step over 20 ns gives at least 2000 points; each takes one Newton iteration or more
+    assert counts["time_points"] >= 2000
+    assert counts["time_points"] == pytest.approx(found["points"], abs=5)
+    assert counts["newton_iterations"] >= counts["time_points"]
