@@ -143,3 +143,29 @@ def recorded_digest(folder):
     if not words or not HEX.fullmatch(words[0]):
         raise NetlistError(f"{target}: not a SHA-256 record")
     return words[0]
+
+
+# parameters that may differ between fingers of one device: Magic gives the shared diffusion to one finger
+FINGER_AREAS = ("ad", "as", "pd", "ps")
+
+
+def parallel(cell):
+    """Groups of two or more subcircuit instances in cell with the same model, nets and sizes: a
+    device's fingers written one by one, which our writers merge into one instance (m = fingers).
+    A netlist that holds them makes the pulse transient 13 to 15 times slower."""
+    groups = {}
+    for item in cell.instances:
+        if not item.name.lower().startswith("x"):
+            continue
+        sizes = tuple(sorted((key, value) for key, value in item.params.items() if key not in FINGER_AREAS))
+        groups.setdefault((item.model.lower(), item.nets, sizes), []).append(item)
+    return [members for members in groups.values() if len(members) > 1]
+
+
+def refuse_parallel(text, name, source="netlist"):
+    """NetlistError when cell name of text holds a device as separate parallel instances."""
+    found = parallel(subckt(text, name, source))
+    if found:
+        names = ", ".join(item.name for item in found[0][:4]) + (", ..." if len(found[0]) > 4 else "")
+        raise NetlistError(f"{source}: {name} holds {len(found[0])} parallel {found[0][0].model} instances "
+                           f"({names}) where one merged instance belongs (m = {len(found[0])})")

@@ -161,18 +161,56 @@ def wells(gds, cell):
     return region.area() * layout.dbu ** 2, region.perimeter() * layout.dbu
 
 
+# the areas and perimeters that merge() spreads over the merged instance's m; every other word must agree
+SHARED = ("ad", "as", "pd", "ps")
+
+
+def merge(devices, source="netlist"):
+    """One instance for each set of parallel devices with the same model, nets, w, l, ng and every
+    other parameter: m is their count and ad, as, pd and ps the mean of theirs, so that the kit's
+    model, which multiplies the instance by m, holds the same totals.
+
+    Magic writes each finger as an instance of its own, and 58 instances a side made the pulse
+    transient 13 to 15 times slower (the bench cost unit). The fingers are not merged into one
+    instance of summed w and ng = fingers: on the kit's model that is another device, 189 fF and
+    Q 7 at 8 GHz against 252 fF and Q 51 for 40 fingers of 2 um at tt (the sizing report, section
+    Solver on the whole schematic), while m reproduces the separate fingers."""
+    groups = {}
+    for device in devices:
+        values = parameters(device.words, source, device.name)
+        if "m" in values and number(values["m"], f"{source}: m of {device.name}") != 1:
+            raise ExtractError(f"{source}: {device.name} has m={values['m']}; a merged netlist cannot be merged again")
+        others = tuple(sorted((key, value) for key, value in values.items()
+                              if key not in SHARED + ("m", "w", "l", "ng", "pre_layout", "rfmode")))
+        fingers = device.fingers
+        key = (device.model, device.nodes, round(device.length, 4), round(device.finger_width * fingers, 4),
+               fingers, others)
+        groups.setdefault(key, []).append((device, values))
+    merged = []
+    for (model, nodes, length, width, fingers, others), members in groups.items():
+        count = len(members)
+        means = {name: sum(number(values.get(name, "0"), f"{source}: {name} of {device.name}")
+                           for device, values in members) / count for name in SHARED}
+        words = [f"w={width:.6g}u", f"l={length:.6g}u", f"ng={fingers}", f"m={count}",
+                 *(f"{name}={value:.6g}" for name, value in means.items()),
+                 *(f"{key}={value}" for key, value in others)]
+        merged.append(Device(members[0][0].name, model, nodes, width / fingers, length, fingers * count,
+                             tuple(words)))
+    return merged
+
+
 def write(cell, ports, devices, capacitances, well, junction, generator="python3 -m howspark.rfextract"):
-    """The netlist text: Magic's devices with the RF flags, its capacitors and the well junction."""
+    """The netlist text: Magic's devices with their parallel fingers merged and the RF flags on,
+    its capacitors and the well junction."""
     nets = set(ports)
     out = [f"* {cell}, written by {generator} from Magic's extraction, with the kit's RF model on",
            f".subckt {cell} {' '.join(ports)}"]
     bodies = set()
-    for device in devices:
+    for device in merge(devices, cell):
         for node in device.nodes:
             if node not in nets and node.lower() not in SUBSTRATE:
                 nets.add(node)
-        kept = [word for word in device.words if word.split("=")[0].lower() not in ("pre_layout", "rfmode")]
-        out.append(" ".join([device.name, *device.nodes, device.model, *kept, *RF_FLAGS]))
+        out.append(" ".join([device.name, *device.nodes, device.model, *device.words, *RF_FLAGS]))
         if device.model == "sg13_lv_pmos":
             bodies.add(device.nodes[3])
     for index, (first, second, value) in enumerate(capacitances):

@@ -66,11 +66,9 @@ def test_written_netlist_turns_the_rf_model_on():
     devices = rfextract.mos_devices(MAGIC, "magic")
     text = rfextract.write("varactor", ["G", "W"], devices, rfextract.capacitors(MAGIC, "magic"), (0, 0), JUNCTION)
     lines = [line for line in text.splitlines() if line.startswith("X")]
-    assert len(lines) == 3
-    for line in lines:
-        assert line.split()[1:6] == ["W", "G", "W", "W", "sg13_lv_pmos"]
-        assert line.endswith("w=2u l=0.2u pre_layout=0 rfmode=1")
-        assert "rfmode=0" not in line
+    # the three fingers are one instance with m = 3 and the mean of their areas
+    assert lines == ["X0 W G W W sg13_lv_pmos w=2u l=0.2u ng=1 m=3 ad=3.8e-13 as=1.33333e-12 pd=2.38e-06 "
+                     "ps=1e-05 pre_layout=0 rfmode=1"]
     assert "Cw0 W G 1.4e-14" in text
     assert "Cw1 G 0 3e-16" in text
     assert "Cwell" not in text
@@ -189,7 +187,8 @@ def test_stand_in_netlist_is_written_with_the_rf_flags(monkeypatch, inputs):
     gds_path, schematic, out, folder = inputs
     monkeypatch.setattr(extract, "run", stand_in_magic(MAGIC))
     text = rfextract.extract("varactor", gds_path, schematic, out, folder).read_text()
-    assert text.count("rfmode=1") == 3
+    assert text.count("rfmode=1") == 1
+    assert " m=3 " in text
     assert "Cwell W 0" in text
 
 
