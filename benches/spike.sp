@@ -23,6 +23,7 @@ let supply_now = @vsup[dc]
 set supply = $&supply_now
 alter vlong dc = 0
 tran 1p 31n 0 2p
+rusage traniter tranpoints trantime
 let i4 = i(vsense)
 let isup = -i(vsup)
 meas tran short_peak max i4 from=21.0n to=31.0n
@@ -93,6 +94,7 @@ wrdata spike_short.dat i4 v(tail) v(x2.x) v(x2.b3) v(outp) v(outn) isup
 reset
 alter vlong dc = $supply
 tran 1p 31n 0 2p
+rusage traniter tranpoints trantime
 let i4 = i(vsense)
 let isup = -i(vsup)
 meas tran long_peak max i4 from=21.0n to=31.0n

@@ -112,6 +112,7 @@ def converter(case, found, head, netlist):
 def transient(case, found, head, netlist, converted, label, period_ns=pulse.PERIOD_NS, sine_mv=None):
     """The analysis figures of one transient of uwb_pulser with vtune fed through the DAC's Thevenin equivalent."""
     folder = Path(found["SIGNOFF_DIR"])
+    pulse.merged(netlist)
     deck = write(folder / f"{label}.sp",
                  pulse.deck(case, feed=(converted["dac_out_v"], converted["dac_rout_kohm"] * 1e3),
                             period_ns=period_ns, sine_mv=sine_mv))

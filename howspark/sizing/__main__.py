@@ -6,12 +6,13 @@ from pathlib import Path
 
 from howspark import sim
 from howspark.kit import KitError
-from howspark.sizing import cb3, design, faults, pulse, report, study, tank, timing
+from howspark.sizing import cb3, cost, design, faults, pulse, report, solver, study, tank, timing
 from howspark.sizing.schematics import ROOT, render
 
 # what a study raises when its inputs, its runs or its folder fail it
 ERRORS = (KitError, ValueError, OSError, sim.SimError, cb3.StudyError, faults.FaultError, pulse.PulseError,
-          report.ReportError, study.StudyError, tank.TankError, timing.TimingError)
+          report.ReportError, study.StudyError, tank.TankError, timing.TimingError, solver.SolverError,
+          cost.CostError)
 
 
 def write_schematics(folder, benches=ROOT / "benches"):

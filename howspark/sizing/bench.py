@@ -1,7 +1,8 @@
 """The spike bench: the trigger and spike circuit driving the oscillator pair on a tank stand-in."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
+from howspark import sim
 from howspark.sizing.spike import CHOSEN
 
 PERIOD_NS = 10.0
@@ -18,11 +19,22 @@ class Solver:
     order: int = 2
     max_step_ps: float = 2.0
     reltol: float = 1e-3
+    # None leaves ngspice's own value (trtol 7, abstol 1e-12 A, vntol 1e-6 V)
     trtol: float = None
+    abstol: float = None
+    vntol: float = None
 
     def options(self):
         text = f".options method={self.method} maxord={self.order} reltol={self.reltol:g}"
-        return text if self.trtol is None else text + f" trtol={self.trtol:g}"
+        for name in ("trtol", "abstol", "vntol"):
+            value = getattr(self, name)
+            if value is not None:
+                text += f" {name}={value:g}"
+        return text
+
+    def finer(self, factor=10):
+        """The same setting at a factor times smaller maximum step."""
+        return replace(self, max_step_ps=self.max_step_ps / factor)
 
 
 CHOSEN_SOLVER = Solver()
@@ -112,7 +124,7 @@ def deck(spike=CHOSEN, solver=CHOSEN_SOLVER, periods=PERIODS):
     # a string variable, because vectors go with the plots that destroy removes
     body = ["let supply_now = @vsup[dc]", "set supply = $&supply_now"]
     for mode, level in (("short", "0"), ("long", "$supply")):
-        body += [f"alter vlong dc = {level}", f"tran 1p {stop:g}n 0 {solver.max_step_ps:g}p"]
+        body += [f"alter vlong dc = {level}", f"tran 1p {stop:g}n 0 {solver.max_step_ps:g}p", sim.RUSAGE]
         body += measure(mode, spike, start, stop)
         body.append("reset")
     lines = head + body + [".endc", ".end"]

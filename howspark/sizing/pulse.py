@@ -18,6 +18,9 @@ EDGE_NS = 1.0
 CORNERS = ("slow", "tt", "fast")
 # the wrdata file of a pulse deck, in its run folder
 WAVEFORM = "pulse.dat"
+# Gear 2 at a 3 ps maximum step, chosen in the solver study on the whole schematic. The spike
+# bench keeps 2 ps, because its stand-in's swing misses 2 percent at 3 ps at the fast corner.
+SOLVER = bench.Solver(max_step_ps=3.0)
 # the pulse cases: mode, DAC code
 CASES = {"short": ("short", 0), "long_low": ("long", 0), "long_high": ("long", 31), "short_high": ("short", 31)}
 
@@ -36,7 +39,7 @@ def probes(tank=pulser.CHOSEN):
     return found
 
 
-def deck(case, solver=bench.CHOSEN_SOLVER, tank=pulser.CHOSEN, periods=SETTLE + RECORDED, feed=None,
+def deck(case, solver=SOLVER, tank=pulser.CHOSEN, periods=SETTLE + RECORDED, feed=None,
          period_ns=PERIOD_NS, sine_mv=None):
     """Text of a pulse deck for one case of CASES.
 
@@ -81,6 +84,7 @@ def deck(case, solver=bench.CHOSEN_SOLVER, tank=pulser.CHOSEN, periods=SETTLE + 
              ".control",
              "set wr_vecnames",
              f"tran 1p {stop:g}n 0 {solver.max_step_ps:g}p",
+             sim.RUSAGE,
              "let isup = -i(vsup)"]
     names = []
     for name, expression in probes(tank):
@@ -93,8 +97,23 @@ def deck(case, solver=bench.CHOSEN_SOLVER, tank=pulser.CHOSEN, periods=SETTLE + 
     return "\n".join(lines) + "\n"
 
 
-def run(case, corner, folder, solver=bench.CHOSEN_SOLVER, tank=pulser.CHOSEN, netlist=None):
-    """The analysis figures of one case at one corner, with the run's seconds."""
+def merged(netlist):
+    """Refuse a netlist whose uwb_pulser holds a device as separate parallel fingers, before the
+    transient that would run 13 to 15 times longer on it."""
+    from howspark import netlist as reader
+
+    try:
+        reader.refuse_parallel(sim.read(Path(netlist)), "uwb_pulser", str(netlist))
+    except (sim.SimError, reader.NetlistError) as error:
+        raise PulseError(str(error)) from None
+    return netlist
+
+
+def run(case, corner, folder, solver=SOLVER, tank=pulser.CHOSEN, netlist=None, merged_only=True):
+    """The analysis figures of one case at one corner, with the run's seconds and ngspice's counts.
+
+    merged_only=False lets a netlist with a device's fingers apart through, for the bench-cost
+    study that times it."""
     from howspark import analysis
 
     folder = Path(folder)
@@ -109,6 +128,8 @@ def run(case, corner, folder, solver=bench.CHOSEN_SOLVER, tank=pulser.CHOSEN, ne
         raise PulseError(str(error)) from None
     except OSError as error:
         raise PulseError(f"{error.filename}: cannot write ({error.strerror})") from None
+    if merged_only:
+        merged(netlist)
     started = time.monotonic()
     try:
         sim.run(path, [netlist, ROOT / "models" / "inductor3.lib"], folder / "run", corner, timeout=3600,
@@ -119,7 +140,8 @@ def run(case, corner, folder, solver=bench.CHOSEN_SOLVER, tank=pulser.CHOSEN, ne
     try:
         found = analysis.analyse(folder / "run" / WAVEFORM, sim.corner(corner)["vdd"], PERIOD_NS, RECORDED,
                                  devices=analysis.netlist_devices(netlist))
-    except analysis.AnalysisError as error:
+        found.update(sim.solver_counts(sim.read(folder / "run" / "run.log"), folder / "run" / "run.log"))
+    except (analysis.AnalysisError, sim.SimError) as error:
         raise PulseError(str(error)) from None
     found["seconds"] = seconds
     return found
@@ -129,7 +151,7 @@ def _case(args):
     case, corner, folder, solver, tank, fine = args
     if fine:
         solver = replace(solver, max_step_ps=solver.max_step_ps / 10)
-    where = Path(folder) / f"{case}{'_fine' if fine else ''}" / corner
+    where = Path(folder) / f"{case}{'_fine' if fine else ''}" / (corner["name"] if isinstance(corner, dict) else corner)
     try:
         return run(case, corner, where, solver, tank)
     except PulseError as error:
@@ -142,7 +164,7 @@ def batch(jobs, workers=6):
         return list(pool.map(_case, jobs))
 
 
-def jobs(folder, names=("short", "long_low", "long_high"), corners=CORNERS, solver=bench.CHOSEN_SOLVER,
+def jobs(folder, names=("short", "long_low", "long_high"), corners=CORNERS, solver=SOLVER,
          tank=pulser.CHOSEN, fine=False):
     """The (case, corner, folder, solver, tank, fine) job of each case at each corner, and its finer run."""
     return [(name, corner, str(folder), solver, tank, step) for name in names for corner in corners
@@ -150,7 +172,7 @@ def jobs(folder, names=("short", "long_low", "long_high"), corners=CORNERS, solv
 
 
 def cases(folder, names=("short", "long_low", "long_high"), corners=CORNERS, workers=6,
-          solver=bench.CHOSEN_SOLVER, tank=pulser.CHOSEN, fine=False):
+          solver=SOLVER, tank=pulser.CHOSEN, fine=False):
     """{(case, corner, fine): figures} of the pulse cases; a failed run holds "failed"."""
     listed = jobs(folder, names, corners, solver, tank, fine)
     return {(job[0], job[1], job[5]): found for job, found in zip(listed, batch(listed, workers))}

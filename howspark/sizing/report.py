@@ -7,7 +7,7 @@ from pathlib import Path
 import tomllib
 
 from howspark import spiral
-from howspark.sizing import bench, cb3, faults, pulse, pulser, schmitt, spike, study, tank, timing
+from howspark.sizing import bench, cb3, cost, faults, pulse, pulser, schmitt, solver, spike, study, tank, timing
 from howspark.sizing.targets import TARGETS
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -112,6 +112,19 @@ def chosen_solver(results):
         if worst is None or abs(worst[0]) > study.ACCURACY:
             raise ReportError(f"the chosen solver ({label}) does not hold 2 percent at {corner}: {worst}")
     return label
+
+
+def coarser_text(results):
+    """Which of the spike bench's other settings fail, and where."""
+    chosen = bench.CHOSEN_SOLVER
+    parts = []
+    for label, setting in study.SOLVERS.items():
+        if setting == chosen:
+            continue
+        failing = [corner for corner in study.CORNERS
+                   if (worst := study.worst_deviation(results[label][corner])) is None or abs(worst[0]) > study.ACCURACY]
+        parts.append(f"{label} fails at {', '.join(failing)}" if failing else f"{label} holds at every corner")
+    return "Of the other settings, " + "; ".join(parts) + "." if parts else ""
 
 
 def scheme_section(results):
@@ -271,15 +284,121 @@ def pulse_solver_section(results):
         if "failed" in coarse or "failed" in fine or not coarse or not fine:
             lines.append([case, corner, "failed", "", "", "", f"{coarse.get('seconds', 0):.0f}"])
             continue
-        deviations = [abs(coarse[name] / fine[name] - 1) for name in ("vpp_min_mv", "fwhm_max_ps", "power_mw")]
-        lines_apart = [abs(coarse[name] - fine[name]) / (1 / pulse.PERIOD_NS)
-                       for name in ("peak_ghz", "band_low_ghz", "band_high_ghz")]
-        # a peak one line away is 1.0000000000000009 lines in floating point
-        verdict = "holds" if max(deviations) <= study.ACCURACY and max(lines_apart) <= 1 + 1e-9 else "fails"
-        lines.append([case, corner, f"{max(deviations) * 100:.2f} %", f"{max(lines_apart):.2f}", verdict,
+        relative, apart = solver.compare(coarse, fine)
+        lines.append([case, corner, f"{relative * 100:.2f} %", f"{apart:.2f}",
+                      "holds" if solver.within(relative, apart) else "fails",
                       f"{fine['seconds']:.0f}", f"{coarse['seconds']:.0f}"])
     return table(["case", "corner", "worst of vpp, FWHM, power", "spectral lines apart", "2 percent, one line",
                   "seconds at a tenth of the step", "seconds, one transient"], lines)
+
+
+def chosen_candidate():
+    """The label of the chosen setting among the candidates of the whole-schematic study."""
+    labels = [label for label, setting in solver.CANDIDATES.items() if setting == pulse.SOLVER]
+    if len(labels) != 1:
+        raise ReportError(f"the chosen solver {pulse.SOLVER} is not among the whole-schematic candidates")
+    return labels[0]
+
+
+def candidates_section(results):
+    """Every candidate over the ten cases against the reference, and each case that one misses."""
+    rows = solver.summary(results)
+    chosen = chosen_candidate()
+    if rows[chosen][0] != rows[chosen][1]:
+        raise ReportError(f"the chosen solver ({chosen}) holds {rows[chosen][0]} of {rows[chosen][1]} cases")
+
+    def ratio(value):
+        return "" if value is None else f"{value:.2f}"
+
+    lines = [[label + (" (chosen)" if label == chosen else ""), f"{held} of {count}", f"{worst * 100:.2f} %",
+              f"{apart:.2f}", ratio(iterations), ratio(points), ratio(seconds)]
+             for label, (held, count, worst, apart, iterations, points, seconds) in rows.items()]
+    summary = table(["setting", "cases held", "worst of vpp, FWHM, power", "most spectral lines apart",
+                     f"Newton iterations, {solver.BASE} over this", "time points, the same", "CPU seconds, the same"],
+                    lines)
+    misses = []
+    for label in solver.CANDIDATES:
+        for case, corner in solver.CASES:
+            found = results[label].get((case, corner), {"failed": "not run"})
+            if "failed" in found:
+                misses.append([label, case, corner, "stopped: " + portable(found["failed"])[:90]])
+                continue
+            relative, apart = solver.compare(found, results["reference"][(case, corner)])
+            if not solver.within(relative, apart):
+                misses.append([label, case, corner, f"{relative * 100:.2f} %, {apart:.2f} lines"])
+    detail = table(["setting", "case", "corner", "miss"], misses) if misses else "No candidate missed a case."
+    counts = table(["case", "corner", "Newton iterations", "time points", "CPU seconds"],
+                   [[case, corner, f"{results[chosen][(case, corner)]['newton_iterations']:.0f}",
+                     f"{results[chosen][(case, corner)]['time_points']:.0f}",
+                     f"{results[chosen][(case, corner)]['cpu_seconds']:.1f}"] for case, corner in solver.CASES])
+    return summary, detail, counts
+
+
+def trials_section(rows):
+    def cell(found):
+        if isinstance(found, str):
+            return "stopped: " + portable(found)[:60]
+        relative, apart = found
+        return f"{relative * 100:.2f} %, {apart:.2f} lines, {'holds' if solver.within(relative, apart) else 'fails'}"
+
+    corners = {entry["name"]: entry for entry in solver.TRIALS}
+    lines = []
+    for case, name, found in rows:
+        entry = corners[name]
+        where = (f"{entry['process']} MOS, {entry['res']} RES, {entry['cap']} CAP, {entry['hbt']} HBT, "
+                 f"{entry['vdd']:g} V, {entry['temp']:g} C")
+        lines.append([case, where, *(cell(found[label]) for label in solver.TRIAL_SETTINGS)])
+    base = solver.trial_misses(rows, solver.BASE)
+    sentences = [f"The setting used before fails {len(base)} of the {len(rows)} cases there."]
+    for label in solver.TRIAL_SETTINGS[1:]:
+        misses, stops = solver.trial_misses(rows, label), solver.trial_stops(rows, label)
+        if misses == base:
+            sentences.append(f"{label} fails the same cases.")
+        else:
+            sentences.append(f"{label} fails {len(misses)}, {len(misses - base)} of them not failed before"
+                             + (f", and stops in {len(stops)}" if stops else "") + ".")
+    return table(["case", "combination", *solver.TRIAL_SETTINGS], lines), " ".join(sentences)
+
+
+def choice_text(rows, tried):
+    """Why the chosen setting, from the summary of the ten cases and the trial combinations."""
+    chosen = chosen_candidate()
+    cost = rows[chosen][4]
+    cheaper = [label for label, row in rows.items() if row[0] == row[1] and row[4] is not None and row[4] > cost]
+    text = f"We use {chosen}, {cost:.2f} times fewer Newton iterations than before over the ten cases."
+    for label in cheaper:
+        if label not in solver.TRIAL_SETTINGS:
+            raise ReportError(f"{label} holds the ten cases cheaper than {chosen} but was not run at the trials")
+        stops = solver.trial_stops(tried, label)
+        extra = solver.trial_misses(tried, label) - solver.trial_misses(tried, chosen) - stops
+        if not stops and not extra:
+            raise ReportError(f"{label} holds the ten cases cheaper than {chosen} and does no worse at the trials")
+        text += (f" {label} holds the ten cases too, at {rows[label][4]:.2f} times, but at the trial "
+                 f"combinations below it stops in {len(stops)} and fails {len(extra)} more that {chosen} holds, so "
+                 f"a mismatch sample or an added corner may stop it as well.")
+    return text
+
+
+def forms_section(found):
+    names = ("cap_vt0_ff", "q_vt0", "cap_vt12_ff", "q_vt12", "q_min")
+    return table(["varactor netlist", *names], [[form] + [f"{found[form][name]:.4g}" for name in names]
+                                                for form in cost.FORMS])
+
+
+def netlist_cost_section(found):
+    lines = []
+    for variant, case, corner in cost.RUNS:
+        figures = found.get((variant, case, corner), {"failed": "not run"})
+        if "failed" in figures:
+            lines.append([variant, case, corner, "failed: " + portable(figures["failed"])[:80], "", "", ""])
+            continue
+        clean = found.get(("written schematic", case, corner), {})
+        share = ("" if "failed" in clean or not clean
+                 else f"{figures['cpu_seconds'] / clean['cpu_seconds']:.2f}")
+        lines.append([variant, case, corner, f"{figures['newton_iterations']:.0f}", f"{figures['time_points']:.0f}",
+                      f"{figures['cpu_seconds']:.1f}", share])
+    return table(["netlist", "case", "corner", "Newton iterations", "time points", "CPU seconds",
+                  "CPU over the written schematic's"], lines)
 
 
 def stretch_rows(path=LIMITS, case=None):
@@ -312,7 +431,7 @@ def pair_section(earlier, chosen):
                            (f"{pulser.CHOSEN.t5_emitters} and {pulser.CHOSEN.t6_emitters}", chosen)):
         for fine in (False, True):
             found = results.get(("long_high", "slow", fine), {})
-            step = bench.CHOSEN_SOLVER.max_step_ps / (10 if fine else 1)
+            step = pulse.SOLVER.max_step_ps / (10 if fine else 1)
             if "failed" in found or not found:
                 lines.append([label, f"{step:g}", "failed"] + [""] * (len(PAIR_FIGURES) - 1))
                 continue
@@ -380,28 +499,42 @@ def write(path, folder=ROOT / "build" / "sizing", workers=8):
     cost = {corner: study.run_bench(spike.CHOSEN, corner, folder / "cost" / corner, periods=18)
             for corner in study.CORNERS}
     # every pulse run in one pool: the cases at the corners, short_high at tt, and the earlier pair
-    listed = (pulse.jobs(folder / "pulse", CASES, fine=True)
+    trials = solver.trial_jobs(folder / "trials")
+    listed = (solver.jobs(folder / "candidates") + trials
+              + pulse.jobs(folder / "pulse", CASES, fine=True)
               + pulse.jobs(folder / "pulse", (HIGH,), HIGH_CORNERS, fine=True)
               + pulse.jobs(folder / "pair", ("long_high",), ("slow",), fine=True,
                            tank=pulser.variant(t5_emitters=EARLIER_PAIR[0], t6_emitters=EARLIER_PAIR[1])))
     found = pulse.batch(listed, workers)
+    studied = len(solver.jobs(folder / "candidates"))
+    candidates = solver.arrange(listed[:studied], found[:studied])
+    tried = solver.trial_rows(trials, found[studied:studied + len(trials)])
+    studied += len(trials)
     pulses, earlier = {}, {}
-    for job, figures in zip(listed, found):
+    for job, figures in zip(listed[studied:], found[studied:]):
         (earlier if Path(job[2]).name == "pair" else pulses)[(job[0], job[1], job[5])] = figures
     failed = {key: value["failed"] for key, value in pulses.items() if "failed" in value and not key[2]}
     if failed:
         raise ReportError(f"pulse runs failed: {failed}")
     tanks = tank_section(folder / "tank", pulses)
     planted = faults.study(folder / "faults", CASES, workers=workers)
+    netlists = cost.study(folder / "netlists", workers=min(workers, len(cost.RUNS)))
+    summary, misses, counts = candidates_section(candidates)
+    trial_table, trial_verdict = trials_section(tried)
+    choice = choice_text(solver.summary(candidates), tried)
     text = TEMPLATE.format(
         command=COMMAND, commit=head, targets=targets_section(),
-        solver=solver_section(solvers), chosen_solver=chosen_solver(solvers), schmitt=schmitt_section(trigger),
+        solver=solver_section(solvers), chosen_solver=chosen_solver(solvers), coarser=coarser_text(solvers), schmitt=schmitt_section(trigger),
         values=value_section(), schemes=scheme_section(schemes), timing=timing_section(budget, schemes),
         cb3=cb3.markdown(cb3.summary(cb3_results)), cost=cost_section(cost),
         tank_values=table(["value", "chosen", "set by"], [[item.name, getattr(pulser.CHOSEN, item.name),
                                                            TANK_REASONS.get(item.name, "")]
                                                           for item in fields(pulser.CHOSEN)]),
         tank=tanks, inductance=inductance_section(folder / "inductance"), rows=rows_section(pulses), pulse_solver=pulse_solver_section(pulses),
+        candidates=summary, candidate_misses=misses, trials=trial_table, trial_verdict=trial_verdict, choice=choice, chosen_counts=counts, chosen_candidate=chosen_candidate(),
+        reference=f"gear 2 at a {solver.REFERENCE.max_step_ps:g} ps maximum step", netlist_cost=netlist_cost_section(netlists),
+        varactor_forms=forms_section(cost.varactor_figures(folder / "forms")), ground_ff=cost.GROUND_F * 1e15,
+        coupling_ff=cost.COUPLING_F * 1e15,
         high=high_section(pulses), pair=pair_section(earlier, pulses),
         faults=faults_section(planted, pulses))
     Path(path).write_text(portable(text))
@@ -432,9 +565,9 @@ maximum step with everything else equal. The figures compared are the spike's pe
 the stand-in's peak-to-peak swing, in each mode. T4's current ripples at the tank's frequency, so
 its FWHM runs from the first rise through half the peak to the last fall; with the first fall a
 ripple near half the peak ends the spike early at one step and not at another. We use
-{chosen_solver}, which holds 2 percent at every corner. A coarser step fails, and so do
-trapezoidal integration and backward Euler, which damps the swing. The chosen setting costs more
-than the 20 s aimed at for 18 periods (see Cost), and accuracy stays.
+{chosen_solver} on this bench, which holds 2 percent at every corner. {coarser} Backward Euler
+damps the swing. The pulse benches use a coarser step, chosen on the whole schematic (see Solver
+on the whole schematic).
 
 {solver}
 
@@ -544,10 +677,53 @@ table is the long_high case at slow for both pairs, at the chosen step and a ten
 
 ### Solver on the whole schematic
 
-Each case again at a tenth of the maximum step. vpp, FWHM and power must agree within 2 percent,
-and the peak and band edges within one spectral line (0.1 GHz).
+Each candidate setting ran the ten cases of the solver check (short, long_low and long_high at the
+three corners, short_high at tt), and each case was compared with the same case at {reference},
+at least ten times finer than every candidate's maximum step. A candidate holds a case when vpp,
+FWHM and power agree within 2 percent and the peak and band edges within one spectral line
+(0.1 GHz). The trtol settings add abstol 1e-10 and vntol 1e-5, which the bench-cost unit's probe
+found to cure some of their stops. The speed-ups are ngspice's own counts (`rusage`), summed over
+the ten cases, of the setting used before (gear 2, 2 ps) over the candidate's. Newton iterations
+and time points do not move with the machine's load; the CPU seconds are ngspice's analysis time
+with all the report's runs side by side, so they do.
+
+{candidates}
+
+{candidate_misses}
+
+{choice} Its counts in each case:
+
+{chosen_counts}
+
+The same check at three combinations beyond the locked corners, where the review of the sized
+pulser found the spike current and the long-mode width out of their rows (S2 and S3), against
+the same reference:
+
+{trials}
+
+{trial_verdict} The crossing study runs the check again at the corners that it adds, on the
+circuit that Sizing III leaves.
+
+Each case again at a tenth of the chosen maximum step, everything else equal:
 
 {pulse_solver}
+
+### The extracted netlist's cost
+
+Magic writes each finger of a device as an instance of its own. Our RF writer
+(`python3 -m howspark.rfextract`) merges parallel fingers into one instance with m = fingers, and
+the pulse benches refuse a uwb_pulser that holds a device's fingers apart. One instance of summed
+width with ng = fingers, the other way to merge, is another device on the kit's model. The
+varactor primitive's RF netlist at tt, 8 GHz, the three ways:
+
+{varactor_forms}
+
+The pulse transient at the chosen setting on the written schematic; on the same with
+{ground_ff:g} fF from every net but vdd and vss to vss and {coupling_ff:g} fF between every two
+nets that meet at a device, a stand-in for what extraction adds; and with each varactor side as 58
+single-finger instances.
+
+{netlist_cost}
 
 ### The spec faults
 

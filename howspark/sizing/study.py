@@ -21,7 +21,9 @@ SCHEMES = {"npn": spike.CHOSEN, "npn undegenerated": replace(spike.CHOSEN, degen
 SOLVERS = {
     "gear 2, 2 ps, reltol 1e-4": bench.Solver("gear", 2, 2.0, 1e-4),
     "gear 2, 2 ps, reltol 1e-3": bench.Solver("gear", 2, 2.0, 1e-3),
+    "gear 2, 3 ps, reltol 1e-3": bench.Solver("gear", 2, 3.0, 1e-3),
     "gear 2, 4 ps, reltol 1e-3": bench.Solver("gear", 2, 4.0, 1e-3),
+    "gear 2, trtol 1, 5 ps, reltol 1e-3": bench.Solver(max_step_ps=5.0, trtol=1, abstol=1e-10, vntol=1e-5),
     "gear 2, 20 ps, reltol 1e-3": bench.Solver("gear", 2, 20.0, 1e-3),
     "trapezoidal, 1 ps, reltol 1e-3": bench.Solver("trap", 2, 1.0, 1e-3),
     "backward Euler, 1 ps, reltol 1e-3": bench.Solver("gear", 1, 1.0, 1e-3),
@@ -93,6 +95,10 @@ def run_bench(circuit, corner, folder, solver=bench.CHOSEN_SOLVER, periods=bench
     except sim.SimError as error:
         raise StudyError(str(error)) from None
     found["seconds"] = time.monotonic() - started
+    try:
+        found.update(sim.solver_counts(sim.read(folder / "run" / "run.log"), folder / "run" / "run.log"))
+    except sim.SimError as error:
+        raise StudyError(str(error)) from None
     stop = bench.EDGE_NS + periods * bench.PERIOD_NS
     for mode in MODES:
         fwhm, swing = envelope(folder / "run" / f"spike_{mode}.dat", stop - bench.PERIOD_NS, stop)
