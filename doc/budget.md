@@ -167,8 +167,54 @@ report on the other cores: 12 minutes in all for six solves.
 The install of the group (gds2palace, palace-solver, gmsh and what they pull in) takes about
 20 s and 700 MB. It stays out of CI.
 
+## Bench cost (issue 19), 2026-12-23
+
+The pulse benches now run at gear 2 with a 3 ps maximum step. Over the ten cases of the solver
+check that takes 1.44 times fewer Newton iterations and 1.47 times fewer time points than the
+2 ps step before (the sizing report at f23c1de, section Solver on the whole schematic). The
+spike bench keeps 2 ps. The setting misses its own tenth-step check in two cases (signoff/pending,
+howspark:solver).
+
+Run: `.ci/run` on a clean clone of the issue19 branch at f23c1de, HOME empty, held to two cores
+with `taskset -c 0,1` while a sizing report ran on the other six.
+
+| Step | Wall time, 2 cores |
+|---|---|
+| `make test` (pytest with about 1130 tests, guard check) | 130 s |
+| `signoff run signoff/primitives.toml` | 31 s |
+| `signoff run signoff/pulser.toml` | 1740 s |
+| `.ci/run` in all | 1902 s, 31.7 minutes |
+
+The pulser run held 112.7 transient equivalents (one 18-period transient of 181 ns each): 99 of
+short, long_low and long_high at 3 corners and 30 samples, short_high at tt, 4.15 for prf (seven
+short and three long rates, 752 ns in all), 7 for sens, and 1.5 for the spike bench's six
+three-period runs at 2 ps. That is 15.4 s of wall time a transient equivalent on two cores.
+
+### Projection
+
+Every transient that signoff/pulser.toml will run once the crossing study adds four corners (seven
+in all), with the spec faults at every corner:
+
+| Runs | Now | 7 corners, 2 faults of one row | 7 corners, 3 faults of two rows |
+|---|---|---|---|
+| short, long_low, long_high at the corners | 9 | 21 | 21 |
+| their mismatch samples at tt | 90 | 90 | 90 |
+| short_high, prf and sens at tt | 12.2 | 12.2 | 12.2 |
+| spike bench | 1.5 | 3.5 | 3.5 |
+| fault runs | 0 | 14 | 42 |
+| in all | 112.7 | 140.7 | 168.7 |
+| pulser run on 2 cores at 15.4 s each | 29 min | 36.1 min | 43.3 min |
+| with the extracted netlist (1.09 times, below) | | 39.4 min | 47.2 min |
+| `.ci/run` with 2.7 minutes for the rest | 31.7 min | 42.1 min | 49.9 min |
+
+The extracted netlist's cost comes from the report's section The extracted netlist's cost: with
+5 fF on every net and 1 fF between every two nets at a device, Newton iterations and time points
+move by under 1 percent and CPU seconds by 1.01 to 1.09 times. With the varactors' 58 fingers a
+side apart, a transient took 13.95 times the CPU, which is why our RF writer merges them.
+Should the 3 ps setting give way to 2.5 ps (1.23 times fewer iterations than 2 ps instead of
+1.44), the last column would read about 57 minutes.
+
 ## Margin
 
-CI now takes about 44 minutes on 2 cores, against 60 minutes for CI and 45 minutes for a 2-core
-run of the pulse benches. The extracted netlists of the layout units will cost more a run than
-the schematic, so the benches must become cheaper before the post-layout benches join CI.
+CI took 31.7 minutes on 2 cores at f23c1de, against 60 minutes. The projection above puts the
+crossing corners, the faults and the extracted netlist at 42 to 50 minutes.
