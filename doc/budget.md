@@ -212,7 +212,7 @@ The extracted netlist's cost comes from the report's section The extracted netli
 move by under 1 percent and CPU seconds by 1.01 to 1.09 times. With the varactors' 58 fingers a
 side apart, a transient took 13.95 times the CPU, which is why our RF writer merges them.
 Should the 3 ps setting give way to 2.5 ps (1.23 times fewer iterations than 2 ps instead of
-1.44), the last column would read about 57 minutes.
+1.44), the last column would read about 58 minutes.
 
 ## Margin
 
