@@ -104,7 +104,7 @@ def test_reference_is_ten_times_finer_than_every_candidate():
 
 def trial_runs(changes):
     """trial_jobs' listing with figures: FINE everywhere, changed where changes says."""
-    listed = solver.trial_jobs(Path("/tmp/trials"))
+    listed = solver.trial_jobs(Path("trials"))
     found = []
     for job in listed:
         label = Path(job[2]).name
