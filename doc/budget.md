@@ -172,8 +172,8 @@ The install of the group (gds2palace, palace-solver, gmsh and what they pull in)
 The pulse benches now run at gear 2 with a 3 ps maximum step. Over the ten cases of the solver
 check that takes 1.44 times fewer Newton iterations and 1.47 times fewer time points than the
 2 ps step before (the sizing report at f23c1de, section Solver on the whole schematic). The
-spike bench keeps 2 ps. The setting misses its own tenth-step check in two cases (signoff/pending,
-howspark:solver).
+spike bench keeps 2 ps. The setting misses its own tenth-step check in two cases (listed in
+signoff/pending).
 
 Run: `.ci/run` on a clean clone of the issue19 branch at f23c1de, HOME empty, held to two cores
 with `taskset -c 0,1` while a sizing report ran on the other six.
