@@ -1,7 +1,6 @@
 """A device's fingers merged into one instance: our writers, the refusal of a netlist that holds
 them one by one, and the merged varactor against its separate fingers in a second simulation."""
 
-import re
 from pathlib import Path
 
 import pytest
@@ -11,26 +10,11 @@ from howspark.extract import ExtractError
 from howspark.sizing import cost, pulse
 
 ROOT = Path(__file__).resolve().parents[1]
-# one finger of a varactor side as the schematic writes it, 58 of them as XMVA's m
-VARACTOR = re.compile(r"^(XMV[AB]) (\S+ \S+ \S+ \S+) sg13_lv_pmos w=2u l=0.2u ng=1 m=(\d+) rfmode=1$", re.M)
-
-
 def built(*parts):
     path = ROOT.joinpath("build", *parts)
     if not path.is_file():
         pytest.fail(f"{path} is missing; `make` writes it")
     return path
-
-
-def split(text):
-    """text with each varactor side written as m separate single-finger instances, as Magic extracts them."""
-    def fingers(match):
-        name, nets, count = match.group(1), match.group(2), int(match.group(3))
-        return "\n".join(f"{name}_{index} {nets} sg13_lv_pmos w=2u l=0.2u ng=1 m=1 rfmode=1"
-                         for index in range(count))
-    result, count = VARACTOR.subn(fingers, text)
-    assert count == 2, "the schematic's varactor lines have changed; mend VARACTOR"
-    return result
 
 
 @pytest.mark.parametrize("parts, cell", [(("rf", "varactor.spice"), "varactor"), (("rf", "mos_cap.spice"), "mos_cap"),
@@ -42,7 +26,7 @@ def test_our_netlists_hold_each_device_once(parts, cell):
 
 
 def test_varactor_as_separate_fingers_fails(tmp_path):
-    text = split(built("spice", "uwb_pulser.spice").read_text())
+    text = cost.fingers_apart(built("spice", "uwb_pulser.spice").read_text())
     with pytest.raises(netlist.NetlistError, match=r"uwb_pulser holds 58 parallel sg13_lv_pmos instances "
                                                    r"\(XMVA_0, XMVA_1, XMVA_2, XMVA_3, \.\.\.\)"):
         netlist.refuse_parallel(text, "uwb_pulser")
