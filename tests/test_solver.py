@@ -138,18 +138,23 @@ def test_choice_text_names_a_cheaper_setting_and_why_not(monkeypatch):
     tried = solver.trial_rows(listed, found)
     rows = {label: (10, 10, 0.01, 0.5, ratio, ratio, ratio) for label, ratio in
             (("gear 2, 2 ps", 1.0), ("gear 2, 3 ps", 1.45), ("gear 2, trtol 1, 5 ps", 1.8), ("gear 2, 2.5 ps", 1.2))}
-    monkeypatch.setattr(report, "chosen_candidate", lambda: "gear 2, 3 ps")
+    monkeypatch.setattr(report, "chosen_candidate", lambda: "gear 2, 2.5 ps")
     text = report.choice_text(rows, tried)
-    assert text.startswith("We use gear 2, 3 ps, 1.45 times fewer Newton iterations")
+    assert text.startswith("We use gear 2, 2.5 ps, 1.20 times fewer Newton iterations")
     assert "gear 2, trtol 1, 5 ps holds the ten cases too, at 1.80 times, but at the trial combinations below it " \
            "stops in 1 and fails 0 more" in text
+    # a cheaper setting set aside for a recorded reason is named with it
+    assert "gear 2, 3 ps holds the ten cases too, at 1.45 times, but against its own tenth step" in text
     # a cheaper setting that does no worse at the trials is named with the reason it is not taken
     clean = solver.trial_rows(*trial_runs({}))
     assert "gear 2, trtol 1, 5 ps holds the ten cases too, at 1.80 times, and does no worse" in \
         report.choice_text(rows, clean)
     # and one that never ran at the trials is not taken untried
-    rows["gear 2, 2.5 ps"] = (10, 10, 0.01, 0.5, 2.0, 2.0, 2.0)
-    assert "gear 2, 2.5 ps holds the ten cases too, at 2.00 times, and was not run" in report.choice_text(rows, clean)
+    rows["gear 2, 3 ps, reltol 2e-3"] = (10, 10, 0.01, 0.5, 2.0, 2.0, 2.0)
+    assert "gear 2, 3 ps, reltol 2e-3 holds the ten cases too, at 2.00 times, and was not run" in \
+        report.choice_text(rows, clean)
+    # a setting dearer than the chosen one is not named
+    assert "gear 2, 2 ps holds" not in report.choice_text(rows, clean)
 
 
 def test_trials_section_names_each_setting_by_hand():
@@ -161,5 +166,6 @@ def test_trials_section_names_each_setting_by_hand():
                                 ("gear_2_trtol_1_5_ps", "long_high", name): {"failed": "Timestep too small"}})
     text, verdict = report.trials_section(solver.trial_rows(listed, found))
     assert "4.00 %, 0.00 lines, fails" in text and "stopped: Timestep too small" in text
-    assert verdict == ("The setting used before fails 1 of the 9 cases there. gear 2, 3 ps fails the same cases. "
+    assert verdict == ("The setting used before fails 1 of the 9 cases there. gear 2, 2.5 ps fails 0, 0 of them not "
+                       "failed before. gear 2, 3 ps fails the same cases. "
                        "gear 2, trtol 1, 5 ps fails 1, 1 of them not failed before, and stops in 1.")

@@ -367,6 +367,10 @@ def choice_text(rows, tried):
     cheaper = [label for label, row in rows.items() if row[0] == row[1] and row[4] is not None and row[4] > cost]
     text = f"We use {chosen}, {cost:.2f} times fewer Newton iterations than before over the ten cases."
     for label in cheaper:
+        if label in solver.REJECTED:
+            text += (f" {label} holds the ten cases too, at {rows[label][4]:.2f} times, but "
+                     f"{solver.REJECTED[label]}, so it is not chosen.")
+            continue
         if label not in solver.TRIAL_SETTINGS:
             text += (f" {label} holds the ten cases too, at {rows[label][4]:.2f} times, and was not run at the trial "
                      f"combinations, so it is not chosen untried.")

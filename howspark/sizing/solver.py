@@ -140,8 +140,16 @@ def summary(results, candidates=None, cases=CASES, base=BASE):
     return rows
 
 
-# the settings run at the TRIALS: the one used before, and the two that hold the ten cases cheapest
-TRIAL_SETTINGS = (BASE, "gear 2, 3 ps", "gear 2, trtol 1, 5 ps")
+# the settings run at the TRIALS: the one used before, the chosen one, and the two cheaper ones
+# that hold the ten cases against the reference
+TRIAL_SETTINGS = (BASE, "gear 2, 2.5 ps", "gear 2, 3 ps", "gear 2, trtol 1, 5 ps")
+
+# Cheaper settings that hold the ten cases against the reference but were set aside for a reason
+# that this report's runs do not show, each with the run that showed it.
+REJECTED = {
+    "gear 2, 3 ps": "against its own tenth step (0.3 ps) it missed 2 percent in short at fast (2.01 percent) "
+                    "and long_high at fast (2.08 percent) in the sizing report at f23c1de",
+}
 
 
 def folder_name(label):
