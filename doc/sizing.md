@@ -1,7 +1,7 @@
 <!-- Written by `python3 -m howspark.sizing report` from howspark/sizing; do not edit. -->
 # Sizing of the trigger and spike stages
 
-Every figure on this page comes from one run of `python3 -m howspark.sizing report` at commit f23c1de, on the written
+Every figure on this page comes from one run of `python3 -m howspark.sizing report` at commit 9a93d8d, on the written
 schematics of the trigger and the spike circuit with the kit's models at the three locked
 corners. The spike bench (`benches/spike.sp`, written by the sizing code) drives the trigger with
 the 100 MHz square wave of the pulse benches and loads the spike circuit with the oscillator pair
@@ -42,30 +42,30 @@ on the whole schematic).
 
 | setting | corner | worst deviation from a ten times finer step | 2 percent | seconds, both modes, 3 periods |
 |---|---|---|---|---|
-| gear 2, 2 ps, reltol 1e-4 | slow | +1.55 % (long_vpp_mv) | holds | 10.2 |
-| gear 2, 2 ps, reltol 1e-4 | tt | +0.74 % (long_vpp_mv) | holds | 19.3 |
-| gear 2, 2 ps, reltol 1e-4 | fast | -0.77 % (short_vpp_mv) | holds | 11.4 |
-| gear 2, 2 ps, reltol 1e-3 | slow | +1.48 % (long_vpp_mv) | holds | 15.7 |
-| gear 2, 2 ps, reltol 1e-3 | tt | +0.64 % (long_vpp_mv) | holds | 13.9 |
-| gear 2, 2 ps, reltol 1e-3 | fast | -1.10 % (short_vpp_mv) | holds | 15.8 |
-| gear 2, 3 ps, reltol 1e-3 | slow | -1.08 % (short_vpp_mv) | holds | 10.4 |
-| gear 2, 3 ps, reltol 1e-3 | tt | -1.97 % (short_vpp_mv) | holds | 9.6 |
-| gear 2, 3 ps, reltol 1e-3 | fast | -2.14 % (short_vpp_mv) | fails | 7.6 |
-| gear 2, 4 ps, reltol 1e-3 | slow | -4.90 % (long_fwhm_ps) | fails | 9.4 |
-| gear 2, 4 ps, reltol 1e-3 | tt | -2.73 % (short_vpp_mv) | fails | 8.8 |
-| gear 2, 4 ps, reltol 1e-3 | fast | -3.60 % (short_vpp_mv) | fails | 6.7 |
-| gear 2, trtol 1, 5 ps, reltol 1e-3 | slow | -4.93 % (long_fwhm_ps) | fails | 7.0 |
-| gear 2, trtol 1, 5 ps, reltol 1e-3 | tt | -2.65 % (short_vpp_mv) | fails | 6.8 |
-| gear 2, trtol 1, 5 ps, reltol 1e-3 | fast | -1.53 % (short_vpp_mv) | holds | 7.8 |
+| gear 2, 2 ps, reltol 1e-4 | slow | +1.55 % (long_vpp_mv) | holds | 12.8 |
+| gear 2, 2 ps, reltol 1e-4 | tt | +0.74 % (long_vpp_mv) | holds | 12.2 |
+| gear 2, 2 ps, reltol 1e-4 | fast | -0.77 % (short_vpp_mv) | holds | 12.6 |
+| gear 2, 2 ps, reltol 1e-3 | slow | +1.48 % (long_vpp_mv) | holds | 10.4 |
+| gear 2, 2 ps, reltol 1e-3 | tt | +0.64 % (long_vpp_mv) | holds | 11.0 |
+| gear 2, 2 ps, reltol 1e-3 | fast | -1.10 % (short_vpp_mv) | holds | 10.1 |
+| gear 2, 3 ps, reltol 1e-3 | slow | -1.08 % (short_vpp_mv) | holds | 7.5 |
+| gear 2, 3 ps, reltol 1e-3 | tt | -1.97 % (short_vpp_mv) | holds | 8.9 |
+| gear 2, 3 ps, reltol 1e-3 | fast | -2.14 % (short_vpp_mv) | fails | 8.3 |
+| gear 2, 4 ps, reltol 1e-3 | slow | -4.90 % (long_fwhm_ps) | fails | 6.3 |
+| gear 2, 4 ps, reltol 1e-3 | tt | -2.73 % (short_vpp_mv) | fails | 6.8 |
+| gear 2, 4 ps, reltol 1e-3 | fast | -3.60 % (short_vpp_mv) | fails | 6.4 |
+| gear 2, trtol 1, 5 ps, reltol 1e-3 | slow | -4.93 % (long_fwhm_ps) | fails | 4.6 |
+| gear 2, trtol 1, 5 ps, reltol 1e-3 | tt | -2.65 % (short_vpp_mv) | fails | 5.2 |
+| gear 2, trtol 1, 5 ps, reltol 1e-3 | fast | -1.53 % (short_vpp_mv) | holds | 5.9 |
 | gear 2, 20 ps, reltol 1e-3 | slow | failed | ngspice exited with 1; see build/sizing/solver/gear_2_20_ps_reltol_1e-3/slow/run/run.log |  |
-| gear 2, 20 ps, reltol 1e-3 | tt | -10.91 % (short_vpp_mv) | fails | 4.2 |
+| gear 2, 20 ps, reltol 1e-3 | tt | -10.91 % (short_vpp_mv) | fails | 2.3 |
 | gear 2, 20 ps, reltol 1e-3 | fast | failed | ngspice exited with 1; see build/sizing/solver/gear_2_20_ps_reltol_1e-3/fast/run/run.log |  |
-| trapezoidal, 1 ps, reltol 1e-3 | slow | +3.95 % (long_vpp_mv) | fails | 25.2 |
-| trapezoidal, 1 ps, reltol 1e-3 | tt | +2.56 % (long_vpp_mv) | fails | 24.1 |
-| trapezoidal, 1 ps, reltol 1e-3 | fast | +1.95 % (long_peak_ma) | holds | 18.7 |
-| backward Euler, 1 ps, reltol 1e-3 | slow | -6.93 % (short_vpp_mv) | fails | 31.4 |
-| backward Euler, 1 ps, reltol 1e-3 | tt | -6.70 % (short_vpp_mv) | fails | 36.0 |
-| backward Euler, 1 ps, reltol 1e-3 | fast | -6.58 % (long_vpp_mv) | fails | 28.4 |
+| trapezoidal, 1 ps, reltol 1e-3 | slow | +3.95 % (long_vpp_mv) | fails | 25.3 |
+| trapezoidal, 1 ps, reltol 1e-3 | tt | +2.56 % (long_vpp_mv) | fails | 23.6 |
+| trapezoidal, 1 ps, reltol 1e-3 | fast | +1.95 % (long_peak_ma) | holds | 23.5 |
+| backward Euler, 1 ps, reltol 1e-3 | slow | -6.93 % (short_vpp_mv) | fails | 18.9 |
+| backward Euler, 1 ps, reltol 1e-3 | tt | -6.70 % (short_vpp_mv) | fails | 19.5 |
+| backward Euler, 1 ps, reltol 1e-3 | fast | -6.58 % (long_vpp_mv) | fails | 20.0 |
 
 ## Trigger
 
@@ -202,9 +202,9 @@ The chosen solver on the spike bench, 18 periods in each mode, one core each.
 
 | corner | seconds for both modes, 18 periods each | seconds a transient |
 |---|---|---|
-| slow | 54.5 | 27.3 |
-| tt | 55.6 | 27.8 |
-| fast | 52.5 | 26.2 |
+| slow | 62.6 | 31.3 |
+| tt | 68.3 | 34.2 |
+| fast | 61.2 | 30.6 |
 
 ## The oscillator and the whole pulser
 
@@ -243,7 +243,7 @@ counted and the pair off (`benches/tank_loss.sp`).
 | slow | 31 | 219 | 45 | 33.6 | 60.6 | 13.2 | 1.367 | 9.25 | 8.80 | 1.051 | 0.718 | 177 |
 | tt | 0 | 431 | 34 | 30.7 | 56.1 | 13.2 | 1.367 | 7.67 | 7.60 | 1.009 | 0.770 | 164 |
 | tt | 31 | 224 | 47 | 30.7 | 56.1 | 13.2 | 1.367 | 9.35 | 9.00 | 1.039 | 0.768 | 164 |
-| fast | 0 | 446 | 39 | 27.8 | 51.4 | 13.2 | 1.367 | 7.67 | 7.50 | 1.022 | 0.816 | 152 |
+| fast | 0 | 446 | 39 | 27.8 | 51.4 | 13.2 | 1.367 | 7.67 | 7.60 | 1.009 | 0.816 | 152 |
 | fast | 31 | 230 | 47 | 27.8 | 51.4 | 13.2 | 1.367 | 9.45 | 9.10 | 1.039 | 0.810 | 152 |
 
 ### The spiral model's inductance
@@ -266,28 +266,28 @@ count tune_dac's current, and the rows with mismatch samples are not run here.
 
 | row | limit | slow | tt | fast | least margin |
 |---|---|---|---|---|---|
-| short_band_low | >= 3.1 | 6.144 | 6.081 | 5.904 | +90 % |
-| short_band_high | <= 10.6 | 9.306 | 9.813 | 10.2 | +4 % |
-| short_fwhm | <= 500 | 379.7 | 322.4 | 269.4 | +24 % |
-| short_vpp | >= 200 | 431 | 459.9 | 453.9 | +116 % |
-| short_power | <= 6 | 1.712 | 2.501 | 3.438 | +43 % |
-| short_vce | <= 1.5 | 1.164 | 1.261 | 1.25 | +16 % |
+| short_band_low | >= 3.1 | 6.157 | 6.093 | 5.91 | +91 % |
+| short_band_high | <= 10.6 | 9.322 | 9.829 | 10.21 | +4 % |
+| short_fwhm | <= 500 | 379 | 321.9 | 268.6 | +24 % |
+| short_vpp | >= 200 | 433 | 461.7 | 457 | +116 % |
+| short_power | <= 6 | 1.712 | 2.499 | 3.436 | +43 % |
+| short_vce | <= 1.5 | 1.164 | 1.264 | 1.259 | +16 % |
 | short_polarity | >= 1 | 1 | 1 | 1 | +0 % |
-| low_band_low | >= 6 | 7.124 | 7.225 | 7.191 | +19 % |
-| low_band_high | <= 8.5 | 7.779 | 7.915 | 7.868 | +7 % |
-| low_fwhm_min | >= 1500 | 2103 | 2064 | 2135 | +38 % |
-| low_fwhm_max | <= 2500 | 2104 | 2065 | 2137 | +15 % |
-| low_vpp | >= 200 | 474.6 | 505.3 | 516.6 | +137 % |
+| low_band_low | >= 6 | 7.138 | 7.236 | 7.194 | +19 % |
+| low_band_high | <= 8.5 | 7.798 | 7.923 | 7.875 | +7 % |
+| low_fwhm_min | >= 1500 | 2100 | 2062 | 2134 | +37 % |
+| low_fwhm_max | <= 2500 | 2101 | 2064 | 2136 | +15 % |
+| low_vpp | >= 200 | 476.6 | 507.7 | 519.1 | +138 % |
 | low_power | <= 6 | 3.033 | 3.917 | 5.249 | +13 % |
-| low_vce | <= 1.5 | 1.164 | 1.262 | 1.251 | +16 % |
+| low_vce | <= 1.5 | 1.164 | 1.265 | 1.259 | +16 % |
 | low_polarity | >= 1 | 1 | 1 | 1 | +0 % |
-| high_band_low | >= 7.25 | 8.371 | 8.655 | 8.751 | +15 % |
-| high_band_high | <= 10.25 | 9.07 | 9.35 | 9.422 | +8 % |
-| high_fwhm_min | >= 1500 | 2066 | 2049 | 2108 | +37 % |
-| high_fwhm_max | <= 2500 | 2114 | 2051 | 2110 | +15 % |
-| high_vpp | >= 200 | 581.2 | 630.6 | 664.1 | +191 % |
-| high_power | <= 6 | 3.035 | 3.919 | 5.249 | +13 % |
-| high_vce | <= 1.5 | 1.164 | 1.262 | 1.252 | +16 % |
+| high_band_low | >= 7.25 | 8.382 | 8.66 | 8.752 | +16 % |
+| high_band_high | <= 10.25 | 9.091 | 9.359 | 9.424 | +8 % |
+| high_fwhm_min | >= 1500 | 2112 | 2050 | 2109 | +37 % |
+| high_fwhm_max | <= 2500 | 2113 | 2052 | 2111 | +15 % |
+| high_vpp | >= 200 | 582.8 | 633.3 | 667.3 | +191 % |
+| high_power | <= 6 | 3.033 | 3.917 | 5.248 | +13 % |
+| high_vce | <= 1.5 | 1.164 | 1.265 | 1.26 | +16 % |
 | high_polarity | >= 1 | 1 | 1 | 1 | +0 % |
 
 ### Short mode at code 31
@@ -296,9 +296,9 @@ The specification holds short mode at code 31 at tt only, in stretch rows.
 
 | stretch row | corner | limit | value | margin |
 |---|---|---|---|---|
-| short_high_band_low | tt | >= 3.1 | 7.37 | +138 % |
-| short_high_band_high | tt | <= 10.6 | 11.31 | -7 % |
-| short_high_fwhm | tt | <= 500 | 314.2 | +37 % |
+| short_high_band_low | tt | >= 3.1 | 7.383 | +138 % |
+| short_high_band_high | tt | <= 10.6 | 11.32 | -7 % |
+| short_high_fwhm | tt | <= 500 | 314.1 | +37 % |
 
 ### Pair
 
@@ -313,10 +313,10 @@ table is the long_high case at slow for both pairs, at the chosen step and a ten
 
 | T5 and T6 emitters | maximum step (ps) | peak_ghz | band_low_ghz | band_high_ghz | fwhm_max_ps | vpp_min_mv | power_mw |
 |---|---|---|---|---|---|---|---|
-| 2 and 4 | 3 | 8.8 | 8.372 | 9.53 | 2093 | 574.6 | 3.025 |
-| 2 and 4 | 0.3 | 9 | 8.493 | 9.63 | 2081 | 568.1 | 3.023 |
-| 4 and 8 | 3 | 8.8 | 8.371 | 9.07 | 2114 | 581.2 | 3.035 |
-| 4 and 8 | 0.3 | 8.9 | 8.456 | 9.155 | 2104 | 581.7 | 3.034 |
+| 2 and 4 | 2.5 | 8.9 | 8.379 | 9.548 | 2092 | 574.2 | 3.024 |
+| 2 and 4 | 0.25 | 9 | 8.508 | 9.632 | 2080 | 565.7 | 3.023 |
+| 4 and 8 | 2.5 | 8.8 | 8.382 | 9.091 | 2113 | 582.8 | 3.033 |
+| 4 and 8 | 0.25 | 8.9 | 8.462 | 9.159 | 2104 | 580.3 | 3.034 |
 
 ### Solver on the whole schematic
 
@@ -333,10 +333,10 @@ with all the report's runs side by side, so they do.
 | setting | cases held | worst of vpp, FWHM, power | most spectral lines apart | Newton iterations, gear 2, 2 ps over this | time points, the same | CPU seconds, the same |
 |---|---|---|---|---|---|---|
 | gear 2, 2 ps | 10 of 10 | 1.69 % | 1.00 | 1.00 | 1.00 | 1.00 |
-| gear 2, 2.5 ps | 10 of 10 | 1.46 % | 1.00 | 1.23 | 1.24 | 1.22 |
-| gear 2, 3 ps (chosen) | 10 of 10 | 1.99 % | 1.00 | 1.44 | 1.47 | 1.50 |
-| gear 2, 3 ps, reltol 2e-3 | 6 of 10 | 2.58 % | 1.19 | 1.50 | 1.50 | 1.47 |
-| gear 2, trtol 1, 5 ps | 10 of 10 | 1.94 % | 1.00 | 1.67 | 1.64 | 1.79 |
+| gear 2, 2.5 ps (chosen) | 10 of 10 | 1.46 % | 1.00 | 1.23 | 1.24 | 1.41 |
+| gear 2, 3 ps | 10 of 10 | 1.99 % | 1.00 | 1.44 | 1.47 | 1.72 |
+| gear 2, 3 ps, reltol 2e-3 | 6 of 10 | 2.58 % | 1.19 | 1.50 | 1.50 | 1.78 |
+| gear 2, trtol 1, 5 ps | 10 of 10 | 1.94 % | 1.00 | 1.67 | 1.64 | 2.09 |
 | gear 2, trtol 1, 10 ps | 8 of 10 | 1.93 % | 2.00 |  |  |  |
 | gear 2, trtol 1, 20 ps | 8 of 10 | 1.90 % | 2.00 |  |  |  |
 
@@ -351,54 +351,54 @@ with all the report's runs side by side, so they do.
 | gear 2, trtol 1, 20 ps | short | fast | 1.49 %, 2.00 lines |
 | gear 2, trtol 1, 20 ps | long_low | fast | stopped: build/sizing/candidates/gear_2_trtol_1_20_ps/long_low/fast/run/run.sp: ngspice exited with |
 
-We use gear 2, 3 ps, 1.44 times fewer Newton iterations than before over the ten cases. gear 2, trtol 1, 5 ps holds the ten cases too, at 1.67 times, but at the trial combinations below it stops in 1 and fails 0 more that gear 2, 3 ps holds, so a mismatch sample or an added corner may stop it as well. Its counts in each case:
+We use gear 2, 2.5 ps, 1.23 times fewer Newton iterations than before over the ten cases. gear 2, 3 ps holds the ten cases too, at 1.44 times, but against its own tenth step (0.3 ps) it missed 2 percent in short at fast (2.01 percent) and long_high at fast (2.08 percent) in the sizing report at f23c1de, so it is not chosen. gear 2, trtol 1, 5 ps holds the ten cases too, at 1.67 times, but at the trial combinations below it stops in 1 and fails 0 more that gear 2, 2.5 ps holds, so a mismatch sample or an added corner may stop it as well. Its counts in each case:
 
 | case | corner | Newton iterations | time points | CPU seconds |
 |---|---|---|---|---|
-| short | slow | 179523 | 60593 | 30.3 |
-| short | tt | 206333 | 60637 | 33.4 |
-| short | fast | 205865 | 60658 | 30.7 |
-| long_low | slow | 189778 | 60593 | 26.2 |
-| long_low | tt | 196144 | 61606 | 30.4 |
-| long_low | fast | 216248 | 62565 | 37.6 |
-| long_high | slow | 193061 | 61784 | 39.8 |
-| long_high | tt | 205479 | 64442 | 35.9 |
-| long_high | fast | 239252 | 67922 | 39.6 |
-| short_high | tt | 208578 | 61090 | 28.3 |
+| short | slow | 225055 | 72646 | 44.3 |
+| short | tt | 243791 | 72654 | 43.8 |
+| short | fast | 245256 | 72728 | 41.6 |
+| long_low | slow | 226197 | 72646 | 33.1 |
+| long_low | tt | 228888 | 72805 | 31.5 |
+| long_low | fast | 247020 | 73943 | 39.7 |
+| long_high | slow | 225525 | 72709 | 39.1 |
+| long_high | tt | 235830 | 74718 | 41.1 |
+| long_high | fast | 266642 | 78108 | 55.6 |
+| short_high | tt | 246327 | 72976 | 41.4 |
 
 The same check at three combinations beyond the locked corners, where the review of the sized
 pulser found the spike current and the long-mode width out of their rows (S2 and S3), against
 the same reference:
 
-| case | combination | gear 2, 2 ps | gear 2, 3 ps | gear 2, trtol 1, 5 ps |
-|---|---|---|---|---|
-| short | ff MOS, bcs RES, bcs CAP, bcs HBT, 1.32 V, 125 C | 3.14 %, 1.00 lines, fails | 3.50 %, 1.13 lines, fails | 3.84 %, 2.00 lines, fails |
-| long_low | ff MOS, bcs RES, bcs CAP, bcs HBT, 1.32 V, 125 C | 3.53 %, 6.43 lines, fails | 3.13 %, 6.99 lines, fails | 5.19 %, 7.37 lines, fails |
-| long_high | ff MOS, bcs RES, bcs CAP, bcs HBT, 1.32 V, 125 C | 4.37 %, 9.64 lines, fails | 4.45 %, 10.50 lines, fails | 5.21 %, 10.53 lines, fails |
-| short | ff MOS, wcs RES, wcs CAP, wcs HBT, 1.08 V, 125 C | 0.84 %, 1.00 lines, holds | 0.89 %, 1.00 lines, holds | 1.58 %, 1.00 lines, holds |
-| long_low | ff MOS, wcs RES, wcs CAP, wcs HBT, 1.08 V, 125 C | 1.84 %, 0.57 lines, holds | 1.19 %, 1.00 lines, holds | 0.84 %, 1.00 lines, holds |
-| long_high | ff MOS, wcs RES, wcs CAP, wcs HBT, 1.08 V, 125 C | 2.59 %, 1.00 lines, fails | 2.37 %, 0.98 lines, fails | 2.64 %, 2.81 lines, fails |
-| short | ss MOS, bcs RES, bcs CAP, bcs HBT, 1.32 V, -40 C | 1.12 %, 0.18 lines, holds | 1.84 %, 0.41 lines, holds | 1.33 %, 1.00 lines, holds |
-| long_low | ss MOS, bcs RES, bcs CAP, bcs HBT, 1.32 V, -40 C | 0.23 %, 0.22 lines, holds | 1.12 %, 0.29 lines, holds | 0.44 %, 0.18 lines, holds |
-| long_high | ss MOS, bcs RES, bcs CAP, bcs HBT, 1.32 V, -40 C | 0.76 %, 0.54 lines, holds | 1.73 %, 0.69 lines, holds | stopped: build/sizing/trials/gear_2_trtol_1_5_ps/long_high/ss_bcs_m40 |
+| case | combination | gear 2, 2 ps | gear 2, 2.5 ps | gear 2, 3 ps | gear 2, trtol 1, 5 ps |
+|---|---|---|---|---|---|
+| short | ff MOS, bcs RES, bcs CAP, bcs HBT, 1.32 V, 125 C | 3.14 %, 1.00 lines, fails | 3.35 %, 1.08 lines, fails | 3.50 %, 1.13 lines, fails | 3.84 %, 2.00 lines, fails |
+| long_low | ff MOS, bcs RES, bcs CAP, bcs HBT, 1.32 V, 125 C | 3.53 %, 6.43 lines, fails | 3.50 %, 6.70 lines, fails | 3.13 %, 6.99 lines, fails | 5.19 %, 7.37 lines, fails |
+| long_high | ff MOS, bcs RES, bcs CAP, bcs HBT, 1.32 V, 125 C | 4.37 %, 9.64 lines, fails | 4.45 %, 10.18 lines, fails | 4.45 %, 10.50 lines, fails | 5.21 %, 10.53 lines, fails |
+| short | ff MOS, wcs RES, wcs CAP, wcs HBT, 1.08 V, 125 C | 0.84 %, 1.00 lines, holds | 0.87 %, 1.00 lines, holds | 0.89 %, 1.00 lines, holds | 1.58 %, 1.00 lines, holds |
+| long_low | ff MOS, wcs RES, wcs CAP, wcs HBT, 1.08 V, 125 C | 1.84 %, 0.57 lines, holds | 1.55 %, 0.70 lines, holds | 1.19 %, 1.00 lines, holds | 0.84 %, 1.00 lines, holds |
+| long_high | ff MOS, wcs RES, wcs CAP, wcs HBT, 1.08 V, 125 C | 2.59 %, 1.00 lines, fails | 2.47 %, 0.94 lines, fails | 2.37 %, 0.98 lines, fails | 2.64 %, 2.81 lines, fails |
+| short | ss MOS, bcs RES, bcs CAP, bcs HBT, 1.32 V, -40 C | 1.12 %, 0.18 lines, holds | 1.26 %, 0.29 lines, holds | 1.84 %, 0.41 lines, holds | 1.33 %, 1.00 lines, holds |
+| long_low | ss MOS, bcs RES, bcs CAP, bcs HBT, 1.32 V, -40 C | 0.23 %, 0.22 lines, holds | 0.37 %, 0.25 lines, holds | 1.12 %, 0.29 lines, holds | 0.44 %, 0.18 lines, holds |
+| long_high | ss MOS, bcs RES, bcs CAP, bcs HBT, 1.32 V, -40 C | 0.76 %, 0.54 lines, holds | 1.22 %, 0.65 lines, holds | 1.73 %, 0.69 lines, holds | stopped: build/sizing/trials/gear_2_trtol_1_5_ps/long_high/ss_bcs_m40 |
 
-The setting used before fails 4 of the 9 cases there. gear 2, 3 ps fails the same cases. gear 2, trtol 1, 5 ps fails 5, 1 of them not failed before, and stops in 1. The crossing study runs the check again at the corners that it adds, on the
+The setting used before fails 4 of the 9 cases there. gear 2, 2.5 ps fails the same cases. gear 2, 3 ps fails the same cases. gear 2, trtol 1, 5 ps fails 5, 1 of them not failed before, and stops in 1. The crossing study runs the check again at the corners that it adds, on the
 circuit that Sizing III leaves.
 
 Each case again at a tenth of the chosen maximum step, everything else equal:
 
 | case | corner | worst of vpp, FWHM, power | spectral lines apart | 2 percent, one line | seconds at a tenth of the step | seconds, one transient |
 |---|---|---|---|---|---|---|
-| short | slow | 1.08 % | 0.54 | holds | 277 | 41 |
-| short | tt | 1.29 % | 1.00 | holds | 375 | 29 |
-| short | fast | 2.01 % | 1.00 | fails | 308 | 34 |
-| long_low | slow | 0.38 % | 0.61 | holds | 273 | 39 |
-| long_low | tt | 0.27 % | 0.57 | holds | 243 | 49 |
-| long_low | fast | 1.09 % | 1.00 | holds | 326 | 30 |
-| long_high | slow | 0.45 % | 1.00 | holds | 279 | 32 |
-| long_high | tt | 0.98 % | 1.00 | holds | 260 | 51 |
-| long_high | fast | 2.08 % | 0.43 | fails | 248 | 44 |
-| short_high | tt | 1.90 % | 0.69 | holds | 261 | 38 |
+| short | slow | 0.67 % | 0.38 | holds | 364 | 37 |
+| short | tt | 1.26 % | 0.40 | holds | 385 | 42 |
+| short | fast | 1.33 % | 1.00 | holds | 338 | 37 |
+| long_low | slow | 0.99 % | 0.51 | holds | 327 | 33 |
+| long_low | tt | 0.56 % | 0.54 | holds | 313 | 33 |
+| long_low | fast | 0.51 % | 0.26 | holds | 338 | 36 |
+| long_high | slow | 0.44 % | 1.00 | holds | 321 | 40 |
+| long_high | tt | 0.36 % | 1.00 | holds | 307 | 41 |
+| long_high | fast | 1.56 % | 0.45 | holds | 323 | 41 |
+| short_high | tt | 1.27 % | 0.58 | holds | 359 | 45 |
 
 ### The extracted netlist's cost
 
@@ -421,11 +421,11 @@ single-finger instances.
 
 | netlist | case | corner | Newton iterations | time points | CPU seconds | CPU over the written schematic's |
 |---|---|---|---|---|---|---|
-| written schematic | long_low | tt | 196144 | 61606 | 25.1 | 1.00 |
-| written schematic | short | slow | 179523 | 60593 | 26.0 | 1.00 |
-| with parasitics | long_low | tt | 196866 | 61709 | 27.3 | 1.09 |
-| with parasitics | short | slow | 178468 | 60593 | 26.3 | 1.01 |
-| varactor fingers apart | long_low | tt | 196142 | 61606 | 349.8 | 13.95 |
+| written schematic | long_low | tt | 228888 | 72805 | 29.8 | 1.00 |
+| written schematic | short | slow | 225055 | 72646 | 30.9 | 1.00 |
+| with parasitics | long_low | tt | 229958 | 72872 | 31.5 | 1.06 |
+| with parasitics | short | slow | 213017 | 72647 | 30.5 | 0.99 |
+| varactor fingers apart | long_low | tt | 228887 | 72805 | 523.9 | 17.58 |
 
 ### The spec faults
 
@@ -434,21 +434,21 @@ fault's figure and, in brackets, the clean one.
 
 | fault | case | corner | peak_ghz | band_low_ghz | band_high_ghz | fwhm_max_ps | fwhm_min_ps | vpp_min_mv | polarity | first_lobe_min |
 |---|---|---|---|---|---|---|---|---|---|---|
-| t5_t6_equal | short | slow | 7.8 (7.7) | 5.61 (6.14) | 10.6 (9.31) | 215 (380) | 215 (379) | 2.95e-07 (431) | 0 (1) | 0.0514 (0.188) |
-| t5_t6_equal | short | tt | 8.1 (7.8) | 5.81 (6.08) | 11.7 (9.81) | 188 (322) | 137 (322) | 0.478 (460) | 0 (1) | 0.235 (0.247) |
-| t5_t6_equal | short | fast | 8 (7.9) | 5.73 (5.9) | 10.9 (10.2) | 217 (269) | 216 (269) | 429 (454) | 0 (1) | 0.225 (0.293) |
-| t5_t6_equal | long_low | slow | 7.5 (7.5) | 7.1 (7.12) | 7.88 (7.78) | 1.78e+03 (2.1e+03) | 1.77e+03 (2.1e+03) | 475 (475) | 0 (1) | 0.225 (0.17) |
-| t5_t6_equal | long_low | tt | 7.6 (7.6) | 7.19 (7.22) | 22.8 (7.91) | 1.88e+03 (2.07e+03) | 1.88e+03 (2.06e+03) | 510 (505) | 0 (1) | 0.179 (0.221) |
-| t5_t6_equal | long_low | fast | 7.5 (7.5) | 7.11 (7.19) | 7.81 (7.87) | 2.08e+03 (2.14e+03) | 2.08e+03 (2.13e+03) | 524 (517) | 0 (1) | 0.18 (0.251) |
-| t5_t6_equal | long_high | slow | 8.9 (8.8) | 8.42 (8.37) | 9.22 (9.07) | 1.91e+03 (2.11e+03) | 1.82e+03 (2.07e+03) | 586 (581) | 0 (1) | 0.0576 (0.18) |
-| t5_t6_equal | long_high | tt | 9.1 (9) | 8.66 (8.66) | 9.4 (9.35) | 1.96e+03 (2.05e+03) | 1.96e+03 (2.05e+03) | 644 (631) | 1 (1) | 0.164 (0.232) |
-| t5_t6_equal | long_high | fast | 9 (9.1) | 8.66 (8.75) | 9.36 (9.42) | 2.07e+03 (2.11e+03) | 2.07e+03 (2.11e+03) | 689 (664) | 0 (1) | 0.215 (0.258) |
-| quench_raised | short | slow | 7.3 (7.7) | 5.95 (6.14) | 8.18 (9.31) | 508 (380) | 507 (379) | 737 (431) | 1 (1) | 0.154 (0.188) |
-| quench_raised | short | tt | 7.3 (7.8) | 5.61 (6.08) | 8.04 (9.81) | 451 (322) | 450 (322) | 816 (460) | 1 (1) | 0.18 (0.247) |
-| quench_raised | short | fast | 7.3 (7.9) | 5.43 (5.9) | 7.99 (10.2) | 421 (269) | 417 (269) | 817 (454) | 1 (1) | 0.196 (0.293) |
-| quench_raised | long_low | slow | 6.5 (7.5) | 6.06 (7.12) | 19.4 (7.78) | 2.51e+03 (2.1e+03) | 2.51e+03 (2.1e+03) | 800 (475) | 1 (1) | 0.143 (0.17) |
-| quench_raised | long_low | tt | 5.8 (7.6) | 5.4 (7.22) | 17.5 (7.91) | 2.24e+03 (2.07e+03) | 2.24e+03 (2.06e+03) | 924 (505) | 1 (1) | 0.157 (0.221) |
-| quench_raised | long_low | fast | 5.2 (7.5) | 4.84 (7.19) | 15.8 (7.87) | 2.26e+03 (2.14e+03) | 2.25e+03 (2.13e+03) | 980 (517) | 1 (1) | 0.163 (0.251) |
-| quench_raised | long_high | slow | 7.2 (8.8) | 6.79 (8.37) | 21.7 (9.07) | 2.46e+03 (2.11e+03) | 2.46e+03 (2.07e+03) | 1.02e+03 (581) | 1 (1) | 0.154 (0.18) |
-| quench_raised | long_high | tt | 6.4 (9) | 5.98 (8.66) | 19.3 (9.35) | 2.25e+03 (2.05e+03) | 2.25e+03 (2.05e+03) | 1.21e+03 (631) | 1 (1) | 0.171 (0.232) |
-| quench_raised | long_high | fast | 5.7 (9.1) | 5.28 (8.75) | 17.1 (9.42) | 2.29e+03 (2.11e+03) | 2.28e+03 (2.11e+03) | 1.29e+03 (664) | 1 (1) | 0.178 (0.258) |
+| t5_t6_equal | short | slow | 7.8 (7.7) | 5.62 (6.16) | 10.6 (9.32) | 214 (379) | 212 (379) | 1.75e-08 (433) | 0 (1) | 0.0596 (0.189) |
+| t5_t6_equal | short | tt | 8.9 (7.9) | 6.44 (6.09) | 13.1 (9.83) | 187 (322) | 140 (321) | 3.02 (462) | 0 (1) | 0.108 (0.248) |
+| t5_t6_equal | short | fast | 8.1 (7.9) | 5.73 (5.91) | 11 (10.2) | 215 (269) | 215 (268) | 431 (457) | 1 (1) | 0.225 (0.294) |
+| t5_t6_equal | long_low | slow | 7.6 (7.5) | 7.11 (7.14) | 7.9 (7.8) | 1.81e+03 (2.1e+03) | 1.76e+03 (2.1e+03) | 477 (477) | 0 (1) | 0.0513 (0.17) |
+| t5_t6_equal | long_low | tt | 7.6 (7.6) | 7.19 (7.24) | 22.8 (7.92) | 1.88e+03 (2.06e+03) | 1.88e+03 (2.06e+03) | 513 (508) | 0 (1) | 0.168 (0.223) |
+| t5_t6_equal | long_low | fast | 7.5 (7.6) | 7.11 (7.19) | 7.81 (7.87) | 2.08e+03 (2.14e+03) | 2.08e+03 (2.13e+03) | 528 (519) | 0 (1) | 0.179 (0.253) |
+| t5_t6_equal | long_high | slow | 8.9 (8.8) | 8.42 (8.38) | 9.23 (9.09) | 1.91e+03 (2.11e+03) | 1.81e+03 (2.11e+03) | 586 (583) | 0 (1) | 0.05 (0.181) |
+| t5_t6_equal | long_high | tt | 9.1 (9) | 8.66 (8.66) | 9.41 (9.36) | 1.98e+03 (2.05e+03) | 1.96e+03 (2.05e+03) | 646 (633) | 0 (1) | 0.166 (0.234) |
+| t5_t6_equal | long_high | fast | 9 (9.1) | 8.67 (8.75) | 9.36 (9.42) | 2.08e+03 (2.11e+03) | 2.07e+03 (2.11e+03) | 687 (667) | 0 (1) | 0.215 (0.261) |
+| quench_raised | short | slow | 7.3 (7.7) | 5.96 (6.16) | 8.2 (9.32) | 508 (379) | 507 (379) | 737 (433) | 1 (1) | 0.155 (0.189) |
+| quench_raised | short | tt | 7.3 (7.9) | 5.61 (6.09) | 8.05 (9.83) | 449 (322) | 449 (321) | 818 (462) | 1 (1) | 0.182 (0.248) |
+| quench_raised | short | fast | 7.3 (7.9) | 5.44 (5.91) | 8.01 (10.2) | 417 (269) | 416 (268) | 818 (457) | 1 (1) | 0.198 (0.294) |
+| quench_raised | long_low | slow | 6.5 (7.5) | 6.08 (7.14) | 19.4 (7.8) | 2.51e+03 (2.1e+03) | 2.51e+03 (2.1e+03) | 797 (477) | 1 (1) | 0.144 (0.17) |
+| quench_raised | long_low | tt | 5.8 (7.6) | 5.42 (7.24) | 17.6 (7.92) | 2.24e+03 (2.06e+03) | 2.24e+03 (2.06e+03) | 924 (508) | 1 (1) | 0.16 (0.223) |
+| quench_raised | long_low | fast | 5.2 (7.6) | 4.84 (7.19) | 15.8 (7.87) | 2.26e+03 (2.14e+03) | 2.25e+03 (2.13e+03) | 983 (519) | 1 (1) | 0.164 (0.253) |
+| quench_raised | long_high | slow | 7.3 (8.8) | 6.8 (8.38) | 21.8 (9.09) | 2.46e+03 (2.11e+03) | 2.46e+03 (2.11e+03) | 1.02e+03 (583) | 1 (1) | 0.156 (0.181) |
+| quench_raised | long_high | tt | 6.4 (9) | 5.99 (8.66) | 19.3 (9.36) | 2.25e+03 (2.05e+03) | 2.25e+03 (2.05e+03) | 1.21e+03 (633) | 1 (1) | 0.173 (0.234) |
+| quench_raised | long_high | fast | 5.7 (9.1) | 5.28 (8.75) | 17.2 (9.42) | 2.28e+03 (2.11e+03) | 2.28e+03 (2.11e+03) | 1.29e+03 (667) | 1 (1) | 0.179 (0.261) |
