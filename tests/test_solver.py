@@ -166,6 +166,7 @@ def test_trials_section_names_each_setting_by_hand():
                                 ("gear_2_trtol_1_5_ps", "long_high", name): {"failed": "Timestep too small"}})
     text, verdict = report.trials_section(solver.trial_rows(listed, found))
     assert "4.00 %, 0.00 lines, fails" in text and "stopped: Timestep too small" in text
-    assert verdict == ("The setting used before fails 1 of the 9 cases there. gear 2, 2.5 ps fails 0, 0 of them not "
-                       "failed before. gear 2, 3 ps fails the same cases. "
+    assert verdict == ("The setting used before fails 1 of the 9 cases there. gear 2, 2.5 ps, abstol 1e-10, vntol 1e-5 "
+                       "fails 0, 0 of them not failed before. gear 2, 2.5 ps fails 0, 0 of them not failed before. "
+                       "gear 2, 3 ps fails the same cases. "
                        "gear 2, trtol 1, 5 ps fails 1, 1 of them not failed before, and stops in 1.")

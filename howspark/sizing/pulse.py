@@ -19,10 +19,11 @@ CORNERS = ("slow", "tt", "fast")
 # the wrdata file of a pulse deck, in its run folder
 WAVEFORM = "pulse.dat"
 # Gear 2 at a 2.5 ps maximum step, chosen in the solver study on the whole schematic (the sizing
-# report, section Solver on the whole schematic). 3 ps was cheaper but missed 2 percent against its
-# own tenth step (solver.REJECTED). The spike bench keeps 2 ps, because its stand-in's swing misses
-# 2 percent at 3 ps at the fast corner.
-SOLVER = bench.Solver(max_step_ps=2.5)
+# report, section Solver on the whole schematic). The looser abstol and vntol keep T3 from stopping
+# the run with "timestep too small" at one crossing corner; 3 ps was cheaper but missed 2 percent
+# against its own tenth step (solver.REJECTED). The spike bench keeps 2 ps, because its stand-in's
+# swing misses 2 percent at 3 ps at the fast corner.
+SOLVER = bench.Solver(max_step_ps=2.5, abstol=1e-10, vntol=1e-5)
 # the pulse cases: mode, DAC code
 CASES = {"short": ("short", 0), "long_low": ("long", 0), "long_high": ("long", 31), "short_high": ("short", 31)}
 

@@ -17,6 +17,7 @@ REFERENCE = bench.Solver(max_step_ps=0.2)
 CANDIDATES = {
     "gear 2, 2 ps": bench.Solver(),
     "gear 2, 2.5 ps": bench.Solver(max_step_ps=2.5),
+    "gear 2, 2.5 ps, abstol 1e-10, vntol 1e-5": bench.Solver(max_step_ps=2.5, abstol=1e-10, vntol=1e-5),
     "gear 2, 3 ps": bench.Solver(max_step_ps=3.0),
     "gear 2, 3 ps, reltol 2e-3": bench.Solver(max_step_ps=3.0, reltol=2e-3),
     "gear 2, trtol 1, 5 ps": bench.Solver(max_step_ps=5.0, trtol=1, abstol=1e-10, vntol=1e-5),
@@ -140,15 +141,19 @@ def summary(results, candidates=None, cases=CASES, base=BASE):
     return rows
 
 
-# the settings run at the TRIALS: the one used before, the chosen one, and the two cheaper ones
-# that hold the ten cases against the reference
-TRIAL_SETTINGS = (BASE, "gear 2, 2.5 ps", "gear 2, 3 ps", "gear 2, trtol 1, 5 ps")
+# the settings run at the TRIALS: the one used before, the chosen one, and the cheaper ones that
+# hold the ten cases against the reference
+TRIAL_SETTINGS = (BASE, "gear 2, 2.5 ps, abstol 1e-10, vntol 1e-5", "gear 2, 2.5 ps", "gear 2, 3 ps",
+                  "gear 2, trtol 1, 5 ps")
 
 # Cheaper settings that hold the ten cases against the reference but were set aside for a reason
 # that this report's runs do not show, each with the run that showed it.
 REJECTED = {
     "gear 2, 3 ps": "against its own tenth step (0.3 ps) it missed 2 percent in short at fast (2.01 percent) "
                     "and long_high at fast (2.08 percent) in the sizing report at f23c1de",
+    "gear 2, 2.5 ps": "it stopped with \"timestep too small\" in T3 in long_low at ss MOS, bcs HBT, wcs RES, "
+                      "bcs CAP, 125 C and 1.32 V in the crossing study at d8d6e02, where 2 ps, 3 ps and this "
+                      "setting with abstol 1e-10 and vntol 1e-5 ran through",
 }
 
 
