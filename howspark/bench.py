@@ -128,9 +128,16 @@ def run(case, environ=os.environ):
         raise BenchError(f"no pulse case {case!r}; known: {', '.join(pulse.CASES)}")
     found = settings(environ)
     head = sim.read(Path(found["SIGNOFF_HEADER"]))
-    netlist = Path(found["SIGNOFF_NETLIST"])
-    folder = Path(found["SIGNOFF_DIR"])
 
+    # The estimate check reads the tank's capacitance at the corners; a mismatch sample has no row for it.
+    return measure(case, found, head, Path(found["SIGNOFF_NETLIST"]), tank=not found["sample"])
+
+
+def measure(case, found, head, netlist, tank=True):
+    """The figures of one pulse case with the model header head, in the folder found["SIGNOFF_DIR"]."""
+    if case not in pulse.CASES:
+        raise BenchError(f"no pulse case {case!r}; known: {', '.join(pulse.CASES)}")
+    folder = Path(found["SIGNOFF_DIR"])
     converted = converter(case, found, head, netlist)
     try:
         figures = transient(case, found, head, netlist, converted, "pulse")
@@ -144,8 +151,7 @@ def run(case, environ=os.environ):
     figures["dac_rout_kohm"] = converted["dac_rout_kohm"]
     figures["dac_supply_ua"] = converted["dac_supply_ua"]
 
-    # The estimate check reads the tank's capacitance at the corners; a mismatch sample has no row for it.
-    if not found["sample"]:
+    if tank:
         figures["tank_cap_ff"] = tank_cap(netlist, folder / "tank", head, converted["dac_out_v"]).total * 1e15
     return figures
 

@@ -29,6 +29,7 @@ class SimError(RuntimeError):
 # the model sections of the kit's corner libraries that a corner may name
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SECTIONS = ("typ", "wcs", "bcs")
+DIODE_PROCESSES = ("tt", "ss", "ff")
 NAME = re.compile(r"[A-Za-z0-9_.-]+")
 
 
@@ -78,7 +79,8 @@ def header(entry, models):
     lines.append(f".lib {models}/cornerRES.lib res_{entry.get('res', 'typ')}")
     lines.append(f".lib {models}/cornerCAP.lib cap_{entry.get('cap', 'typ')}")
     lines.append(f".lib {models}/cornerHBT.lib hbt_{entry.get('hbt', 'typ')}")
-    lines.append(f".lib {models}/cornerDIO.lib dio_{process}")
+    # cornerDIO.lib has no skewed sections, so sf and fs take its typical diodes
+    lines.append(f".lib {models}/cornerDIO.lib dio_{process if process in DIODE_PROCESSES else 'tt'}")
     lines.append(f".temp {entry['temp']}")
     lines.append(f".param vdd={entry['vdd']}")
     return "\n".join(lines)

@@ -12,6 +12,7 @@ from howspark import spiral
 from howspark.checks import estimate
 
 NETLIST = Path(__file__).parent / "cases" / "estimate_pulser.spice"
+THREE_CORNERS = Path(__file__).parent / "cases" / "estimate_corners.toml"
 INDUCTANCE = spiral.inductance(8e-6, 3e-6, 161e-6, 2)
 RATIO = 1.05
 CORNERS = ("tt", "slow", "fast")
@@ -24,6 +25,13 @@ BANDS = {"long_low": "low", "long_high": "high"}
 UNITS = {"peak": "GHz", "tank_cap": "fF", "vtune": "V", "band_low": "GHz", "band_high": "GHz", "fwhm_max": "ps"}
 LINE = re.compile(r"(\S+) +(\S+) +(peak|bandwidth) +vtune +(-?[\d.]+) V +measured +([\d.]+) GHz +"
                   r"estimate +([\d.]+) GHz +ratio ([\d.]+) +window ([\d.]+) to ([\d.]+) +(pass|FAIL)")
+
+
+@pytest.fixture(autouse=True)
+def locked_corners_only(monkeypatch):
+    """The figures below are written at the locked corners; the corners that signoff/pulser.toml
+    adds have tests of their own."""
+    monkeypatch.setattr(estimate, "CONFIG", THREE_CORNERS)
 
 
 def peak(cap):
@@ -684,7 +692,69 @@ def test_stdout_that_cannot_be_written_fails(tmp_path):
     record(values, NETLIST)
     with open("/dev/full", "w") as full:
         result = subprocess.run([sys.executable, "-m", "howspark.checks.estimate", str(values), "--netlist",
-                                 str(NETLIST)], cwd=Path(__file__).parents[1], stdout=full, stderr=subprocess.PIPE,
+                                 str(NETLIST), "--config", str(THREE_CORNERS)], cwd=Path(__file__).parents[1], stdout=full, stderr=subprocess.PIPE,
                                 text=True, timeout=120)
     assert result.returncode == 2
     assert result.stderr.strip() == "estimate: error: cannot write to standard output (No space left on device)"
+
+
+# the corners come from the configuration
+
+def test_corners_of_the_configuration():
+    assert estimate.configured_corners(THREE_CORNERS) == ("tt", "slow", "fast")
+    found = estimate.configured_corners(estimate.ROOT / "signoff" / "pulser.toml")
+    assert found[:3] == ("tt", "slow", "fast")
+
+
+def added_corner(tmp_path, name="ff_hbcs_rbcs_cbcs_125c_1v32"):
+    config = tmp_path / "pulser.toml"
+    config.write_text(f'include = "{estimate.ROOT / "signoff" / "pulser.limits.toml"}"\n'
+                      f'[[corner]]\nname = "{name}"\nprocess = "ff"\nvdd = 1.32\ntemp = 125\n')
+    return config
+
+
+def test_an_added_corner_is_checked(tmp_path, capsys):
+    config = added_corner(tmp_path)
+    values = write(tmp_path, design())
+    code, out, err = run(capsys, values, "--config", str(config))
+    assert code == 2
+    for bench in ("short", "long_low", "long_high"):
+        assert f"row {bench}_peak has no schematic figure at ff_hbcs_rbcs_cbcs_125c_1v32" in err
+    assert "short_high_peak has no schematic figure at ff" not in err
+
+    # with its figures (the fast corner's, moved past the window at one bench) it is compared
+    found = design()
+    for (row, corner), value in list(found.items()):
+        if corner == "fast":
+            found[row, "ff_hbcs_rbcs_cbcs_125c_1v32"] = value
+    found["long_low_peak", "ff_hbcs_rbcs_cbcs_125c_1v32"] *= 1.5
+    values = write(tmp_path, {key: value for key, value in found.items() if not key[0].startswith("short_high")
+                              or key[1] == "tt"})
+    for bench in ("short", "long_low", "long_high"):
+        folder = tmp_path / bench / "ff_hbcs_rbcs_cbcs_125c_1v32"
+        folder.mkdir(parents=True, exist_ok=True)
+        reader.record_digest(folder, NETLIST)
+    code, out, err = run(capsys, values, "--config", str(config))
+    assert code == 1, out + err
+    assert failed(out) == [("long_low", "ff_hbcs_rbcs_cbcs_125c_1v32", "peak")]
+    assert len(comparisons(out)) == 16 + 5
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no corner in it"), ("[[corner]\n", "not TOML"), ('[[corner]]\nname = "a b"\n', "a corner named 'a b'"),
+    ('[[corner]]\nname = "tt"\n', "the corner tt is named twice"), ("include = 'nokit.toml'\n", "nokit.toml"),
+])
+def test_garbled_configuration_fails(tmp_path, text, message):
+    config = tmp_path / "pulser.toml"
+    if "tt" in text:
+        text = f'include = "{THREE_CORNERS}"\n' + text
+    config.write_text(text)
+    with pytest.raises(estimate.EstimateError, match=message):
+        estimate.configured_corners(config)
+
+
+def test_garbled_configuration_fails_the_command(tmp_path, capsys):
+    config = tmp_path / "pulser.toml"
+    config.write_text("[[corner]\n")
+    code, out, err = run(capsys, write(tmp_path, design()), "--config", str(config))
+    assert code == 2 and "not TOML" in err and "PASS" not in out

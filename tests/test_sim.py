@@ -50,6 +50,14 @@ def test_corner_given_as_an_entry(tmp_path):
         assert line in text
 
 
+@pytest.mark.parametrize("process, diodes", [("sf", "dio_tt"), ("fs", "dio_tt"), ("ss", "dio_ss"), ("ff", "dio_ff")])
+def test_skewed_mos_runs_with_typical_diodes(tmp_path, process, diodes):
+    found = sim.run(deck(tmp_path, DIVIDER), [], tmp_path / "run", {**HOT, "process": process})
+    assert found["out_v"] == pytest.approx(0.99, rel=1e-6)
+    text = (tmp_path / "run" / "run.sp").read_text()
+    assert f"mos_{process}" in text and f"cornerDIO.lib {diodes}" in text
+
+
 @pytest.mark.parametrize("change, message", [
     ({"process": "fff"}, "no MOS section 'fff'"), ({"res": "worst"}, "no res section 'worst'"),
     ({"vdd": 0}, "vdd = 0"), ({"temp": float("nan")}, "temp = nan"), ({"vdd": "1.2"}, "vdd = '1.2'"),

@@ -5,12 +5,15 @@ import csv
 import math
 import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from howspark import netlist, sim, spiral, tankcap
 from howspark.extract import ExtractError, number
 
+ROOT = Path(__file__).resolve().parents[2]
+CONFIG = ROOT / "signoff" / "pulser.toml"
 CELL = "uwb_pulser"
 MODEL = "inductor3"
 CORNERS = ("tt", "slow", "fast")
@@ -97,6 +100,40 @@ def figures(bench):
         found["band_high"] = Figure(f"{prefix}_band_high", "GHz")
         found["fwhm"] = Figure(f"{prefix}_fwhm_max", "ps")
     return found
+
+
+def configured_corners(config=CONFIG):
+    """The names of every [[corner]] of a signoff configuration and the files it includes, in order."""
+    names, visited = [], []
+
+    def visit(path):
+        if path in visited:
+            raise EstimateError(f"{path}: included twice")
+        visited.append(path)
+        try:
+            table = tomllib.loads(read_text(path))
+        except tomllib.TOMLDecodeError as error:
+            raise EstimateError(f"{path}: not TOML ({error})") from None
+        included = table.get("include", [])
+        for include in [included] if isinstance(included, str) else included:
+            visit(Path(include) if Path(include).is_absolute() else ROOT / include)
+        for entry in table.get("corner", []):
+            name = entry.get("name") if isinstance(entry, dict) else None
+            if not isinstance(name, str) or not CORNER.fullmatch(name):
+                raise EstimateError(f"{path}: a corner named {name!r}")
+            if name in names:
+                raise EstimateError(f"{path}: the corner {name} is named twice")
+            names.append(name)
+
+    visit(Path(config))
+    if not names:
+        raise EstimateError(f"{config}: no corner in it or in what it includes")
+    return tuple(names)
+
+
+def benches(corners=CORNERS):
+    """{bench: corners it must have run at}; short_high runs at tt only, as its rows say."""
+    return {"short": tuple(corners), "long_low": tuple(corners), "long_high": tuple(corners), "short_high": ("tt",)}
 
 
 def required_rows():
@@ -285,22 +322,23 @@ def read_values(path, kind):
     return values, elsewhere
 
 
-def ordered(corners):
-    return sorted(corners, key=lambda corner: (CORNERS.index(corner) if corner in CORNERS else len(CORNERS), corner))
+def ordered(corners, known=CORNERS):
+    return sorted(corners, key=lambda corner: (known.index(corner) if corner in known else len(known), corner))
 
 
-def read_points(path, kind):
-    """[(bench, corner, {role: value})] of every corner where a bench ran."""
+def read_points(path, kind, corners=CORNERS):
+    """[(bench, corner, {role: value})] of every corner where a bench ran; each bench must have run
+    at every one of corners."""
     values, elsewhere = read_values(path, kind)
     points, problems = [], []
-    for bench, expected in BENCHES.items():
+    for bench, expected in benches(corners).items():
         wanted = figures(bench)
         rows = {figure.row for figure in wanted.values()}
-        corners = ordered(set(expected) | {corner for row, corner in values if row in rows})
+        corners_run = ordered(set(expected) | {corner for row, corner in values if row in rows}, tuple(corners))
 
         for figure in wanted.values():
-            lacking = [corner for corner in corners if (figure.row, corner) not in values]
-            if len(lacking) == len(corners):
+            lacking = [corner for corner in corners_run if (figure.row, corner) not in values]
+            if len(lacking) == len(corners_run):
                 problem = f"{path}: no {kind} figure of row {figure.row}"
                 if figure.row in elsewhere:
                     other = "schematic" if kind == "extracted" else "extracted"
@@ -309,7 +347,7 @@ def read_points(path, kind):
             elif lacking:
                 problems.append(f"{path}: row {figure.row} has no {kind} figure at {', '.join(lacking)}")
 
-        for corner in corners:
+        for corner in corners_run:
             if all((figure.row, corner) in values for figure in wanted.values()):
                 found = {role: values[figure.row, corner] for role, figure in wanted.items()}
                 if bench in BANDS and found["band_high"] <= found["band_low"]:
@@ -358,6 +396,9 @@ def main(argv=None):
                         help=f"the netlist to read for every bench and corner, whose {MODEL} gives L1 + L2 and whose "
                              f"varactors must be the sizing's (default: the cells.spice that signoff wrote for each "
                              f"bench and corner beside VALUES_CSV)")
+    parser.add_argument("--config", type=Path, default=CONFIG,
+                        help="the signoff configuration whose corners every pulse bench must have run at "
+                             "(default: signoff/pulser.toml)")
     parser.add_argument("--kind", choices=("schematic", "extracted"), default="schematic",
                         help="read the figures simulated on this kind of netlist (signoff writes 'layout' "
                              "for extracted); it must match --netlist")
@@ -365,7 +406,7 @@ def main(argv=None):
 
     problems = []
     try:
-        points = read_points(args.values, args.kind)
+        points = read_points(args.values, args.kind, configured_corners(args.config))
     except EstimateError as error:
         problems += error.problems
         points = []

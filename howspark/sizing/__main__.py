@@ -1,4 +1,4 @@
-"""python3 -m howspark.sizing schematics | report"""
+"""python3 -m howspark.sizing schematics | report | crossings"""
 
 import argparse
 import sys
@@ -6,13 +6,13 @@ from pathlib import Path
 
 from howspark import sim
 from howspark.kit import KitError
-from howspark.sizing import cb3, cost, design, faults, pulse, report, solver, study, tank, timing
+from howspark.sizing import cb3, cost, crossings, design, faults, pulse, report, solver, study, tank, timing
 from howspark.sizing.schematics import ROOT, render
 
 # what a study raises when its inputs, its runs or its folder fail it
 ERRORS = (KitError, ValueError, OSError, sim.SimError, cb3.StudyError, faults.FaultError, pulse.PulseError,
           report.ReportError, study.StudyError, tank.TankError, timing.TimingError, solver.SolverError,
-          cost.CostError)
+          cost.CostError, crossings.CrossingError)
 
 
 def write_schematics(folder, benches=ROOT / "benches"):
@@ -31,9 +31,11 @@ def write_schematics(folder, benches=ROOT / "benches"):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m howspark.sizing",
                                      description="Write the sized schematics, or run the studies and write the report.")
-    parser.add_argument("what", choices=["schematics", "report"])
+    parser.add_argument("what", choices=["schematics", "report", "crossings"])
     parser.add_argument("--folder", type=Path, default=None,
-                        help="where to write (default: xschem/ for schematics, doc/sizing.md for the report)")
+                        help="where to write (default: xschem/ for schematics, doc/sizing.md for the report, "
+                             "doc/crossings.md for the crossing study)")
+    parser.add_argument("--workers", type=int, default=8, help="runs at once, one ngspice thread each")
     args = parser.parse_args(argv)
     try:
         if args.what == "schematics":
@@ -42,8 +44,11 @@ def main(argv=None):
                 raise ValueError(f"{folder} is not a folder")
             for path in write_schematics(folder):
                 print(path)
+        elif args.what == "crossings":
+            path = args.folder or ROOT / "doc" / "crossings.md"
+            print(crossings.write(path, ROOT / "build" / "crossings", args.workers))
         else:
-            print(report.write(args.folder or ROOT / "doc" / "sizing.md"))
+            print(report.write(args.folder or ROOT / "doc" / "sizing.md", workers=args.workers))
     except ERRORS as error:
         print(f"sizing: error: {error}", file=sys.stderr)
         return 2

@@ -297,10 +297,11 @@ def static(netlist, folder, corner="tt", deck=None):
     if deck is None:
         deck = folder / "static.sp"
         deck.write_text(static_deck())
-    printed = sim.run(deck, [netlist], folder / corner, corner)
+    label = corner["name"] if isinstance(corner, dict) else corner
+    printed = sim.run(deck, [netlist], folder / label, corner)
     missing = [name for name in STATIC_FIGURES if name not in printed]
     if missing:
-        raise DacError(f"{deck} at {corner}: printed no {', '.join(missing)}")
+        raise DacError(f"{deck} at {label}: printed no {', '.join(missing)}")
     return {name: printed[name] for name in STATIC_FIGURES}
 
 

@@ -19,8 +19,8 @@ class ReportError(RuntimeError):
     pass
 
 
-def commit():
-    """The commit the studies run on; a change to anything but the report itself is refused."""
+def commit(own=Path("doc/sizing.md")):
+    """The commit the studies run on; a change to anything but the page they write (own) is refused."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
@@ -28,7 +28,8 @@ def commit():
                                  text=True, check=True).stdout.splitlines()
     except (OSError, subprocess.CalledProcessError) as error:
         raise ReportError(f"cannot ask git for the commit ({error})") from None
-    others = [line for line in changed if not line.endswith("doc/sizing.md")]
+    mine = Path(own).resolve().relative_to(ROOT).as_posix() if Path(own).is_absolute() else Path(own).as_posix()
+    others = [line for line in changed if line[3:].strip() != mine]
     if others:
         raise ReportError(f"the tree has changes ({others[0].strip()}, ...); commit them so that the "
                           "report can name the run")

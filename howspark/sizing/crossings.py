@@ -1,0 +1,390 @@
+"""The corner-crossing study: the pulse cases and tune_dac's static bench over the kit's corner sections."""
+
+import itertools
+import json
+import math
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from howspark import bench, sim
+from howspark.kit import KitError, kit
+from howspark.sizing import dac, pulse, report
+
+ROOT = Path(__file__).resolve().parents[2]
+COMMAND = "python3 -m howspark.sizing crossings"
+LIMITS = ROOT / "signoff" / "pulser.limits.toml"
+CASES = ("short", "long_low", "long_high")
+NETLISTS = (ROOT / "build" / "spice" / "uwb_pulser.spice", ROOT / "build" / "spice" / "tune_dac.spice")
+INDUCTOR = ROOT / "models" / "inductor3.lib"
+
+# two levels of each factor
+FACTORS = (("process", ("ss", "ff")), ("hbt", ("wcs", "bcs")), ("res", ("wcs", "bcs")), ("cap", ("wcs", "bcs")),
+           ("temp", (-40, 125)), ("vdd", (1.08, 1.32)))
+CONTENT = ("process", "hbt", "res", "cap", "temp", "vdd")
+RERUN_PROCESSES = ("sf", "fs")
+RERUN_TEMP = 27
+
+# a corner holds a row's worst value when it comes within these
+ACCURACY = 0.02
+LINE_GHZ = 1 / pulse.PERIOD_NS
+STRESS = ("vce_max_v", "varactor_vgs_max_v")
+MOST_ADDED = 6
+
+
+class CrossingError(RuntimeError):
+    pass
+
+
+def name(entry):
+    """A corner's name from its content, such as ff_hbcs_rbcs_cbcs_125c_1v32."""
+    temp = entry["temp"]
+    temp_text = f"m{-temp:g}c" if temp < 0 else f"{temp:g}c"
+    return (f"{entry['process']}_h{entry.get('hbt', 'typ')}_r{entry.get('res', 'typ')}_c{entry.get('cap', 'typ')}"
+            f"_{temp_text}_{entry['vdd']:.2f}".replace(".", "v"))
+
+
+def named(**content):
+    entry = dict(content)
+    entry["name"] = name(entry)
+    return sim.checked_entry(entry)
+
+
+def combinations():
+    """The 64 combinations of the two-level factorial."""
+    keys = [key for key, _ in FACTORS]
+    return [named(**dict(zip(keys, levels))) for levels in itertools.product(*(levels for _, levels in FACTORS))]
+
+
+def content(entry):
+    filled = {"res": "typ", "cap": "typ", "hbt": "typ", **entry}
+    return tuple(filled[key] for key in CONTENT)
+
+
+def locked(path=LIMITS):
+    """The specification's corners as entries, with the typical sections written out."""
+    import tomllib
+
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CrossingError(f"{path}: cannot read the corners ({error})") from None
+    entries = []
+    for entry in table.get("corner", []):
+        try:
+            entries.append(sim.checked_entry({"res": "typ", "cap": "typ", "hbt": "typ", **entry}))
+        except sim.SimError as error:
+            raise CrossingError(f"{path}: {error}") from None
+    if not entries:
+        raise CrossingError(f"{path}: no corner")
+    return entries
+
+
+def reruns(entry):
+    """The entry with its MOS section at sf and at fs, and at 27 C."""
+    base = {key: entry.get(key, "typ") for key in CONTENT}
+    return [named(**{**base, "process": process}) for process in RERUN_PROCESSES] + [
+        named(**{**base, "temp": RERUN_TEMP})]
+
+
+def locked_names(entries, corners):
+    """{study name: locked name} of the study's entries whose content is a locked corner's."""
+    by_content = {content(corner): corner["name"] for corner in corners}
+    return {entry["name"]: by_content[content(entry)] for entry in entries if content(entry) in by_content}
+
+
+# worst values
+
+def margin(value, low, high):
+    return report.margin(value, low, high)
+
+
+def figure_of(found, figure, where):
+    if "failed" in found:
+        raise CrossingError(f"{where}: the run failed: {found['failed']}")
+    if figure not in found:
+        raise CrossingError(f"{where}: printed no {figure}")
+    value = found[figure]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CrossingError(f"{where}: {figure} = {value!r}")
+    return value
+
+
+def worst(rows, results):
+    """{row: (value, corner name, margin)} of the least margin of each row over every run of its case.
+
+    results is {(case, corner name): figures}; a run that failed or lacks the row's figure fails."""
+    found = {}
+    for row, case, figure, low, high in rows:
+        runs = sorted((corner, figures) for (each, corner), figures in results.items() if each == case)
+        if not runs:
+            raise CrossingError(f"no run of {case} for the row {row}")
+        least = None
+        for corner, figures in runs:
+            value = figure_of(figures, figure, f"{case} at {corner}")
+            share = margin(value, low, high)
+            if least is None or share < least[2]:
+                least = (value, corner, share)
+        found[row] = least
+    return found
+
+
+def holds(value, worst_value, figure):
+    """True when a corner's value comes within ACCURACY (one spectral line for a frequency) of the worst."""
+    if figure.endswith("_ghz"):
+        return abs(value - worst_value) <= LINE_GHZ + 1e-9
+    if worst_value == 0:
+        return value == 0
+    return abs(value / worst_value - 1) <= ACCURACY + 1e-12
+
+
+def covers(rows, results, worsts, corner):
+    """The rows whose worst value the run at corner holds."""
+    held = set()
+    for row, case, figure, low, high in rows:
+        figures = results.get((case, corner))
+        if figures is None:
+            continue
+        if holds(figure_of(figures, figure, f"{case} at {corner}"), worsts[row][0], figure):
+            held.add(row)
+    return held
+
+
+def choose(rows, results, worsts, present):
+    """The smallest set of corners that, with the present ones, holds every row's worst value.
+
+    Ties go to the set whose sorted names come first, so that a rerun gives the same corners."""
+    corners = sorted({corner for _, corner in results})
+    held = {corner: covers(rows, results, worsts, corner) for corner in corners}
+    missing = {row for row, *_ in rows} - set().union(*(held.get(corner, set()) for corner in present))
+    if not missing:
+        return []
+    useful = [corner for corner in corners if corner not in present and held[corner] & missing]
+    for size in range(1, MOST_ADDED + 1):
+        for chosen in itertools.combinations(useful, size):
+            if missing <= set().union(*(held[corner] for corner in chosen)):
+                return list(chosen)
+    raise CrossingError(f"no set of {MOST_ADDED} corners holds the worst values of {', '.join(sorted(missing))}")
+
+
+# runs
+
+def cells(folder):
+    """One netlist of the written uwb_pulser and tune_dac, as signoff hands the pulse benches."""
+    parts = []
+    for path in NETLISTS:
+        if not path.is_file():
+            raise CrossingError(f"{path}: no such netlist; `make netlists` writes it")
+        parts.append(sim.read(path))
+    path = Path(folder) / "cells.spice"
+    try:
+        path.write_text("\n".join(parts))
+    except OSError as error:
+        raise CrossingError(f"{path}: cannot write ({error.strerror})") from None
+    return path
+
+
+def head(entry):
+    """The model header of a corner, with the spiral's model as signoff's [spice] include adds it."""
+    try:
+        models = kit().path("ngspice") / "models"
+    except KitError as error:
+        raise CrossingError(str(error)) from None
+    return sim.header(sim.checked_entry(entry), models) + f"\n.include {INDUCTOR}\n"
+
+
+def run_case(job):
+    """Figures of one pulse case at one corner, or {"failed": why}."""
+    case, entry, folder, netlist = job
+    try:
+        where = sim.prepare(Path(folder))
+        found = {"SIGNOFF_DIR": str(where), "SIGNOFF_CORNER": entry["name"], "vdd": entry["vdd"], "sample": False}
+        return bench.measure(case, found, head(entry), Path(netlist), tank=False)
+    except (bench.BenchError, sim.SimError, pulse.PulseError, CrossingError) as error:
+        return {"failed": str(error).splitlines()[0]}
+
+
+def run_static(job):
+    entry, folder, netlist = job
+    try:
+        return dac.static(netlist, folder, entry)
+    except (dac.DacError, sim.SimError) as error:
+        return {"failed": str(error).splitlines()[0]}
+
+
+def batch(function, jobs, workers):
+    if workers < 1:
+        raise CrossingError(f"--workers {workers}: at least one")
+    with ProcessPoolExecutor(workers) as pool:
+        return list(pool.map(function, jobs))
+
+
+def pulse_runs(entries, folder, netlist, workers, cases=CASES):
+    jobs = [(case, entry, str(Path(folder) / case / entry["name"]), str(netlist)) for case in cases for entry in entries]
+    return {(job[0], job[1]["name"]): found for job, found in zip(jobs, batch(run_case, jobs, workers))}
+
+
+def static_runs(entries, folder, netlist, workers):
+    jobs = [(entry, str(Path(folder) / "static"), str(netlist)) for entry in entries]
+    return {job[0]["name"]: found for job, found in zip(jobs, batch(run_static, jobs, workers))}
+
+
+def study(folder, workers=8, rows=None, cases=CASES):
+    """Every run of the study: the 64 combinations and tt, then the reruns of each row's worst."""
+    folder = Path(folder)
+    try:
+        sim.prepare(folder)
+    except sim.SimError as error:
+        raise CrossingError(str(error)) from None
+    rows = report.binding_rows() if rows is None else rows
+    netlist = cells(folder)
+    corners = locked()
+    typical = [corner for corner in corners if corner["process"] == "tt"]
+    entries = {entry["name"]: entry for entry in combinations() + typical}
+    results = pulse_runs(list(entries.values()), folder / "pulse", netlist, workers, cases)
+    failed(results)
+
+    firsts = worst(rows, results)
+    added = {}
+    for _, corner, _ in firsts.values():
+        for entry in reruns(entries[corner]):
+            if entry["name"] not in entries:
+                added[entry["name"]] = entry
+    results.update(pulse_runs(list(added.values()), folder / "pulse", netlist, workers, cases))
+    entries.update(added)
+    failed(results)
+    statics = static_runs(list(entries.values()), folder, netlist, workers)
+    return entries, results, statics
+
+
+def failed(results):
+    broken = sorted(f"{case} at {corner}: {found['failed']}" for (case, corner), found in results.items()
+                    if "failed" in found)
+    if broken:
+        raise CrossingError(f"{len(broken)} runs failed, the first {broken[0]}")
+
+
+# the record
+
+DAC_ROWS = (("dac_monotonic", "monotonic", 1, None), ("dac_dnl", "dnl_max_lsb", None, 0.5))
+
+
+def dac_misses(statics):
+    """(corner, row, value) of every static run that misses the DAC's rows."""
+    misses = []
+    for corner, found in sorted(statics.items()):
+        for row, figure, low, high in DAC_ROWS:
+            value = figure_of(found, figure, f"static at {corner}")
+            if (low is not None and value < low) or (high is not None and value > high):
+                misses.append((corner, row, value))
+    return misses
+
+
+def describe(entry):
+    return (f"{entry['process']} MOS, {entry.get('hbt', 'typ')} HBT, {entry.get('res', 'typ')} RES, "
+            f"{entry.get('cap', 'typ')} CAP, {entry['temp']:g} C, {entry['vdd']:g} V")
+
+
+def markdown(commit, entries, results, statics, rows, corners):
+    """doc/crossings.md from the study's runs."""
+    worsts = worst(rows, results)
+    present = [name for name, locked_name in locked_names(entries.values(), corners).items()]
+    chosen = choose(rows, results, worsts, present)
+    aliases = locked_names(entries.values(), corners)
+
+    def shown(corner):
+        return f"{corner} ({aliases[corner]})" if corner in aliases else corner
+
+    row_lines = []
+    for row, case, figure, low, high in rows:
+        value, corner, share = worsts[row]
+        locked_best = [margin(figure_of(results[(case, each)], figure, each), low, high)
+                       for each in present if (case, each) in results]
+        row_lines.append([row, f">= {low:g}" if low is not None else f"<= {high:g}", f"{value:.4g}", shown(corner),
+                          f"{share * 100:+.1f} %", f"{min(locked_best) * 100:+.1f} %" if locked_best else ""])
+    stress_lines = []
+    for (case, corner), found in sorted(results.items()):
+        stress_lines.append([case, shown(corner)] + [f"{figure_of(found, figure, f'{case} at {corner}'):.3f}"
+                                                     for figure in STRESS])
+    dac_lines = [[shown(corner), f"{found['monotonic']:g}", f"{found['dnl_max_lsb']:.3f}", f"{found['out_code0_v']:.4f}",
+                  f"{found['out_code31_v']:.4f}", f"{found['rout_code0_kohm']:.2f}", f"{found['rout_code31_kohm']:.2f}"]
+                 for corner, found in sorted(statics.items())]
+    misses = dac_misses(statics)
+    added_lines = [[corner, describe(entries[corner]), ", ".join(sorted(covers(rows, results, worsts, corner)))]
+                   for corner in chosen]
+    failing = [(row, *worsts[row]) for row, *_ in rows if worsts[row][2] < 0]
+    return TEMPLATE.format(
+        command=COMMAND, commit=commit, count=len(entries), runs=len(results) + len(statics),
+        accuracy=ACCURACY * 100, line=LINE_GHZ,
+        rows=report.table(["row", "limit", "worst", "at", "margin", "least margin at the locked corners"], row_lines),
+        added=report.table(["corner", "sections", "rows whose worst it holds"], added_lines) if added_lines
+        else "The locked corners hold every row's worst value.",
+        failing=("\n".join(f"- {row}: {value:.4g} at {shown(corner)} ({share * 100:+.1f} %)"
+                           for row, value, corner, share in failing) or "None."),
+        stress=report.table(["case", "corner", *STRESS], stress_lines),
+        dac=report.table(["corner", "monotonic", "DNL (LSB)", "code 0 (V)", "code 31 (V)", "Rout code 0 (kohm)",
+                          "Rout code 31 (kohm)"], dac_lines),
+        dac_misses="\n".join(f"- {row} at {shown(corner)}: {value:.4g}" for corner, row, value in misses) or "None.")
+
+
+TEMPLATE = """\
+<!-- Written by `{command}` from howspark/sizing/crossings.py; do not edit. -->
+# Corner crossings
+
+The specification's three corners (tt, slow and fast) do not bound every combination of the kit's
+corner sections. This study runs the pulse cases short, long_low and long_high of the written
+uwb_pulser, with vtune from tune_dac's operating point as on the signoff benches, at every
+combination of MOS (ss, ff), HBT, RES and CAP (wcs, bcs), temperature (-40 and 125 C) and supply
+(1.08 and 1.32 V), and at tt. For each binding row it then reruns the worst combination with the
+MOS section at sf and at fs (with typical diodes, as the kit has no skewed diode section) and at
+27 C. Every figure below comes from one run of `{command}` at commit {commit}: {count} corners,
+{runs} runs.
+
+## Worst value of each binding row
+
+{rows}
+
+## Added sign-off corners
+
+A corner holds a row's worst value when its own value is within {accuracy:g} percent of it, or
+within one spectral line ({line:g} GHz) for a frequency. These are the fewest corners that, with
+the locked ones, hold every row, and signoff/pulser.toml adds them.
+
+{added}
+
+Rows that fail somewhere in the study:
+
+{failing}
+
+## Stress
+
+The largest npn13G2 collector-emitter voltage and the largest varactor gate voltage over each run.
+
+{stress}
+
+## tune_dac
+
+The static bench at every corner of the study.
+
+{dac}
+
+Misses of the DAC's rows:
+
+{dac_misses}
+"""
+
+
+def write(path, folder, workers=8):
+    commit = report.commit(own=Path(path))
+    entries, results, statics = study(folder, workers)
+    try:
+        (Path(folder) / "results.json").write_text(json.dumps(
+            {"entries": entries, "pulse": {f"{case} {corner}": found for (case, corner), found in results.items()},
+             "static": statics}, indent=1))
+    except OSError as error:
+        raise CrossingError(f"{error.filename}: cannot write ({error.strerror})") from None
+    text = markdown(commit, entries, results, statics, report.binding_rows(), locked())
+    try:
+        Path(path).write_text(report.portable(text))
+    except OSError as error:
+        raise CrossingError(f"{error.filename}: cannot write ({error.strerror})") from None
+    return path
