@@ -109,12 +109,13 @@ def converter(case, found, head, netlist):
     return printed
 
 
-def transient(case, found, head, netlist, converted, label, period_ns=pulse.PERIOD_NS, sine_mv=None):
+def transient(case, found, head, netlist, converted, label, period_ns=pulse.PERIOD_NS, sine_mv=None,
+              solver=pulse.SOLVER):
     """The analysis figures of one transient of uwb_pulser with vtune fed through the DAC's Thevenin equivalent."""
     folder = Path(found["SIGNOFF_DIR"])
     pulse.merged(netlist)
     deck = write(folder / f"{label}.sp",
-                 pulse.deck(case, feed=(converted["dac_out_v"], converted["dac_rout_kohm"] * 1e3),
+                 pulse.deck(case, solver, feed=(converted["dac_out_v"], converted["dac_rout_kohm"] * 1e3),
                             period_ns=period_ns, sine_mv=sine_mv))
     sim.run(deck, [netlist], folder / label, found["SIGNOFF_CORNER"], timeout=3600, head=head,
             outputs=[pulse.WAVEFORM])
@@ -133,14 +134,14 @@ def run(case, environ=os.environ):
     return measure(case, found, head, Path(found["SIGNOFF_NETLIST"]), tank=not found["sample"])
 
 
-def measure(case, found, head, netlist, tank=True):
+def measure(case, found, head, netlist, tank=True, solver=pulse.SOLVER):
     """The figures of one pulse case with the model header head, in the folder found["SIGNOFF_DIR"]."""
     if case not in pulse.CASES:
         raise BenchError(f"no pulse case {case!r}; known: {', '.join(pulse.CASES)}")
     folder = Path(found["SIGNOFF_DIR"])
     converted = converter(case, found, head, netlist)
     try:
-        figures = transient(case, found, head, netlist, converted, "pulse")
+        figures = transient(case, found, head, netlist, converted, "pulse", solver=solver)
     except analysis.AnalysisError as error:
         raise BenchError(str(error)) from None
 

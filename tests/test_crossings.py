@@ -11,7 +11,8 @@ ROWS = [("low_power", "long_low", "power_mw", None, 6.0), ("low_vpp", "long_low"
 
 
 def figures(power=5.0, vpp=400.0, band=8.0, **more):
-    return {"power_mw": power, "vpp_min_mv": vpp, "band_high_ghz": band, **more}
+    return {"power_mw": power, "vpp_min_mv": vpp, "band_high_ghz": band, "fwhm_max_ps": 2000.0, "peak_ghz": 7.5,
+            "band_low_ghz": 6.5, **more}
 
 
 # the combinations
@@ -152,7 +153,7 @@ def test_study_reruns_the_worst_with_skewed_mos_and_room_temperature(tmp_path, m
         if function is crossings.run_static:
             return [static() for _ in jobs]
         out = []
-        for case, entry, folder, netlist in jobs:
+        for case, entry, folder, netlist, fine in jobs:
             hot = entry["temp"] == 125 and entry["vdd"] == 1.32 and entry["process"] == "ff"
             out.append(figures(power=5.8 if hot and entry["res"] == "bcs" else 5.0))
         return out
@@ -160,13 +161,29 @@ def test_study_reruns_the_worst_with_skewed_mos_and_room_temperature(tmp_path, m
     monkeypatch.setattr(crossings, "batch", fake)
     monkeypatch.setattr(crossings, "cells", lambda folder: tmp_path / "cells.spice")
     rows = ROWS[:1]
-    entries, results, statics = crossings.study(tmp_path, 2, rows=rows, cases=("long_low",))
+    entries, results, statics, checked = crossings.study(tmp_path, 2, rows=rows, cases=("long_low",))
     assert len(ran[0]) == 65
     worst_name = crossings.worst(rows, results)["low_power"][1]
     assert worst_name.startswith("ff_") and "_125c_1v32" in worst_name
     rerun = {job[1]["name"] for job in ran[1]}
     assert len(rerun) == 3 and any(name.startswith("sf_") for name in rerun)
     assert set(statics) == set(entries) and len(entries) == 68
+    # the added corner runs again at a tenth of the step, and agrees with itself here
+    assert [job[4] for job in ran[3]] == [True] and ran[3][0][1]["name"] == worst_name
+    assert checked == {("long_low", worst_name): (0.0, 0.0)}
+
+
+def test_accuracy_against_the_finer_run():
+    run = {"vpp_min_mv": 400.0, "fwhm_max_ps": 2000.0, "power_mw": 5.0, "peak_ghz": 7.5, "band_low_ghz": 6.5,
+           "band_high_ghz": 8.5}
+    coarse = {("short", "a"): run, ("short", "b"): run, ("short", "c"): run}
+    fine = {("short", "a"): {**run, "power_mw": 5.0 / 1.021}, ("short", "b"): {**run, "peak_ghz": 7.7},
+            ("short", "c"): {"failed": "Timestep too small"}, ("short", "d"): run}
+    found = crossings.accuracy(coarse, fine)
+    assert found[("short", "a")][0] == pytest.approx(0.021, rel=1e-9, abs=0)
+    assert found[("short", "b")] == (0.0, pytest.approx(2.0, rel=1e-9, abs=0))
+    assert found[("short", "c")] == "Timestep too small"
+    assert found[("short", "d")].startswith("cannot compare")
 
 
 def test_study_fails_on_a_failed_run(tmp_path, monkeypatch):
@@ -197,3 +214,23 @@ def test_commit_refuses_any_change_but_the_page(monkeypatch):
     monkeypatch.setattr(subprocess, "run", git(" M howspark/bench.py\n?? doc/crossings.md\n"))
     with pytest.raises(report.ReportError, match="howspark/bench.py"):
         report.commit(own="doc/crossings.md")
+
+
+def test_page_from_a_small_study():
+    entries = {entry["name"]: entry for entry in crossings.combinations()[:2]}
+    entries["tt"] = crossings.locked()[0]
+    first, second = list(entries)[:2]
+    stress = {"vce_max_v": 1.2, "varactor_vgs_max_v": 1.6}
+    results = {("long_low", "tt"): figures(**stress), ("long_low", first): figures(power=6.2, **stress),
+               ("long_low", second): figures(power=5.0, **stress)}
+    statics = {name: static(out_code0_v=0.0, out_code31_v=1.16, rout_code0_kohm=2.8, rout_code31_kohm=11.6)
+               for name in entries}
+    statics[second]["dnl_max_lsb"] = 0.7
+    checked = {("long_low", first): (0.021, 0.0)}
+    text = crossings.markdown("abc1234", entries, results, statics, ROWS, crossings.locked(), checked)
+    assert "at commit abc1234: 3 corners,\n6 runs" in text
+    assert f"| low_power | <= 6 | 6.2 | {first} | -3.3 % | +16.7 % |" in text
+    assert f'[[corner]]\nname = "{first}"\nprocess = "ss"\nvdd = 1.08\ntemp = -40\n' in text
+    assert f"- low_power: 6.2 at {first} (-3.3 %)" in text
+    assert f"| long_low | {first} | 2.10 % | 0.00 | fails |" in text
+    assert f"- dac_dnl at {second}: 0.7" in text

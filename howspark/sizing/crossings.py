@@ -8,7 +8,9 @@ from pathlib import Path
 
 from howspark import bench, sim
 from howspark.kit import KitError, kit
-from howspark.sizing import dac, pulse, report
+from dataclasses import replace
+
+from howspark.sizing import dac, pulse, report, solver
 
 ROOT = Path(__file__).resolve().parents[2]
 COMMAND = "python3 -m howspark.sizing crossings"
@@ -192,13 +194,17 @@ def head(entry):
     return sim.header(sim.checked_entry(entry), models) + f"\n.include {INDUCTOR}\n"
 
 
+FINE = replace(pulse.SOLVER, max_step_ps=pulse.SOLVER.max_step_ps / 10)
+
+
 def run_case(job):
     """Figures of one pulse case at one corner, or {"failed": why}."""
-    case, entry, folder, netlist = job
+    case, entry, folder, netlist, *fine = job
     try:
         where = sim.prepare(Path(folder))
         found = {"SIGNOFF_DIR": str(where), "SIGNOFF_CORNER": entry["name"], "vdd": entry["vdd"], "sample": False}
-        return bench.measure(case, found, head(entry), Path(netlist), tank=False)
+        return bench.measure(case, found, head(entry), Path(netlist), tank=False,
+                             solver=FINE if fine and fine[0] else pulse.SOLVER)
     except (bench.BenchError, sim.SimError, pulse.PulseError, CrossingError) as error:
         return {"failed": str(error).splitlines()[0]}
 
@@ -218,9 +224,25 @@ def batch(function, jobs, workers):
         return list(pool.map(function, jobs))
 
 
-def pulse_runs(entries, folder, netlist, workers, cases=CASES):
-    jobs = [(case, entry, str(Path(folder) / case / entry["name"]), str(netlist)) for case in cases for entry in entries]
+def pulse_runs(entries, folder, netlist, workers, cases=CASES, fine=False):
+    jobs = [(case, entry, str(Path(folder) / case / entry["name"]), str(netlist), fine)
+            for case in cases for entry in entries]
     return {(job[0], job[1]["name"]): found for job, found in zip(jobs, batch(run_case, jobs, workers))}
+
+
+def accuracy(coarse, fine):
+    """{(case, corner): (largest relative deviation, most lines apart) or the failure} of each run at a
+    tenth of the step against the study's own run."""
+    found = {}
+    for key, figures in sorted(fine.items()):
+        if "failed" in figures:
+            found[key] = figures["failed"]
+            continue
+        try:
+            found[key] = solver.compare(coarse[key], figures)
+        except (KeyError, solver.SolverError) as error:
+            found[key] = f"cannot compare ({error})"
+    return found
 
 
 def static_runs(entries, folder, netlist, workers):
@@ -229,7 +251,8 @@ def static_runs(entries, folder, netlist, workers):
 
 
 def study(folder, workers=8, rows=None, cases=CASES):
-    """Every run of the study: the 64 combinations and tt, then the reruns of each row's worst."""
+    """Every run of the study: the 64 combinations and tt, then the reruns of each row's worst, then
+    the chosen corners again at a tenth of the step."""
     folder = Path(folder)
     try:
         sim.prepare(folder)
@@ -253,7 +276,11 @@ def study(folder, workers=8, rows=None, cases=CASES):
     entries.update(added)
     failed(results)
     statics = static_runs(list(entries.values()), folder, netlist, workers)
-    return entries, results, statics
+
+    present = list(locked_names(entries.values(), locked()))
+    chosen = choose(rows, results, worst(rows, results), present)
+    fine = pulse_runs([entries[name] for name in chosen], folder / "fine", netlist, workers, cases, fine=True)
+    return entries, results, statics, accuracy(results, fine)
 
 
 def failed(results):
@@ -284,15 +311,15 @@ def describe(entry):
             f"{entry.get('cap', 'typ')} CAP, {entry['temp']:g} C, {entry['vdd']:g} V")
 
 
-def markdown(commit, entries, results, statics, rows, corners):
-    """doc/crossings.md from the study's runs."""
+def markdown(commit, entries, results, statics, rows, corners, checked):
+    """doc/crossings.md from the study's runs; checked is accuracy() at the chosen corners."""
     worsts = worst(rows, results)
     present = [name for name, locked_name in locked_names(entries.values(), corners).items()]
     chosen = choose(rows, results, worsts, present)
     aliases = locked_names(entries.values(), corners)
 
     def shown(corner):
-        return f"{corner} ({aliases[corner]})" if corner in aliases else corner
+        return f"{corner} ({aliases[corner]})" if aliases.get(corner, corner) != corner else corner
 
     row_lines = []
     for row, case, figure, low, high in rows:
@@ -302,9 +329,14 @@ def markdown(commit, entries, results, statics, rows, corners):
         row_lines.append([row, f">= {low:g}" if low is not None else f"<= {high:g}", f"{value:.4g}", shown(corner),
                           f"{share * 100:+.1f} %", f"{min(locked_best) * 100:+.1f} %" if locked_best else ""])
     stress_lines = []
-    for (case, corner), found in sorted(results.items()):
-        stress_lines.append([case, shown(corner)] + [f"{figure_of(found, figure, f'{case} at {corner}'):.3f}"
-                                                     for figure in STRESS])
+    cases = sorted({case for case, _ in results}, key=lambda case: (CASES + (case,)).index(case))
+    for corner in sorted({corner for _, corner in results}):
+        cells = [shown(corner)]
+        for case in cases:
+            found = results.get((case, corner))
+            cells += ["" if found is None else f"{figure_of(found, figure, f'{case} at {corner}'):.3f}"
+                      for figure in STRESS]
+        stress_lines.append(cells)
     dac_lines = [[shown(corner), f"{found['monotonic']:g}", f"{found['dnl_max_lsb']:.3f}", f"{found['out_code0_v']:.4f}",
                   f"{found['out_code31_v']:.4f}", f"{found['rout_code0_kohm']:.2f}", f"{found['rout_code31_kohm']:.2f}"]
                  for corner, found in sorted(statics.items())]
@@ -312,6 +344,18 @@ def markdown(commit, entries, results, statics, rows, corners):
     added_lines = [[corner, describe(entries[corner]), ", ".join(sorted(covers(rows, results, worsts, corner)))]
                    for corner in chosen]
     failing = [(row, *worsts[row]) for row, *_ in rows if worsts[row][2] < 0]
+    check_lines = []
+    for (case, corner), found in sorted(checked.items()):
+        if isinstance(found, str):
+            check_lines.append([case, corner, "stopped: " + report.portable(found)[:80], "", ""])
+            continue
+        relative, apart = found
+        check_lines.append([case, corner, f"{relative * 100:.2f} %", f"{apart:.2f}",
+                            "holds" if solver.within(relative, apart) else "fails"])
+    entries_toml = "\n\n".join(
+        "[[corner]]\n" + "\n".join(f"{key} = {entries[corner][key]!r}".replace("'", '"')
+                                    for key in ("name", "process", "vdd", "temp", "res", "cap", "hbt"))
+        for corner in chosen)
     return TEMPLATE.format(
         command=COMMAND, commit=commit, count=len(entries), runs=len(results) + len(statics),
         accuracy=ACCURACY * 100, line=LINE_GHZ,
@@ -320,7 +364,12 @@ def markdown(commit, entries, results, statics, rows, corners):
         else "The locked corners hold every row's worst value.",
         failing=("\n".join(f"- {row}: {value:.4g} at {shown(corner)} ({share * 100:+.1f} %)"
                            for row, value, corner, share in failing) or "None."),
-        stress=report.table(["case", "corner", *STRESS], stress_lines),
+        stress=report.table(["corner"] + [f"{case} {label}" for case in cases for label in ("VCE", "VGS")],
+                            stress_lines),
+        step=pulse.SOLVER.max_step_ps, fine_step=FINE.max_step_ps,
+        checks=report.table(["case", "corner", "worst of vpp, FWHM, power", "spectral lines apart",
+                             "2 percent, one line"], check_lines) if check_lines else "No corner was added.",
+        toml=entries_toml or "# none",
         dac=report.table(["corner", "monotonic", "DNL (LSB)", "code 0 (V)", "code 31 (V)", "Rout code 0 (kohm)",
                           "Rout code 31 (kohm)"], dac_lines),
         dac_misses="\n".join(f"- {row} at {shown(corner)}: {value:.4g}" for corner, row, value in misses) or "None.")
@@ -351,13 +400,28 @@ the locked ones, hold every row, and signoff/pulser.toml adds them.
 
 {added}
 
+In signoff/pulser.toml they read:
+
+```toml
+{toml}
+```
+
 Rows that fail somewhere in the study:
 
 {failing}
 
+## Solver check at the added corners
+
+The study runs at the pulse benches' maximum step of {step:g} ps. At each added corner the three
+cases run again at {fine_step:g} ps, and vpp, FWHM and power must agree within 2 percent, the
+peak and band edges within one spectral line.
+
+{checks}
+
 ## Stress
 
-The largest npn13G2 collector-emitter voltage and the largest varactor gate voltage over each run.
+The largest npn13G2 collector-emitter voltage (VCE, vce_max_v) and the largest |VGS| of either
+varactor (VGS, varactor_vgs_max_v) in each run, in volts.
 
 {stress}
 
@@ -375,14 +439,15 @@ Misses of the DAC's rows:
 
 def write(path, folder, workers=8):
     commit = report.commit(own=Path(path))
-    entries, results, statics = study(folder, workers)
+    entries, results, statics, checked = study(folder, workers)
     try:
         (Path(folder) / "results.json").write_text(json.dumps(
             {"entries": entries, "pulse": {f"{case} {corner}": found for (case, corner), found in results.items()},
-             "static": statics}, indent=1))
+             "static": statics, "fine": {f"{case} {corner}": found for (case, corner), found in checked.items()}},
+            indent=1))
     except OSError as error:
         raise CrossingError(f"{error.filename}: cannot write ({error.strerror})") from None
-    text = markdown(commit, entries, results, statics, report.binding_rows(), locked())
+    text = markdown(commit, entries, results, statics, report.binding_rows(), locked(), checked)
     try:
         Path(path).write_text(report.portable(text))
     except OSError as error:
