@@ -8,20 +8,22 @@ from pathlib import Path
 import numpy as np
 from scipy.signal import hilbert
 
-from howspark import netlist
+from howspark import netlist, tankcap
 from howspark.sim import SimError, print_figures, read as read_text
 
 # The deck writes its waveform with wrdata after `set wr_vecnames`, which gives a header line of
 # names and then a time column before every vector. The vectors come in this order: the two
-# outputs, the current drawn from vdd (`let isup = -i(vsup)`), and a collector and an emitter vector
-# for each npn13G2 named after the device (c_q5, e_q5). An emitter on ground is written as
+# outputs, the current drawn from vdd (`let isup = -i(vsup)`), a collector and an emitter vector
+# for each npn13G2 named after the device (c_q5, e_q5), and last a vector for each net that a
+# varactor terminal sits on, named after the net (v_vtf). A vector on ground is written as
 # `let e_q3 = 0 * time`, because wrdata cannot write node 0.
 COLUMNS = ("time", "v(outp)", "time", "v(outn)", "time", "isup",
-           "time", "c_<npn>", "time", "e_<npn>", "...")
+           "time", "c_<npn>", "time", "e_<npn>", "...", "time", "v_<net>", "...")
 OUTPUTS = ("v(outp)", "v(outn)")
 SUPPLY = "isup"
 COLLECTOR = "c_"
 EMITTER = "e_"
+NET = "v_"
 
 CELL = "uwb_pulser"
 NPN = "npn13G2"
@@ -34,8 +36,13 @@ SEARCH_GHZ = (0.1, 25.0)
 EDGE_POINTS = 20
 FLOOR = 1e-30
 NEAR = 1e-9
+# The varactor figure starts at 1 ns, the trigger's first edge. The first steps of the transient
+# hold a kick off the operating point (1.92 V across a varactor 0.04 ps in, long_low at fast) that
+# is gone by 0.07 ns and is no stress that a pulse makes.
+VGS_FROM_NS = 1.0
 FIGURES = ("band_low_ghz", "band_high_ghz", "peak_ghz", "fwhm_max_ps", "fwhm_min_ps", "vpp_min_mv",
-           "power_mw", "energy_pj", "vce_max_v", "polarity", "first_lobe_min", "fcc_margin_db", "ecc_margin_db")
+           "power_mw", "energy_pj", "vce_max_v", "varactor_vgs_max_v", "polarity", "first_lobe_min",
+           "fcc_margin_db", "ecc_margin_db")
 
 # Emission masks as (from GHz, to GHz, EIRP density limit in dBm/MHz)
 MASK_GHZ = (0.96, 20.0)
@@ -121,17 +128,24 @@ def read(path):
 
 
 def arrange(vectors):
-    """(differential output, supply current, {npn: (collector, emitter)}) of the file's vectors."""
+    """(differential output, supply current, {npn: (collector, emitter)}, {net: voltage}) of the file's vectors."""
     names = list(vectors)
-    expected = f"{' '.join(OUTPUTS)} {SUPPLY}, then {COLLECTOR}<npn> {EMITTER}<npn> for each npn13G2"
-    devices = names[3::2]
-    emitters = names[4::2]
+    expected = (f"{' '.join(OUTPUTS)} {SUPPLY}, then {COLLECTOR}<npn> {EMITTER}<npn> for each npn13G2, "
+                f"then {NET}<net> for each varactor terminal")
+    paired = 3
+    while paired < len(names) and names[paired].startswith(COLLECTOR):
+        paired += 2
+    devices = names[3:paired:2]
+    emitters = names[4:paired:2]
+    nets = names[paired:]
     if (tuple(names[:3]) != (*OUTPUTS, SUPPLY) or not devices or len(devices) != len(emitters)
-            or any(not name.startswith(COLLECTOR) or len(name) == len(COLLECTOR) for name in devices)
-            or any(emitter != EMITTER + name[len(COLLECTOR):] for name, emitter in zip(devices, emitters))):
+            or any(len(name) == len(COLLECTOR) for name in devices)
+            or any(emitter != EMITTER + name[len(COLLECTOR):] for name, emitter in zip(devices, emitters))
+            or any(not name.startswith(NET) or len(name) == len(NET) for name in nets)):
         raise AnalysisError(f"the vectors are {' '.join(names)}, not {expected}")
     npn = {name[len(COLLECTOR):]: (vectors[name], vectors[emitter]) for name, emitter in zip(devices, emitters)}
-    return vectors[OUTPUTS[0]] - vectors[OUTPUTS[1]], vectors[SUPPLY], npn
+    voltages = {name[len(NET):]: vectors[name] for name in nets}
+    return vectors[OUTPUTS[0]] - vectors[OUTPUTS[1]], vectors[SUPPLY], npn, voltages
 
 
 def netlist_devices(path, cell=CELL):
@@ -158,6 +172,32 @@ def check_devices(npn, devices):
     extra = [name for name in npn if name not in devices]
     if extra:
         raise AnalysisError(f"columns of {', '.join(extra)}, which is no {NPN} of the netlist")
+
+
+def netlist_varactors(path, cell=CELL):
+    """(device, gate net, well net) of every varactor on the tank of cell in a netlist, the MOS
+    devices that the tank figure takes as varactors."""
+    try:
+        return tankcap.varactor_terminals(read_text(Path(path)), str(path), cell)
+    except (SimError, tankcap.TankCapError) as error:
+        raise AnalysisError(str(error)) from None
+
+
+def check_nets(voltages, varactors):
+    """Refuse a file that lacks a varactor terminal of the netlist, or holds a net that is none."""
+    if not varactors:
+        raise AnalysisError("no varactor named to check the file's columns against")
+    terminals = {}
+    for device, gate, well in varactors:
+        for role, net in (("gate", gate), ("well", well)):
+            terminals.setdefault(net.lower(), f"the {role} of {device}")
+    missing = [f"{net} ({role})" for net, role in terminals.items() if net not in voltages]
+    if missing:
+        raise AnalysisError(f"no {NET} column of {', '.join(missing)}, which the netlist holds, so "
+                            f"varactor_vgs_max_v would leave it out")
+    extra = [net for net in voltages if net not in terminals]
+    if extra:
+        raise AnalysisError(f"{NET} columns of {', '.join(extra)}, which is no varactor terminal of the netlist")
 
 
 def window(time, period_ns, periods):
@@ -295,15 +335,17 @@ def spectrum(samples, periods, period_ns):
             **{f"{name}_margin_db": margin_db(frequency, level, name) for name in MASKS}}
 
 
-def analyse(path, vdd, period_ns=PERIOD_NS, periods=PERIODS, *, devices):
+def analyse(path, vdd, period_ns=PERIOD_NS, periods=PERIODS, *, devices, varactors):
     """{figure: value} of a pulse bench's wrdata file at supply vdd (V); devices names every
-    npn13G2 of the netlist, each of which the file must hold."""
+    npn13G2 of the netlist and varactors gives every (varactor, gate net, well net), each of which
+    the file must hold."""
     try:
         if not (math.isfinite(vdd) and vdd > 0):
             raise AnalysisError(f"vdd = {vdd} V")
         time, vectors = read(path)
-        output, supply, npn = arrange(vectors)
+        output, supply, npn, voltages = arrange(vectors)
         check_devices(npn, devices)
+        check_nets(voltages, varactors)
         grid, points = window(time, period_ns, periods)
         output = np.interp(grid, time, output)
 
@@ -324,9 +366,16 @@ def analyse(path, vdd, period_ns=PERIOD_NS, periods=PERIODS, *, devices):
         # devices, over the whole record
         vce = max((collector - emitter).max() for collector, emitter in npn.values())
 
+        # varactors, after the first nanosecond
+        after = time >= VGS_FROM_NS * 1e-9 * (1 - NEAR)
+        if not after.any():
+            raise AnalysisError(f"the record ends at {time[-1] * 1e9:g} ns, before {VGS_FROM_NS:g} ns")
+        vgs = max(np.abs(voltages[gate.lower()][after] - voltages[well.lower()][after]).max()
+                  for _, gate, well in varactors)
+
         found = {**spectral, "fwhm_max_ps": max(widths) * 1e12, "fwhm_min_ps": min(widths) * 1e12,
                  "vpp_min_mv": min(swings) * 1e3, "power_mw": power, "energy_pj": power * period_ns,
-                 "vce_max_v": vce, "polarity": float(all(lobe > 0 for lobe in lobes)),
+                 "vce_max_v": vce, "varactor_vgs_max_v": vgs, "polarity": float(all(lobe > 0 for lobe in lobes)),
                  "first_lobe_min": min(abs(lobe) for lobe in lobes)}
         for name, value in found.items():
             if not math.isfinite(value):
@@ -342,14 +391,16 @@ def main(argv=None):
     parser.add_argument("file", type=Path, help="wrdata file with the columns " + " ".join(COLUMNS))
     parser.add_argument("--vdd", type=float, required=True, help="supply voltage of the run, in V")
     parser.add_argument("--netlist", type=Path, required=True,
-                        help=f"the netlist that the deck simulated, whose {NPN} devices the file must hold")
+                        help=f"the netlist that the deck simulated, whose {NPN} devices and varactor "
+                             f"terminals the file must hold")
     parser.add_argument("--cell", default=CELL, help="the cell of the netlist that holds them (default %(default)s)")
     parser.add_argument("--period-ns", type=float, default=PERIOD_NS, help="trigger period (default %(default)s)")
     parser.add_argument("--periods", type=int, default=PERIODS,
                         help="periods analysed, the last of the record (default %(default)s)")
     args = parser.parse_args(argv)
     return print_figures("analysis", lambda: analyse(args.file, args.vdd, args.period_ns, args.periods,
-                                                     devices=netlist_devices(args.netlist, args.cell)),
+                                                     devices=netlist_devices(args.netlist, args.cell),
+                                                     varactors=netlist_varactors(args.netlist, args.cell)),
                          AnalysisError)
 
 

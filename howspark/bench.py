@@ -120,7 +120,8 @@ def transient(case, found, head, netlist, converted, label, period_ns=pulse.PERI
     sim.run(deck, [netlist], folder / label, found["SIGNOFF_CORNER"], timeout=3600, head=head,
             outputs=[pulse.WAVEFORM])
     return analysis.analyse(folder / label / pulse.WAVEFORM, found["vdd"], period_ns, pulse.RECORDED,
-                            devices=analysis.netlist_devices(netlist))
+                            devices=analysis.netlist_devices(netlist),
+                            varactors=analysis.netlist_varactors(netlist))
 
 
 def run(case, environ=os.environ):

@@ -123,6 +123,21 @@ def classify(text, source="netlist", cell=CELL):
     return OnTank(sides, inductor, varactors, pair, outputs, capacitors, resistors)
 
 
+def varactor_terminals(text, source="netlist", cell=CELL):
+    """(device, gate net, well net) of every MOS varactor on the tank, the well net holding its
+    drain, source and bulk."""
+    found = []
+    for instance in classify(text, source, cell).varactors:
+        if len(instance.nets) != 4:
+            raise TankCapError(f"{source}: {instance.name} has {len(instance.nets)} nets, not D G S B")
+        drain, gate, other, bulk = instance.nets
+        if len({drain, other, bulk}) != 1 or gate == drain:
+            raise TankCapError(f"{source}: {instance.name} on the tank has D G S B on {' '.join(instance.nets)}, "
+                               f"not a gate on one net and the rest on another, as a varactor has")
+        found.append((instance.device, gate, drain))
+    return found
+
+
 def copy(instance, nets, name=None):
     """The instance's line with its nets replaced, model and parameters kept."""
     params = " ".join(f"{key}={value}" for key, value in instance.params.items())

@@ -7,10 +7,11 @@ import sys
 import numpy as np
 import pytest
 
-from howspark import analysis, sim
+from howspark import analysis, bench, sim
 from howspark.sizing.schematics import ROOT
 
 ONE_NPN = ROOT / "tests" / "cases" / "analysis_one_npn.spice"
+VARACTORS = [("mva", "vtf", "ta"), ("mvb", "vtf", "tb")]
 PERIOD = 10e-9
 SETTLING = 1
 COUNT = 16
@@ -54,14 +55,18 @@ def lobes(tau, amplitudes=LOBES, frequency=LOBE_GHZ * 1e9, scale=SCALE):
     return np.where(inside, scale * signs * np.abs(np.sin(2 * math.pi * frequency * (tau - START))), 0.0)
 
 
-def write(path, time, output, supply=None, npn=None):
+def write(path, time, output, supply=None, npn=None, nets=None):
     """A wrdata file of the deck's vectors, the output split round a common mode."""
     supply = np.full_like(time, 3e-3) if supply is None else supply
     npn = npn or {"q1": (np.full_like(time, 1.0), np.zeros_like(time))}
+    if nets is None:
+        nets = {"ta": np.full_like(time, 1.2), "tb": np.full_like(time, 1.2), "vtf": np.full_like(time, 0.1)}
     vectors = {"v(outp)": COMMON + output / 2, "v(outn)": COMMON - output / 2, "isup": supply}
     for name, (collector, emitter) in npn.items():
         vectors[f"c_{name}"] = collector
         vectors[f"e_{name}"] = emitter
+    for net, values in nets.items():
+        vectors[f"v_{net}"] = values
     header = " " + "".join(f"{'time':<16}{name:<16}" for name in vectors)
     columns = [column for values in vectors.values() for column in (time, values)]
     np.savetxt(path, np.column_stack(columns), fmt="% .8e", header=header, comments="")
@@ -75,7 +80,8 @@ def time():
 
 def run(tmp_path, time, output, vdd=VDD, **vectors):
     devices = list(vectors.get("npn") or ["q1"])
-    return analysis.analyse(write(tmp_path / "pulse.dat", time, output, **vectors), vdd, devices=devices)
+    return analysis.analyse(write(tmp_path / "pulse.dat", time, output, **vectors), vdd, devices=devices,
+                            varactors=VARACTORS)
 
 
 def half_width_ghz(fwhm, drop_db):
@@ -362,13 +368,13 @@ def test_period_and_count(tmp_path):
     output = train(time, lambda tau, k: burst(tau + CENTRE - 2.5e-9, 300e-12, 7e9), period)
     current = supply_current(time, 2e-3, 0, 1e-12, 2e-3, period)
     path = write(tmp_path / "fast.dat", time, output, supply=current)
-    found = analysis.analyse(path, VDD, period_ns=5, periods=count, devices=["q1"])
+    found = analysis.analyse(path, VDD, period_ns=5, periods=count, devices=["q1"], varactors=VARACTORS)
     assert found["fwhm_max_ps"] == pytest.approx(300, rel=0.01)
     assert found["peak_ghz"] == pytest.approx(7.0, abs=1e-9)
     assert found["power_mw"] == pytest.approx(2.4, rel=1e-6)
     assert found["energy_pj"] == pytest.approx(12.0, rel=1e-6)
     with pytest.raises(analysis.AnalysisError, match="shorter than 16 periods of 10 ns"):
-        analysis.analyse(path, VDD, devices=["q1"])
+        analysis.analyse(path, VDD, devices=["q1"], varactors=VARACTORS)
 
 
 # a file that ngspice writes
@@ -382,13 +388,19 @@ vsup vdd 0 1.2
 rsup vdd 0 600
 rc c 0 1k
 ic 0 c dc 1.3m
+vta ta 0 sin(1.2 0.55 7g)
+vtb tb 0 sin(1.2 0.4 7g)
+vvtf vtf 0 pwl(0 -1 0.5n -1 0.6n 0.05)
 .control
 tran 1p 170n 0 2p
 let isup = -i(vsup)
 let c_q1 = v(c)
 let e_q1 = 0 * time
+let v_ta = v(ta)
+let v_tb = v(tb)
+let v_vtf = v(vtf)
 set wr_vecnames
-wrdata pulse.dat v(outp) v(outn) isup c_q1 e_q1
+wrdata pulse.dat v(outp) v(outn) isup c_q1 e_q1 v_ta v_tb v_vtf
 .endc
 .end
 """
@@ -398,7 +410,7 @@ def test_file_written_by_ngspice(tmp_path):
     (tmp_path / "deck.sp").write_text(NGSPICE_DECK)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
-    found = analysis.analyse(tmp_path / "pulse.dat", VDD, devices=["q1"])
+    found = analysis.analyse(tmp_path / "pulse.dat", VDD, devices=["q1"], varactors=VARACTORS)
     half = half_width_ghz(300e-12, 10)
     assert found["fwhm_max_ps"] == pytest.approx(300, rel=0.01)
     assert found["band_low_ghz"] == pytest.approx(7 - half, abs=0.01)
@@ -406,6 +418,10 @@ def test_file_written_by_ngspice(tmp_path):
     assert found["peak_ghz"] == pytest.approx(7, abs=1e-9)
     assert found["power_mw"] == pytest.approx(2.4, rel=1e-6)
     assert found["vce_max_v"] == pytest.approx(1.3, rel=1e-6)
+
+    # ta peaks at 1.2 + 0.55 V over a gate at 0.05 V; the gate's -1 V in the first half nanosecond
+    # (2.75 V across mva) falls before the figure starts
+    assert found["varactor_vgs_max_v"] == pytest.approx(1.70, abs=1e-3)
 
 
 # the command line
@@ -421,7 +437,7 @@ def test_command_line_prints_the_figures(tmp_path, time):
     assert result.returncode == 0, result.stderr
     printed = sim.figures(result.stdout)
     assert list(printed) == list(analysis.FIGURES)
-    expected = analysis.analyse(path, VDD, devices=["q1"])
+    expected = analysis.analyse(path, VDD, devices=["q1"], varactors=VARACTORS)
     for name, value in printed.items():
         assert value == pytest.approx(expected[name], rel=1e-5)
 
@@ -475,6 +491,14 @@ def renamed(old, new):
     return lambda text: text.replace(old, new, 1)
 
 
+def in_last_column(value):
+    def change(text):
+        lines = text.splitlines()
+        lines[500] = lines[500].rsplit(None, 1)[0] + " " + value
+        return "\n".join(lines)
+    return change
+
+
 def shifted(text):
     lines = text.splitlines()
     words = lines[500].split()
@@ -499,11 +523,15 @@ BAD_FILES = [
     (shifted, "time columns disagree"),
     (lambda text: text.replace("e_q1", "c_q1 ", 1), "written twice"),
     (backwards, "time runs backwards after data row 499"),
-    (narrow, "the header names 10 columns, the rows hold 9"),
+    (narrow, "the header names 16 columns, the rows hold 15"),
+    (in_last_column("1.0O000000e-01"), "cannot read the data"),
+    (in_last_column("nan"), "no finite number"),
+    (renamed("v_ta", "vta"), "the vectors are"),
 ]
 BAD_NAMES = ["missing", "empty", "blank", "header only", "garbled", "ragged", "nan", "no header", "single scale",
              "supply name", "output name", "unpaired emitter", "time columns",
-             "twice", "backwards", "narrow"]
+             "twice", "backwards", "narrow", "garbled varactor net", "nan varactor net",
+             "net name"]
 
 
 def bad_file(tmp_path, time, change):
@@ -569,7 +597,7 @@ def test_unusable_waveform_fails(tmp_path, time, capsys, case, message):
 def test_bad_supply_voltage_fails(tmp_path, time, vdd):
     path = write(tmp_path / "pulse.dat", time, train(time, lambda tau, k: lobes(tau)))
     with pytest.raises(analysis.AnalysisError, match="vdd"):
-        analysis.analyse(path, vdd, devices=["q1"])
+        analysis.analyse(path, vdd, devices=["q1"], varactors=VARACTORS)
 
 
 # the npn13G2 columns against the netlist
@@ -610,9 +638,9 @@ def test_file_without_a_device_of_the_netlist_fails(tmp_path, time, capsys, high
 def test_file_with_a_device_the_netlist_lacks_fails(tmp_path, time):
     path = write(tmp_path / "pulse.dat", time, train(time, lambda tau, k: lobes(tau)), npn=two_npn(time, "q1"))
     with pytest.raises(analysis.AnalysisError, match="columns of q2, which is no npn13G2 of the netlist"):
-        analysis.analyse(path, VDD, devices=["q1"])
+        analysis.analyse(path, VDD, devices=["q1"], varactors=VARACTORS)
     with pytest.raises(analysis.AnalysisError, match="no npn13G2 named"):
-        analysis.analyse(path, VDD, devices=[])
+        analysis.analyse(path, VDD, devices=[], varactors=VARACTORS)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -621,7 +649,10 @@ def test_file_with_a_device_the_netlist_lacks_fails(tmp_path, time):
     (".subckt uwb_pulser a b\nXQ1 a b 0 0 npn13G2\n", "has no .ends"),
     (".subckt uwb_pulser a b\nR1 a b 1k\n.ends\n", "holds no npn13G2"),
     (".subckt uwb_pulser a b\nXQ1 npn13G2\n.ends\n", "names no nets"),
-], ids=["missing", "no cell", "cut", "no npn", "garbled"])
+    (".subckt uwb_pulser a b\nXQ1 a b 0 0 npn13G2\n.ends\n", "0 inductor3 instances"),
+    (".subckt uwb_pulser a b\nXQ1 a b 0 0 npn13G2\nXL1 ta vdd tb vss inductor3\n"
+     "XMVA ta vtf vdd ta sg13_lv_pmos\n.ends\n", "XMVA on the tank has D G S B on ta vtf vdd ta"),
+], ids=["missing", "no cell", "cut", "no npn", "garbled", "no tank", "no varactor"])
 def test_bad_netlist_fails(tmp_path, time, capsys, text, message):
     path = write(tmp_path / "pulse.dat", time, train(time, lambda tau, k: lobes(tau)))
     netlist = tmp_path / "cells.spice"
@@ -646,3 +677,73 @@ def test_stdout_that_cannot_be_written_fails(tmp_path, time):
                                 text=True, timeout=120)
     assert result.returncode == 2
     assert result.stderr.strip() == "analysis: error: cannot write to standard output (No space left on device)"
+
+
+# the varactors' |VGS|
+
+def plateau(time, start, top, base=1.2, length=0.5e-9):
+    return np.where((time >= start) & (time <= start + length), top, base)
+
+
+def tank_nets(time, higher, top=1.8, other=1.6, gate=0.05):
+    """ta and tb, the wells of mva and mvb, the one named higher reaching top and the other other, over vtf."""
+    lower = "tb" if higher == "ta" else "ta"
+    return {higher: plateau(time, 100e-9, top), lower: plateau(time, 60e-9, other), "vtf": np.full_like(time, gate)}
+
+
+@pytest.mark.parametrize("higher", ["ta", "tb"])
+def test_larger_vgs_of_either_varactor(tmp_path, time, higher):
+    found = run(tmp_path, time, train(time, lambda tau, k: lobes(tau)), nets=tank_nets(time, higher))
+    assert found["varactor_vgs_max_v"] == pytest.approx(1.75, abs=1e-9)
+
+
+def test_gate_above_the_well_counts_by_its_size(tmp_path, time):
+    # vtf at 1.2 V over ta pulled to -0.45 V: VGS = +1.65 V, above the 0.6 V the other way on tb
+    nets = {"ta": plateau(time, 80e-9, -0.45), "tb": plateau(time, 120e-9, 1.8), "vtf": np.full_like(time, 1.2)}
+    found = run(tmp_path, time, train(time, lambda tau, k: lobes(tau)), nets=nets)
+    assert found["varactor_vgs_max_v"] == pytest.approx(1.65, abs=1e-9)
+
+
+@pytest.mark.parametrize("start, expected", [(0.4e-9, 1.15), (1.0e-9, 2.45)])
+def test_first_nanosecond_is_left_out(tmp_path, time, start, expected):
+    nets = tank_nets(time, "ta", top=1.2, other=1.2)
+    nets["ta"] = plateau(time, start, 2.5)
+    found = run(tmp_path, time, train(time, lambda tau, k: lobes(tau)), nets=nets)
+    assert found["varactor_vgs_max_v"] == pytest.approx(expected, abs=1e-9)
+
+
+OWN_ROWS = ("short_varactor_vgs", "low_varactor_vgs", "high_varactor_vgs")
+
+
+@pytest.mark.parametrize("top, missed", [(1.649, []), (1.651, list(OWN_ROWS))])
+def test_own_rows_either_side_of_their_limit(tmp_path, time, top, missed):
+    rows = bench.limits(OWN_ROWS, ROOT / "signoff" / "pulser.toml")
+    assert set(rows.values()) == {("varactor_vgs_max_v", None, 1.65)}
+    nets = tank_nets(time, "tb", top=top + 0.05, other=1.3)
+    found = run(tmp_path, time, train(time, lambda tau, k: lobes(tau)), nets=nets)
+    assert bench.meets(found, rows) == missed
+
+
+@pytest.mark.parametrize("net, role", [("vtf", "the gate of mva"), ("tb", "the well of mvb")])
+def test_file_without_a_varactor_terminal_fails(tmp_path, time, capsys, net, role):
+    # without tb the figure would read 1.55 V from mva alone
+    nets = tank_nets(time, "tb")
+    del nets[net]
+    path = write(tmp_path / "pulse.dat", time, train(time, lambda tau, k: lobes(tau)), nets=nets)
+    assert analysis.main([str(path), "--vdd", str(VDD), "--netlist", str(ONE_NPN)]) == 2
+    out, error = capsys.readouterr()
+    assert out == ""
+    assert f"no v_ column of {net} ({role}), which the netlist holds" in error
+
+
+def test_file_with_a_net_that_is_no_varactor_terminal_fails(tmp_path, time):
+    nets = {**tank_nets(time, "ta"), "tail": np.zeros_like(time)}
+    path = write(tmp_path / "pulse.dat", time, train(time, lambda tau, k: lobes(tau)), nets=nets)
+    with pytest.raises(analysis.AnalysisError, match="v_ columns of tail, which is no varactor terminal"):
+        analysis.analyse(path, VDD, devices=["q1"], varactors=VARACTORS)
+    with pytest.raises(analysis.AnalysisError, match="no varactor named"):
+        analysis.analyse(path, VDD, devices=["q1"], varactors=[])
+
+
+def test_netlist_varactors_are_read():
+    assert analysis.netlist_varactors(ONE_NPN) == VARACTORS

@@ -1,7 +1,10 @@
 """The written uwb_pulser, its pulse deck, the report's row margins and the planted spec faults."""
 
+import re
+
 import pytest
 
+from howspark import analysis
 from howspark.sizing import faults, pulse, pulser, report, schematics
 from howspark.sizing.schematics import ROOT
 
@@ -23,11 +26,27 @@ def test_ports_and_the_unequal_pair():
 
 
 def test_every_npn_is_probed_on_a_named_net():
-    names = [name for name, _ in pulse.probes()]
+    names = [name for name, _ in pulse.probes() if not name.startswith("v_")]
     devices = [device.name.lower() for device in pulser.schematic().devices if device.model == "npn13G2"]
     assert sorted(names) == sorted([f"c_{name}" for name in devices] + [f"e_{name}" for name in devices])
     deck = pulse.deck("long_high")
     assert "set wr_vecnames" in deck and "vvt vtune 0 {vdd * 0.96875}" in deck and "vlong long 0 {vdd}" in deck
+
+
+def test_varactors_are_the_two_on_the_tank():
+    # the nmos gate capacitors MF, SMCS and SMCB (drain, source and bulk on vss) are off the tank
+    written = ROOT / "build" / "spice" / "uwb_pulser.spice"
+    assert pulser.varactor_nets() == [("mva", "vtf", "ta"), ("mvb", "vtf", "tb")]
+    assert analysis.netlist_varactors(written) == pulser.varactor_nets()
+
+
+def test_deck_probes_every_varactor_terminal_on_a_labelled_net():
+    deck = pulse.deck("short")
+    assert "let v_ta = v(xp.ta)" in deck and "let v_vtf = v(xp.vtf)" in deck
+    assert deck.split("wrdata pulse.dat ")[1].split("\n")[0].endswith(" v_ta v_tb v_vtf")
+    probed = set(re.findall(r"v\(xp\.(\w+)\)", deck))
+    assert probed == set(pulser.probed_nets())
+    assert {"ta", "tb", "vtf"} <= probed
 
 
 def test_unknown_case_fails():

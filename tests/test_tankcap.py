@@ -98,6 +98,20 @@ def test_instances_the_deck_cannot_bias_fail(extra, message):
         tankcap.deck(tank, 0.0, 12e-3)
 
 
+def test_varactor_terminals_of_the_case():
+    assert tankcap.varactor_terminals(CASE.read_text(), "case") == [("mva", "vtf", "ta"), ("mvb", "vtf", "tb")]
+
+
+@pytest.mark.parametrize("extra, message", [
+    ("XMVC ta vtf ta sg13_lv_pmos w=2u l=0.2u", "XMVC has 3 nets, not D G S B"),
+    ("XMVC ta vtf vdd ta sg13_lv_pmos w=2u l=0.2u", "XMVC on the tank has D G S B on ta vtf vdd ta"),
+    ("XMVC ta ta ta ta sg13_lv_pmos w=2u l=0.2u", "XMVC on the tank has D G S B on ta ta ta ta"),
+], ids=["three nets", "source apart", "gate on the well"])
+def test_mos_on_the_tank_that_is_no_varactor_fails(extra, message):
+    with pytest.raises(tankcap.TankCapError, match=message):
+        tankcap.varactor_terminals(cell(*TANK, extra), "cell")
+
+
 def test_missing_figure_fails():
     tank = tankcap.classify(cell(*TANK), "cell")
     with pytest.raises(tankcap.TankCapError, match="printed no cvar_1"):

@@ -32,13 +32,19 @@ class PulseError(RuntimeError):
     pass
 
 
+def probe(net):
+    return "0 * time" if net == "vss" else f"v(xp.{net})"
+
+
 def probes(tank=pulser.CHOSEN):
-    """(vector name, expression) of each npn13G2's collector and emitter, as the analysis reads them."""
+    """(vector name, expression) of each npn13G2's collector and emitter, then of each varactor
+    terminal's net, as the analysis reads them."""
     found = []
     for name, collector, emitter in pulser.npn_nets(tank):
         for prefix, net in (("c", collector), ("e", emitter)):
-            expression = "0 * time" if net == "vss" else f"v(xp.{net})"
-            found.append((f"{prefix}_{name.lower()}", expression))
+            found.append((f"{prefix}_{name.lower()}", probe(net)))
+    terminals = {net for _, gate, well in pulser.varactor_nets(tank) for net in (gate, well)}
+    found += [(f"v_{net}", probe(net)) for net in sorted(terminals)]
     return found
 
 
@@ -142,7 +148,8 @@ def run(case, corner, folder, solver=SOLVER, tank=pulser.CHOSEN, netlist=None, m
     seconds = time.monotonic() - started
     try:
         found = analysis.analyse(folder / "run" / WAVEFORM, sim.corner(corner)["vdd"], PERIOD_NS, RECORDED,
-                                 devices=analysis.netlist_devices(netlist))
+                                 devices=analysis.netlist_devices(netlist),
+                                 varactors=analysis.netlist_varactors(netlist))
         found.update(sim.solver_counts(sim.read(folder / "run" / "run.log"), folder / "run" / "run.log"))
     except (analysis.AnalysisError, sim.SimError) as error:
         raise PulseError(str(error)) from None

@@ -8,9 +8,9 @@ couple each side to its 50 ohm load.
 
 from dataclasses import dataclass, replace
 
-from howspark import spiral
+from howspark import spiral, tankcap
 from howspark.sizing import schmitt, spike
-from howspark.sizing.schematics import Device, Schematic
+from howspark.sizing.schematics import Device, Schematic, spice
 
 PORTS = ["vdd", "vss", "trig", "long", "vtune", "outp", "outn"]
 
@@ -100,6 +100,20 @@ def npn_nets(tank=CHOSEN, circuit=spike.CHOSEN):
     """(device, collector net, emitter net) of every npn13G2, which the benches probe."""
     return [(device.name, device.pins["C"], device.pins["E"])
             for device in devices(tank, circuit) if device.model == "npn13G2"]
+
+
+def varactor_nets(tank=CHOSEN, circuit=spike.CHOSEN):
+    """(device, gate net, well net) of every varactor on the tank, found as the analysis finds them in a netlist."""
+    return tankcap.varactor_terminals(spice(schematic(tank, circuit)), "the sizing's uwb_pulser")
+
+
+def probed_nets(tank=CHOSEN, circuit=spike.CHOSEN):
+    """Inner nets that the pulse benches probe: every npn13G2 collector and emitter and every varactor
+    terminal, the filtered vtune among them. The layout must label each in the top cell, because
+    under extraction signoff reaches only labelled nets."""
+    nets = {net for _, collector, emitter in npn_nets(tank, circuit) for net in (collector, emitter)}
+    nets |= {net for _, gate, well in varactor_nets(tank, circuit) for net in (gate, well)}
+    return sorted(nets - set(PORTS))
 
 
 def variant(**changes):
