@@ -250,12 +250,27 @@ def test_report_without_its_inputs_fails_plainly(monkeypatch, capsys, error):
 
     kinds = {"study": study.StudyError, "pulse": pulse.PulseError, "report": report.ReportError}
 
-    def fail(path):
+    def fail(path, *args, **options):
         raise kinds[error]("build/spice/schmitt.spice is missing; `make` writes it")
 
     monkeypatch.setattr(report, "write", fail)
     assert command.main(["report"]) == 2
     assert capsys.readouterr().err == "sizing: error: build/spice/schmitt.spice is missing; `make` writes it\n"
+
+
+def test_crossings_failure_and_bad_workers_fail_plainly(monkeypatch, capsys):
+    from howspark.sizing import __main__ as command, crossings, report
+
+    monkeypatch.setattr(report, "commit", lambda own=None: "abc1234")
+    monkeypatch.setattr(crossings, "study", lambda *args, **options: (_ for _ in ()).throw(
+        crossings.CrossingError("3 runs failed, the first short at x: stopped")))
+    assert command.main(["crossings"]) == 2
+    assert capsys.readouterr().err == "sizing: error: 3 runs failed, the first short at x: stopped\n"
+    monkeypatch.undo()
+    monkeypatch.setattr(report, "commit", lambda own=None: "abc1234")
+    monkeypatch.setattr(crossings, "cells", lambda folder: folder / "cells.spice")
+    assert command.main(["crossings", "--workers", "0", "--folder", "/dev/null/crossings.md"]) == 2
+    assert "at least one" in capsys.readouterr().err
 
 
 def test_report_shows_the_shift_of_the_fitted_inductance(tmp_path):
