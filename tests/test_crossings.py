@@ -1,3 +1,4 @@
+import json
 import subprocess
 from collections import Counter
 
@@ -189,8 +190,10 @@ def test_accuracy_against_the_finer_run():
 def test_study_fails_on_a_failed_run(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "batch", lambda function, jobs, workers: [{"failed": "stopped"} for _ in jobs])
     monkeypatch.setattr(crossings, "cells", lambda folder: tmp_path / "cells.spice")
-    with pytest.raises(crossings.CrossingError, match="65 runs failed"):
+    with pytest.raises(crossings.CrossingError, match="65 runs failed.*figures are in"):
         crossings.study(tmp_path, 2, rows=ROWS, cases=("long_low",))
+    kept = json.loads((tmp_path / "results.json").read_text())
+    assert len(kept) == 65 and kept["long_low tt"] == {"failed": "stopped"}
 
 
 def test_workers_must_be_positive():

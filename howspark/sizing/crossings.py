@@ -264,7 +264,7 @@ def study(folder, workers=8, rows=None, cases=CASES):
     typical = [corner for corner in corners if corner["process"] == "tt"]
     entries = {entry["name"]: entry for entry in combinations() + typical}
     results = pulse_runs(list(entries.values()), folder / "pulse", netlist, workers, cases)
-    failed(results)
+    failed(results, folder)
 
     firsts = worst(rows, results)
     added = {}
@@ -274,7 +274,7 @@ def study(folder, workers=8, rows=None, cases=CASES):
                 added[entry["name"]] = entry
     results.update(pulse_runs(list(added.values()), folder / "pulse", netlist, workers, cases))
     entries.update(added)
-    failed(results)
+    failed(results, folder)
     statics = static_runs(list(entries.values()), folder, netlist, workers)
 
     present = list(locked_names(entries.values(), locked()))
@@ -283,11 +283,22 @@ def study(folder, workers=8, rows=None, cases=CASES):
     return entries, results, statics, accuracy(results, fine)
 
 
-def failed(results):
+def failed(results, folder=None):
+    """Fail the study on any failed run, after keeping every run's figures in folder/results.json."""
     broken = sorted(f"{case} at {corner}: {found['failed']}" for (case, corner), found in results.items()
                     if "failed" in found)
     if broken:
-        raise CrossingError(f"{len(broken)} runs failed, the first {broken[0]}")
+        if folder is not None:
+            keep(folder, {f"{case} {corner}": found for (case, corner), found in results.items()})
+        raise CrossingError(f"{len(broken)} runs failed, the first {broken[0]}"
+                            + (f"; every run's figures are in {Path(folder) / 'results.json'}" if folder else ""))
+
+
+def keep(folder, found):
+    try:
+        (Path(folder) / "results.json").write_text(json.dumps(found, indent=1))
+    except OSError as error:
+        raise CrossingError(f"{error.filename}: cannot write ({error.strerror})") from None
 
 
 # the record
@@ -440,13 +451,8 @@ Misses of the DAC's rows:
 def write(path, folder, workers=8):
     commit = report.commit(own=Path(path))
     entries, results, statics, checked = study(folder, workers)
-    try:
-        (Path(folder) / "results.json").write_text(json.dumps(
-            {"entries": entries, "pulse": {f"{case} {corner}": found for (case, corner), found in results.items()},
-             "static": statics, "fine": {f"{case} {corner}": found for (case, corner), found in checked.items()}},
-            indent=1))
-    except OSError as error:
-        raise CrossingError(f"{error.filename}: cannot write ({error.strerror})") from None
+    keep(folder, {"entries": entries, "pulse": {f"{case} {corner}": found for (case, corner), found in results.items()},
+                  "static": statics, "fine": {f"{case} {corner}": found for (case, corner), found in checked.items()}})
     text = markdown(commit, entries, results, statics, report.binding_rows(), locked(), checked)
     try:
         Path(path).write_text(report.portable(text))
