@@ -79,22 +79,22 @@ def test_worst_of_a_failing_row_is_negative():
 
 
 @pytest.mark.parametrize("run, message", [
-    ({"failed": "ngspice exited with 1"}, "the run failed"), ({"vpp_min_mv": 300.0, "band_high_ghz": 8.0},
-                                                               "printed no power_mw"),
+    ({"vpp_min_mv": 300.0, "band_high_ghz": 8.0}, "printed no power_mw"),
     (figures(power=float("nan")), "power_mw = nan"), (figures(power="5"), "power_mw = '5'"),
 ])
-def test_a_failed_or_garbled_run_fails_the_study(run, message):
+def test_a_garbled_run_fails_the_study(run, message):
     with pytest.raises(crossings.CrossingError, match=message):
         crossings.worst(ROWS, {("long_low", "a"): figures(), ("long_low", "b"): run})
 
 
-def test_a_failed_run_is_reported_not_skipped():
-    with pytest.raises(crossings.CrossingError, match="1 runs failed, the first short at b: stopped"):
-        crossings.failed({("short", "a"): figures(), ("short", "b"): {"failed": "stopped"}})
+def test_a_stopped_run_is_listed_and_left_out_of_the_worst():
+    results = {("short", "a"): figures(), ("short", "b"): {"failed": "stopped"}}
+    assert crossings.stopped(results) == [("short", "b", "stopped")]
+    assert crossings.worst([("short_power", "short", "power_mw", None, 6.0)], results)["short_power"][1] == "a"
 
 
 def test_no_run_of_a_case_fails():
-    with pytest.raises(crossings.CrossingError, match="no run of long_low"):
+    with pytest.raises(crossings.CrossingError, match="no finished run of long_low"):
         crossings.worst(ROWS, {("short", "a"): figures()})
 
 
@@ -187,13 +187,48 @@ def test_accuracy_against_the_finer_run():
     assert found[("short", "d")].startswith("cannot compare")
 
 
-def test_study_fails_on_a_failed_run(tmp_path, monkeypatch):
-    monkeypatch.setattr(crossings, "batch", lambda function, jobs, workers: [{"failed": "stopped"} for _ in jobs])
+def test_study_fails_on_a_stopped_run_after_writing_its_page(tmp_path, monkeypatch):
+    def fake(function, jobs, workers):
+        if function is crossings.run_static:
+            return [static(out_code0_v=0.0, out_code31_v=1.16, rout_code0_kohm=2.8, rout_code31_kohm=11.6)
+                    for _ in jobs]
+        return [{"failed": "Timestep too small"} if job[1]["name"] == "ss_hwcs_rwcs_cwcs_m40c_1v08" and not job[4]
+                else figures(vce_max_v=1.2, varactor_vgs_max_v=1.6) for job in jobs]
+
+    monkeypatch.setattr(crossings, "batch", fake)
     monkeypatch.setattr(crossings, "cells", lambda folder: tmp_path / "cells.spice")
-    with pytest.raises(crossings.CrossingError, match="65 runs failed.*figures are in"):
-        crossings.study(tmp_path, 2, rows=ROWS, cases=("long_low",))
-    kept = json.loads((tmp_path / "results.json").read_text())
-    assert len(kept) == 65 and kept["long_low tt"] == {"failed": "stopped"}
+    monkeypatch.setattr(crossings.report, "commit", lambda own=None: "abc1234")
+    monkeypatch.setattr(crossings.report, "binding_rows", lambda: ROWS)
+    monkeypatch.setattr(crossings, "CASES", ("long_low",))
+    page = tmp_path / "crossings.md"
+    monkeypatch.setattr(crossings, "study", lambda folder, workers, reuse=None, real=crossings.study: real(
+        folder, workers, rows=ROWS, cases=("long_low",), reuse=reuse))
+    with pytest.raises(crossings.CrossingError, match="1 runs stopped, the first long_low at ss_hwcs_rwcs_cwcs_m40c_1v08"):
+        crossings.write(page, tmp_path / "runs", 2)
+    text = page.read_text()
+    assert "- long_low at ss_hwcs_rwcs_cwcs_m40c_1v08: Timestep too small" in text
+    kept = json.loads((tmp_path / "runs" / "results.json").read_text())
+    assert kept["pulse"]["long_low ss_hwcs_rwcs_cwcs_m40c_1v08"] == {"failed": "Timestep too small"}
+
+    # read back, nothing runs again but what the page needs, and the page says so
+    ran = []
+    monkeypatch.setattr(crossings, "batch", lambda function, jobs, workers: ran.append(function) or fake(
+        function, jobs, workers))
+    with pytest.raises(crossings.CrossingError, match="1 runs stopped"):
+        crossings.write(page, tmp_path / "runs", 2, reuse=tmp_path / "runs" / "results.json")
+    assert "pulse runs of" in page.read_text() and "were read back, not run again" in page.read_text()
+    assert crossings.run_static in ran
+
+
+@pytest.mark.parametrize("text, message", [("", "cannot read"), ("{}", "holds no pulse runs"),
+                                           ('{"pulse": {"warm tt": {}}}', "not a pulse run")])
+def test_garbled_earlier_runs_fail(tmp_path, text, message):
+    path = tmp_path / "results.json"
+    path.write_text(text)
+    with pytest.raises(crossings.CrossingError, match=message):
+        crossings.reused(path)
+    with pytest.raises(crossings.CrossingError, match="cannot read"):
+        crossings.reused(tmp_path / "missing.json")
 
 
 def test_workers_must_be_positive():

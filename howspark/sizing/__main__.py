@@ -36,6 +36,8 @@ def main(argv=None):
                         help="where to write (default: xschem/ for schematics, doc/sizing.md for the report, "
                              "doc/crossings.md for the crossing study)")
     parser.add_argument("--workers", type=int, default=8, help="runs at once, one ngspice thread each")
+    parser.add_argument("--reuse", type=Path, default=None,
+                        help="crossings: read the pulse runs of an earlier run's results.json instead of running them")
     args = parser.parse_args(argv)
     try:
         if args.what == "schematics":
@@ -46,7 +48,7 @@ def main(argv=None):
                 print(path)
         elif args.what == "crossings":
             path = args.folder or ROOT / "doc" / "crossings.md"
-            print(crossings.write(path, ROOT / "build" / "crossings", args.workers))
+            print(crossings.write(path, ROOT / "build" / "crossings", args.workers, args.reuse))
         else:
             print(report.write(args.folder or ROOT / "doc" / "sizing.md", workers=args.workers))
     except ERRORS as error:

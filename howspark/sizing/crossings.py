@@ -114,12 +114,14 @@ def figure_of(found, figure, where):
 def worst(rows, results):
     """{row: (value, corner name, margin)} of the least margin of each row over every run of its case.
 
-    results is {(case, corner name): figures}; a run that failed or lacks the row's figure fails."""
+    results is {(case, corner name): figures}. A run that stopped is left to stopped(), which the
+    page lists and the study fails on; a finished run that lacks the row's figure fails here."""
     found = {}
     for row, case, figure, low, high in rows:
-        runs = sorted((corner, figures) for (each, corner), figures in results.items() if each == case)
+        runs = sorted((corner, figures) for (each, corner), figures in results.items()
+                      if each == case and "failed" not in figures)
         if not runs:
-            raise CrossingError(f"no run of {case} for the row {row}")
+            raise CrossingError(f"no finished run of {case} for the row {row}")
         least = None
         for corner, figures in runs:
             value = figure_of(figures, figure, f"{case} at {corner}")
@@ -144,7 +146,7 @@ def covers(rows, results, worsts, corner):
     held = set()
     for row, case, figure, low, high in rows:
         figures = results.get((case, corner))
-        if figures is None:
+        if figures is None or "failed" in figures:
             continue
         if holds(figure_of(figures, figure, f"{case} at {corner}"), worsts[row][0], figure):
             held.add(row)
@@ -250,9 +252,10 @@ def static_runs(entries, folder, netlist, workers):
     return {job[0]["name"]: found for job, found in zip(jobs, batch(run_static, jobs, workers))}
 
 
-def study(folder, workers=8, rows=None, cases=CASES):
+def study(folder, workers=8, rows=None, cases=CASES, reuse=None):
     """Every run of the study: the 64 combinations and tt, then the reruns of each row's worst, then
-    the chosen corners again at a tenth of the step."""
+    the chosen corners again at a tenth of the step. reuse holds pulse runs of an earlier run of the
+    study on the same netlist and setting, {(case, corner): figures}, which are not run again."""
     folder = Path(folder)
     try:
         sim.prepare(folder)
@@ -263,8 +266,12 @@ def study(folder, workers=8, rows=None, cases=CASES):
     corners = locked()
     typical = [corner for corner in corners if corner["process"] == "tt"]
     entries = {entry["name"]: entry for entry in combinations() + typical}
-    results = pulse_runs(list(entries.values()), folder / "pulse", netlist, workers, cases)
-    failed(results, folder)
+    reuse = reuse or {}
+    results = dict(reuse)
+    results.update(pulse_runs([entry for entry in entries.values()
+                               if any((case, entry["name"]) not in reuse for case in cases)],
+                              folder / "pulse", netlist, workers, cases))
+    keep(folder, pulse_record(results))
 
     firsts = worst(rows, results)
     added = {}
@@ -272,9 +279,11 @@ def study(folder, workers=8, rows=None, cases=CASES):
         for entry in reruns(entries[corner]):
             if entry["name"] not in entries:
                 added[entry["name"]] = entry
-    results.update(pulse_runs(list(added.values()), folder / "pulse", netlist, workers, cases))
+    results.update(pulse_runs([entry for entry in added.values()
+                               if any((case, entry["name"]) not in results for case in cases)],
+                              folder / "pulse", netlist, workers, cases))
     entries.update(added)
-    failed(results, folder)
+    keep(folder, pulse_record(results))
     statics = static_runs(list(entries.values()), folder, netlist, workers)
 
     present = list(locked_names(entries.values(), locked()))
@@ -283,15 +292,31 @@ def study(folder, workers=8, rows=None, cases=CASES):
     return entries, results, statics, accuracy(results, fine)
 
 
-def failed(results, folder=None):
-    """Fail the study on any failed run, after keeping every run's figures in folder/results.json."""
-    broken = sorted(f"{case} at {corner}: {found['failed']}" for (case, corner), found in results.items()
-                    if "failed" in found)
-    if broken:
-        if folder is not None:
-            keep(folder, {f"{case} {corner}": found for (case, corner), found in results.items()})
-        raise CrossingError(f"{len(broken)} runs failed, the first {broken[0]}"
-                            + (f"; every run's figures are in {Path(folder) / 'results.json'}" if folder else ""))
+def stopped(results):
+    """Sorted (case, corner, why) of every run that stopped."""
+    return sorted((case, corner, found["failed"]) for (case, corner), found in results.items() if "failed" in found)
+
+
+def pulse_record(results):
+    return {f"{case} {corner}": found for (case, corner), found in results.items()}
+
+
+def reused(path):
+    """{(case, corner): figures} of the pulse runs in an earlier run's results.json."""
+    try:
+        table = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise CrossingError(f"{path}: cannot read the earlier runs ({error})") from None
+    table = table.get("pulse", table) if isinstance(table, dict) else None
+    if not isinstance(table, dict) or not table:
+        raise CrossingError(f"{path}: holds no pulse runs")
+    found = {}
+    for key, figures in table.items():
+        case, _, corner = key.partition(" ")
+        if case not in CASES or not corner or not isinstance(figures, dict):
+            raise CrossingError(f"{path}: {key!r} is not a pulse run of the study")
+        found[(case, corner)] = figures
+    return found
 
 
 def keep(folder, found):
@@ -322,7 +347,7 @@ def describe(entry):
             f"{entry.get('cap', 'typ')} CAP, {entry['temp']:g} C, {entry['vdd']:g} V")
 
 
-def markdown(commit, entries, results, statics, rows, corners, checked):
+def markdown(commit, entries, results, statics, rows, corners, checked, source=""):
     """doc/crossings.md from the study's runs; checked is accuracy() at the chosen corners."""
     worsts = worst(rows, results)
     present = [name for name, locked_name in locked_names(entries.values(), corners).items()]
@@ -345,8 +370,8 @@ def markdown(commit, entries, results, statics, rows, corners, checked):
         cells = [shown(corner)]
         for case in cases:
             found = results.get((case, corner))
-            cells += ["" if found is None else f"{figure_of(found, figure, f'{case} at {corner}'):.3f}"
-                      for figure in STRESS]
+            cells += ["" if found is None else "stopped" if "failed" in found
+                      else f"{figure_of(found, figure, f'{case} at {corner}'):.3f}" for figure in STRESS]
         stress_lines.append(cells)
     dac_lines = [[shown(corner), f"{found['monotonic']:g}", f"{found['dnl_max_lsb']:.3f}", f"{found['out_code0_v']:.4f}",
                   f"{found['out_code31_v']:.4f}", f"{found['rout_code0_kohm']:.2f}", f"{found['rout_code31_kohm']:.2f}"]
@@ -355,6 +380,7 @@ def markdown(commit, entries, results, statics, rows, corners, checked):
     added_lines = [[corner, describe(entries[corner]), ", ".join(sorted(covers(rows, results, worsts, corner)))]
                    for corner in chosen]
     failing = [(row, *worsts[row]) for row, *_ in rows if worsts[row][2] < 0]
+    stops = "\n".join(f"- {case} at {shown(corner)}: {report.portable(why)}" for case, corner, why in stopped(results))
     check_lines = []
     for (case, corner), found in sorted(checked.items()):
         if isinstance(found, str):
@@ -369,6 +395,7 @@ def markdown(commit, entries, results, statics, rows, corners, checked):
         for corner in chosen)
     return TEMPLATE.format(
         command=COMMAND, commit=commit, count=len(entries), runs=len(results) + len(statics),
+        stops=stops or "None.", source=source,
         accuracy=ACCURACY * 100, line=LINE_GHZ,
         rows=report.table(["row", "limit", "worst", "at", "margin", "least margin at the locked corners"], row_lines),
         added=report.table(["corner", "sections", "rows whose worst it holds"], added_lines) if added_lines
@@ -397,7 +424,14 @@ combination of MOS (ss, ff), HBT, RES and CAP (wcs, bcs), temperature (-40 and 1
 (1.08 and 1.32 V), and at tt. For each binding row it then reruns the worst combination with the
 MOS section at sf and at fs (with typical diodes, as the kit has no skewed diode section) and at
 27 C. Every figure below comes from one run of `{command}` at commit {commit}: {count} corners,
-{runs} runs.
+{runs} runs.{source}
+
+## Runs that stopped
+
+A run that stopped gives no figure, so the rows' worst values below leave it out, and the study
+fails until it runs through.
+
+{stops}
 
 ## Worst value of each binding row
 
@@ -448,14 +482,23 @@ Misses of the DAC's rows:
 """
 
 
-def write(path, folder, workers=8):
+def write(path, folder, workers=8, reuse=None):
+    """Run the study and write its page; fails after writing it when a run stopped."""
     commit = report.commit(own=Path(path))
-    entries, results, statics, checked = study(folder, workers)
-    keep(folder, {"entries": entries, "pulse": {f"{case} {corner}": found for (case, corner), found in results.items()},
+    earlier = reused(reuse) if reuse else None
+    entries, results, statics, checked = study(folder, workers, reuse=earlier)
+    keep(folder, {"entries": entries, "pulse": pulse_record(results),
                   "static": statics, "fine": {f"{case} {corner}": found for (case, corner), found in checked.items()}})
-    text = markdown(commit, entries, results, statics, report.binding_rows(), locked(), checked)
+    source = "" if not earlier else (
+        f" The {len(earlier)} pulse runs of {report.portable(str(reuse))} were read back, not run again; that file "
+        f"records no commit, and {len(results) - len(earlier)} pulse runs were run at {commit}.")
+    text = markdown(commit, entries, results, statics, report.binding_rows(), locked(), checked, source)
     try:
         Path(path).write_text(report.portable(text))
     except OSError as error:
         raise CrossingError(f"{error.filename}: cannot write ({error.strerror})") from None
+    stops = stopped(results)
+    if stops:
+        raise CrossingError(f"{len(stops)} runs stopped, the first {stops[0][0]} at {stops[0][1]}: {stops[0][2]}; "
+                            f"the page {path} lists them")
     return path
