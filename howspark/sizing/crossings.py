@@ -273,7 +273,8 @@ def study(folder, workers=8, rows=None, cases=CASES, reuse=None):
                               folder / "pulse", netlist, workers, cases))
     keep(folder, pulse_record(results))
 
-    firsts = worst(rows, results)
+    # the reruns follow the worst of the factorial alone, also when reused runs hold earlier reruns
+    firsts = worst(rows, {key: found for key, found in results.items() if key[1] in entries})
     added = {}
     for _, corner, _ in firsts.values():
         for entry in reruns(entries[corner]):
