@@ -272,3 +272,37 @@ def test_page_from_a_small_study():
     assert f"- low_power: 6.2 at {first} (-3.3 %)" in text
     assert f"| long_low | {first} | 2.10 % | 0.00 | fails |" in text
     assert f"- dac_dnl at {second}: 0.7" in text
+
+
+def test_reused_runs_with_earlier_reruns_follow_the_factorial(tmp_path, monkeypatch):
+    # an earlier rerun at sf holds the worst of all, but reruns are made of the factorial's worst
+    worst_name = "ff_hbcs_rbcs_cbcs_125c_1v32"
+    earlier = {("long_low", entry["name"]): figures(power=5.8 if entry["name"] == worst_name else 5.0)
+               for entry in crossings.combinations() + crossings.locked()[:1]}
+    earlier[("long_low", "sf_hbcs_rbcs_cbcs_125c_1v32")] = figures(power=5.9)
+    ran = []
+
+    def fake(function, jobs, workers):
+        ran.append(jobs)
+        if function is crossings.run_static:
+            return [static() for _ in jobs]
+        return [figures() for _ in jobs]
+
+    monkeypatch.setattr(crossings, "batch", fake)
+    monkeypatch.setattr(crossings, "cells", lambda folder: tmp_path / "cells.spice")
+    entries, results, statics, checked = crossings.study(tmp_path, 2, rows=ROWS[:1], cases=("long_low",),
+                                                         reuse=earlier)
+    assert ran[0] == []
+    assert sorted(job[1]["name"] for job in ran[1]) == ["ff_hbcs_rbcs_cbcs_27c_1v32", "fs_hbcs_rbcs_cbcs_125c_1v32"]
+    assert "sf_hbcs_rbcs_cbcs_125c_1v32" in entries
+
+
+def test_choose_finds_the_smallest_cover_that_greed_misses():
+    # greed takes g (four rows) and then needs two more; a and b hold all six between them
+    rows = [(f"r{index}", "short", f"f{index}", None, 10.0) for index in range(6)]
+    holds = {"a": {0, 1, 2}, "b": {3, 4, 5}, "g": {0, 1, 3, 4}, "c": {2}, "d": {5}}
+    results = {("short", name): {f"f{index}": 9.0 if index in rows_held else 0.0 for index in range(6)}
+               for name, rows_held in holds.items()}
+    results[("short", "tt")] = {f"f{index}": 0.0 for index in range(6)}
+    worsts = crossings.worst(rows, results)
+    assert crossings.choose(rows, results, worsts, ["tt"]) == ["a", "b"]

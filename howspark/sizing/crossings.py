@@ -30,7 +30,6 @@ RERUN_TEMP = 27
 ACCURACY = 0.02
 LINE_GHZ = 1 / pulse.PERIOD_NS
 STRESS = ("vce_max_v", "varactor_vgs_max_v")
-MOST_ADDED = 6
 
 
 class CrossingError(RuntimeError):
@@ -156,18 +155,31 @@ def covers(rows, results, worsts, corner):
 def choose(rows, results, worsts, present):
     """The smallest set of corners that, with the present ones, holds every row's worst value.
 
-    Ties go to the set whose sorted names come first, so that a rerun gives the same corners."""
+    An exact search: it branches on the row that the fewest corners hold. Of the smallest sets it
+    keeps the first in the order of the corners' names, so that a rerun gives the same corners."""
     corners = sorted({corner for _, corner in results})
     held = {corner: covers(rows, results, worsts, corner) for corner in corners}
-    missing = {row for row, *_ in rows} - set().union(*(held.get(corner, set()) for corner in present))
-    if not missing:
-        return []
+    missing = frozenset({row for row, *_ in rows} - set().union(*(held.get(corner, set()) for corner in present)))
     useful = [corner for corner in corners if corner not in present and held[corner] & missing]
-    for size in range(1, MOST_ADDED + 1):
-        for chosen in itertools.combinations(useful, size):
-            if missing <= set().union(*(held[corner] for corner in chosen)):
-                return list(chosen)
-    raise CrossingError(f"no set of {MOST_ADDED} corners holds the worst values of {', '.join(sorted(missing))}")
+    holders = {row: [corner for corner in useful if row in held[corner]] for row in missing}
+    bare = sorted(row for row, found in holders.items() if not found)
+    if bare:
+        raise CrossingError(f"no corner holds the worst value of {', '.join(bare)}")
+    best = [None]
+
+    def search(left, chosen):
+        if not left:
+            if best[0] is None or len(chosen) < len(best[0]):
+                best[0] = list(chosen)
+            return
+        if best[0] is not None and len(chosen) + 1 >= len(best[0]):
+            return
+        row = min(sorted(left), key=lambda name: len(holders[name]))
+        for corner in holders[row]:
+            search(left - held[corner], chosen + [corner])
+
+    search(missing, [])
+    return sorted(best[0])
 
 
 # runs
