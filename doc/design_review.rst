@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table is the project's record of the design review of the plan. It has one row for each finding in its sections Ordinary operation (O1 to O5), Limits, errors and mode changes (L1 to L5), Budgets (B1 to B4) and Also noted (N1 to N6), one row for each of the two cases of the second review in issue 6 (R1 and R2), and one row for each finding of the Review at the primitives' landing (P1 to P8), the Review of the unit plan (U1 to U5), the Review of the sized pulser (S1 to S5, M1, M2, Q1 and Q2) the Review of the plan for the layout (V1 to V5) and the Review at the landing of the repairs and the EM check (H1, Q3 and Q4). Every row names the unit of the Howspark architecture's Order of work, or the run, that will cover it. A row stays open until that unit or run exists and passes, so a fix that is only written into the plan still counts as open. The rows O1 to R2 use the unit numbers of the plan as it stood when they were written; the later rows name each unit and its issue.
+This table is the project's record of the design review of the plan. It has one row for each finding in its sections Ordinary operation (O1 to O5), Limits, errors and mode changes (L1 to L5), Budgets (B1 to B4) and Also noted (N1 to N6), one row for each of the two cases of the second review in issue 6 (R1 and R2), and one row for each finding of the Review at the primitives' landing (P1 to P8), the Review of the unit plan (U1 to U5), the Review of the sized pulser (S1 to S5, M1, M2, Q1 and Q2) the Review of the plan for the layout (V1 to V5) the Review at the landing of the repairs and the EM check (H1, Q3 and Q4), and the findings of our own crossing study (C1 to C3). Every row names the unit of the Howspark architecture's Order of work, or the run, that will cover it. A row stays open until that unit or run exists and passes, so a fix that is only written into the plan still counts as open. The rows O1 to R2 use the unit numbers of the plan as it stood when they were written; the later rows name each unit and its issue.
 
 .. list-table::
    :header-rows: 1
@@ -325,3 +325,21 @@ This table is the project's record of the design review of the plan. It has one 
      - The hand test holds the figure within 0.5 percent and the load's share term by term. The hand tests compared farads and henries with pytest.approx's default absolute floor of 1e-12, which hid any error, so every such comparison now sets no floor. The reader refuses the element by name.
      - Repairs at the EM landing (issue 29): tests/test_bench.py fails with the load at 25 ohm, and tests/test_netlist.py feeds tests/cases/netlist_no_value.spice
      - closed
+   * - C1, T3 stops the transient at some crossings
+     - With the VBIC model of T3, ngspice reports "The temperature limiting function received NaN" and stops with "timestep too small" in T3 at two combinations that the locked corners do not reach: long_low at ss MOS, bcs HBT, wcs RES, bcs CAP, 125 C and 1.32 V at 2.5 ps (2.4 ps stops too, 2 and 3 ps run through), and short at ff MOS, bcs HBT, wcs RES, bcs CAP, 27 C and 1.32 V at 2.5 ps with abstol 1e-10 and vntol 1e-5.
+     - high
+     - A run that stops is a failed run, never skipped. The crossing study lists it and fails. T3's turn-on is re-sized in Sizing III, and the solver check runs again there.
+     - Sizing III (issue 21): the crossing study runs through at every combination, with the solver check at every added corner
+     - open
+   * - C2, the crossings break rows that the locked corners meet
+     - At the combinations of the crossing study, 12 of the 23 binding rows fail on the schematic, among them low_band_high at 20.2 GHz and high_band_high at 24.9 GHz (a second hump in the spectrum), low_power at 7.21 mW and low_fwhm_max at 2949 ps (doc/crossings.md).
+     - high
+     - The worst combinations join the sign-off as corners of our own, and every failing item is on the pending list until Sizing III and IV meet it.
+     - crossing study (issue 20): eight corners added to signoff/pulser.toml. Sizing III (issue 21) and Sizing IV (issue 23): the rows met at every sign-off corner
+     - open
+   * - C3, npn probes named after devices
+     - The pulse benches' collector and emitter columns are named after the npn13G2 devices (c_q5), while signoff renumbers devices in an extracted netlist, so vce_max_v may not run after extraction. The varactor columns are named after nets.
+     - medium
+     - The npn probes are taken by net, as the varactor probes are, and the probed-net list is labelled in the layout.
+     - Pulser layout (issue 26): every pulse bench run on the extracted uwb_pulser at every sign-off corner
+     - open

@@ -28,10 +28,13 @@ LINE = re.compile(r"(\S+) +(\S+) +(peak|bandwidth) +vtune +(-?[\d.]+) V +measure
 
 
 @pytest.fixture(autouse=True)
-def locked_corners_only(monkeypatch):
-    """The figures below are written at the locked corners; the corners that signoff/pulser.toml
-    adds have tests of their own."""
+def locked_corners_only(monkeypatch, tmp_path_factory):
+    """The figures below are written at the locked corners with nothing listed open; the corners
+    that signoff/pulser.toml adds and the open list have tests of their own."""
     monkeypatch.setattr(estimate, "CONFIG", THREE_CORNERS)
+    empty = tmp_path_factory.mktemp("pending") / "pending"
+    empty.write_text("# nothing open\n")
+    monkeypatch.setattr(estimate, "PENDING", empty)
 
 
 def peak(cap):
@@ -758,3 +761,53 @@ def test_garbled_configuration_fails_the_command(tmp_path, capsys):
     config.write_text("[[corner]\n")
     code, out, err = run(capsys, write(tmp_path, design()), "--config", str(config))
     assert code == 2 and "not TOML" in err and "PASS" not in out
+
+
+# comparisons listed as open in signoff/pending
+
+def one_miss(tmp_path):
+    found = design()
+    found["long_low_peak", "slow"] *= 1.5
+    return write(tmp_path, found)
+
+
+def pending(tmp_path, *rows):
+    path = tmp_path / "pending"
+    path.write_text("# open items\nhowspark:sizing   not ours\n" + "".join(f"{row}\n" for row in rows))
+    return str(path)
+
+
+def test_a_listed_miss_is_open(tmp_path, capsys):
+    values = one_miss(tmp_path)
+    code, out, err = run(capsys, values, "--pending", pending(tmp_path))
+    assert code == 1 and out.splitlines()[-1] == "estimate: FAIL (1 of 16 comparisons outside their window)"
+    code, out, err = run(capsys, values, "--pending",
+                         pending(tmp_path, "howspark:estimate:long_low/slow/peak   the tank is re-centred in Sizing IV"))
+    assert code == 0, out + err
+    assert out.splitlines()[-1].startswith("estimate: OPEN (1 of 16 comparisons outside their window, each listed")
+    assert failed(out) == [("long_low", "slow", "peak")]
+
+
+def test_a_listed_row_with_nothing_failing_fails(tmp_path, capsys):
+    values = write(tmp_path, design())
+    code, out, err = run(capsys, values, "--pending", pending(tmp_path, "howspark:estimate:long_low/slow/peak   old"))
+    assert code == 1
+    assert "howspark:estimate:long_low/slow/peak is listed" in out and "but that comparison passes" in out
+    code, out, err = run(capsys, values, "--pending", pending(tmp_path, "howspark:estimate:long_low/warm/peak   old"))
+    assert code == 1 and "was not made" in out
+
+
+@pytest.mark.parametrize("row, message", [
+    ("howspark:estimate:long_low/slow   why", "is not howspark:estimate:BENCH/CORNER/peak or bandwidth"),
+    ("howspark:estimate:nokit/slow/peak   why", "is not howspark:estimate:BENCH/CORNER"),
+    ("howspark:estimate:long_low/slow/width   why", "is not howspark:estimate:BENCH/CORNER"),
+    ("howspark:estimate:long_low/slow/peak", "gives no reason"),
+])
+def test_garbled_pending_row_fails(tmp_path, capsys, row, message):
+    code, out, err = run(capsys, one_miss(tmp_path), "--pending", pending(tmp_path, row))
+    assert code == 2 and message in err and "OPEN" not in out
+
+
+def test_missing_pending_file_fails(tmp_path, capsys):
+    code, out, err = run(capsys, write(tmp_path, design()), "--pending", str(tmp_path / "nothing"))
+    assert code == 2 and "nothing" in err

@@ -14,6 +14,8 @@ from howspark.extract import ExtractError, number
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "pulser.toml"
+PENDING = ROOT / "signoff" / "pending"
+PENDING_KEY = "howspark:estimate:"
 CELL = "uwb_pulser"
 MODEL = "inductor3"
 CORNERS = ("tt", "slow", "fast")
@@ -129,6 +131,24 @@ def configured_corners(config=CONFIG):
     if not names:
         raise EstimateError(f"{config}: no corner in it or in what it includes")
     return tuple(names)
+
+
+def pending_rows(path=PENDING):
+    """{(bench, corner, what)} of the comparisons that signoff/pending lists as open, from rows
+    howspark:estimate:BENCH/CORNER/WHAT."""
+    listed = set()
+    for number, line in enumerate(read_text(path).splitlines(), 1):
+        key = line.split(maxsplit=1)[0] if line.strip() and not line.startswith("#") else ""
+        if not key.startswith(PENDING_KEY):
+            continue
+        parts = key[len(PENDING_KEY):].split("/")
+        if (len(parts) != 3 or parts[0] not in BENCHES or not CORNER.fullmatch(parts[1])
+                or parts[2] not in ("peak", "bandwidth")):
+            raise EstimateError(f"{path}, line {number}: {key} is not {PENDING_KEY}BENCH/CORNER/peak or bandwidth")
+        if len(line.split(maxsplit=1)) < 2:
+            raise EstimateError(f"{path}, line {number}: {key} gives no reason")
+        listed.add(tuple(parts))
+    return listed
 
 
 def benches(corners=CORNERS):
@@ -399,12 +419,20 @@ def main(argv=None):
     parser.add_argument("--config", type=Path, default=CONFIG,
                         help="the signoff configuration whose corners every pulse bench must have run at "
                              "(default: signoff/pulser.toml)")
+    parser.add_argument("--pending", type=Path, default=PENDING,
+                        help=f"the open list, whose {PENDING_KEY}BENCH/CORNER/WHAT rows name comparisons that "
+                             f"fail until their unit meets them (default: signoff/pending)")
     parser.add_argument("--kind", choices=("schematic", "extracted"), default="schematic",
                         help="read the figures simulated on this kind of netlist (signoff writes 'layout' "
                              "for extracted); it must match --netlist")
     args = parser.parse_args(argv)
 
     problems = []
+    try:
+        listed = pending_rows(args.pending)
+    except EstimateError as error:
+        problems += error.problems
+        listed = set()
     try:
         points = read_points(args.values, args.kind, configured_corners(args.config))
     except EstimateError as error:
@@ -440,13 +468,24 @@ def main(argv=None):
                       f"{args.kind} figures of {args.values}")
     comparisons = compare(points, {point: read[path][0] for point, path in where.items()})
     report += [comparison.line() for comparison in comparisons]
-    failed = sum(not comparison.passed for comparison in comparisons)
-    if failed:
-        report.append(f"estimate: FAIL ({failed} of {len(comparisons)} comparisons outside their window)")
+    failed = {(comparison.bench, comparison.corner, comparison.what) for comparison in comparisons
+              if not comparison.passed}
+    unlisted = sorted(failed - listed)
+    stale = sorted(listed - failed)
+    for bench, corner, what in stale:
+        report.append(f"estimate: {PENDING_KEY}{bench}/{corner}/{what} is listed in {args.pending}, "
+                      f"but that comparison {'passes' if (bench, corner) in where else 'was not made'}; remove the row")
+    if unlisted or stale:
+        detail = "" if not listed else (f", {len(unlisted)} of them not listed in {args.pending}, and "
+                                        f"{len(stale)} listed rows with nothing failing")
+        report.append(f"estimate: FAIL ({len(failed)} of {len(comparisons)} comparisons outside their window{detail})")
+    elif failed:
+        report.append(f"estimate: OPEN ({len(failed)} of {len(comparisons)} comparisons outside their window, "
+                      f"each listed in {args.pending})")
     else:
         report.append("estimate: PASS")
     written = sim.emit("estimate", report)
-    return written or (1 if failed else 0)
+    return written or (1 if unlisted or stale else 0)
 
 
 if __name__ == "__main__":

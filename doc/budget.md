@@ -169,11 +169,21 @@ The install of the group (gds2palace, palace-solver, gmsh and what they pull in)
 
 ## Bench cost (issue 19), 2026-12-23
 
-The pulse benches now run at gear 2 with a 3 ps maximum step. Over the ten cases of the solver
-check that takes 1.44 times fewer Newton iterations and 1.47 times fewer time points than the
-2 ps step before (the sizing report at f23c1de, section Solver on the whole schematic). The
-spike bench keeps 2 ps. The setting misses its own tenth-step check in two cases (listed in
-signoff/pending).
+The pulse benches first ran at gear 2 with a 3 ps maximum step (the sizing report at f23c1de),
+which missed its own tenth-step check in two cases. At 2.5 ps the ten cases hold against the
+0.2 ps reference (worst 1.46 percent) and against their own tenth step (worst 1.56 percent), at
+1.23 times fewer Newton iterations than 2 ps (the sizing report at 9a93d8d, section Solver on the
+whole schematic). In the crossing study that setting stopped with "timestep too small" in T3 in
+long_low at ss MOS, bcs HBT, wcs RES, bcs CAP, 125 C and 1.32 V, where 1, 2 and 3 ps ran through
+and 2.4 ps stopped too. With abstol 1e-10 and vntol 1e-5 added, 2.5 ps ran through there, so the
+pulse benches now use gear 2, 2.5 ps, abstol 1e-10, vntol 1e-5. A sizing report on that setting
+was started at 98c0dba and stopped before it finished, to free the cores for the crossing study.
+Its ten candidate runs, analysed again from their waveforms, held against the reference (worst
+1.46 percent, one line) at 1.41 times fewer Newton iterations than 2 ps, but that is no committed
+run, and the setting's own tenth-step check has not been run. The same setting later stopped once
+in the crossing study (doc/crossings.md, section Runs that stopped).
+
+The figures below were measured with the 3 ps setting.
 
 Run: `.ci/run` on a clean clone of the issue19 branch at f23c1de, HOME empty, held to two cores
 with `taskset -c 0,1` while a sizing report ran on the other six.
@@ -211,8 +221,8 @@ The extracted netlist's cost comes from the report's section The extracted netli
 5 fF on every net and 1 fF between every two nets at a device, Newton iterations and time points
 move by under 1 percent and CPU seconds by 1.01 to 1.09 times. With the varactors' 58 fingers a
 side apart, a transient took 13.95 times the CPU, which is why our RF writer merges them.
-Should the 3 ps setting give way to 2.5 ps (1.23 times fewer iterations than 2 ps instead of
-1.44), the last column would read about 58 minutes.
+At 2.5 ps with the looser abstol and vntol (1.41 times fewer iterations than 2 ps instead of
+1.44), the cost a transient grows by about 2 percent over these figures.
 
 ## Margin
 
