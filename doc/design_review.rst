@@ -299,14 +299,14 @@ This table is the project's record of the design review of the plan. It has one 
      - varactor_vgs_max_v probes vtf, an internal net, while the layout labels only ports and npn13G2 nets. After extraction the vector is missing and every run of short, long_low and long_high is void.
      - high
      - The probed-net list gains both terminals of each varactor and any bias node, and the layout units label every net of it.
-     - crossing study (issue 20): the figure read from both terminals of each varactor, which join the probed-net list, and a hand check on a short deck of known \|VGS\|. Varactor bias unit (issue 22): any bias node it adds joins the list. Oscillator layout (issue 25) and pulser layout (issue 26): every net of the list labelled on metal in the top cell, and every pulse bench run on the extracted uwb_pulser at every sign-off corner
+     - crossing study (issue 20): the figure read from both terminals of each varactor, which join the probed-net list, and a hand check on a short deck of known \|VGS\| (done in tests/test_analysis.py). Varactor bias unit (issue 22): any bias node it adds joins the list. Oscillator layout (issue 25) and pulser layout (issue 26): every net of the list labelled on metal in the top cell, and every pulse bench run on the extracted uwb_pulser at every sign-off corner
      - open
    * - V5, tune_dac never run at the crossings
      - tune_dac's static deck runs at the locked corners only, while the pulse benches use it as an operating point at codes 0 and 31.
      - medium
      - The crossing study also runs tune_dac's static deck over the same combinations and lists every miss.
-     - crossing study (issue 20): tune_dac's static deck at the 64 combinations and the reruns, printing monotonicity, DNL and the output voltage and resistance at codes 0 and 31, with every miss listed
-     - open
+     - crossing study (issue 20): tune_dac's static deck at the 64 combinations and the reruns, printing monotonicity, DNL and the output voltage and resistance at codes 0 and 31, with every miss listed. The run at 29f9f26 (doc/crossings.md, section tune_dac) ran it at 106 corners and found no miss
+     - closed
    * - H1, fitted spiral model trusted beyond its solves
      - With c1 fitted to our Palace solve of two turns of 8 um track, L of a held-out EM reference at 12 um tracks and 200 um inner diameter lies within 1.5 percent, but against the partial-inductance sum the model spreads by about 10 percent over geometry, and its R at 8 GHz is 15 to 23 percent low at 12 um tracks.
      - medium

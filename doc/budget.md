@@ -224,6 +224,20 @@ side apart, a transient took 13.95 times the CPU, which is why our RF writer mer
 At 2.5 ps with the looser abstol and vntol (1.41 times fewer iterations than 2 ps instead of
 1.44), the cost a transient grows by about 2 percent over these figures.
 
+## Crossing study (issue 20), 2026-12-23
+
+`python3 -m howspark.sizing crossings` runs 195 pulse transients over the factorial and tt,
+123 more for the reruns of each row's worst, tune_dac's static bench at the 106 corners (seconds
+each), and the three cases again at a tenth of the step at each added corner (24 runs of about
+330 s on a core). The pulse runs of the committed page were made at a9c770f with four workers on
+8 cores beside a sizing report, and took 55 minutes. The page's own run at 29f9f26 read them back
+and made the static and fine runs in 33 minutes with eight workers, beside a signoff run. The
+study is not part of CI.
+
+The eight added corners bring the pulser's sign-off to eleven corners. `signoff run
+signoff/pulser.toml` at 5f5e241 took 25.8 minutes of wall time and 105.5 minutes of user CPU time
+on 8 cores, beside the study's fine runs.
+
 ## Margin
 
 CI took 31.7 minutes on 2 cores at f23c1de, against 60 minutes. The projection above puts the
