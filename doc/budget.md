@@ -238,7 +238,23 @@ The eight added corners bring the pulser's sign-off to eleven corners. `signoff 
 signoff/pulser.toml` at 5f5e241 took 25.8 minutes of wall time and 105.5 minutes of user CPU time
 on 8 cores, beside the study's fine runs.
 
+Run: `.ci/run` on a clean clone of main at 269f23f, HOME empty, held to two cores with
+`taskset -c 0,1`, while a second clean clone ran on the other six cores.
+
+| Step | Wall time, 2 cores |
+|---|---|
+| `make test` (pytest with 1198 tests, guard check) | 207 s |
+| `signoff run signoff/primitives.toml` | 40 s |
+| `signoff run signoff/pulser.toml`, eleven corners | 2824 s |
+| `.ci/run` in all | 3072 s, 51.2 minutes |
+
+The clone on six cores took 20.1 minutes at 269f23f and 21.2 minutes at 0332e62. The eight added
+corners bring the pulser run to about 140.7 transient equivalents, 20.1 s each on two cores
+(15.4 s at 3 ps before), so they added about 19.5 minutes to CI on two cores.
+
 ## Margin
 
-CI took 31.7 minutes on 2 cores at f23c1de, against 60 minutes. The projection above puts the
-crossing corners, the faults and the extracted netlist at 42 to 50 minutes.
+CI took 51.2 minutes on 2 cores at 269f23f, against 60 minutes. The spec faults at eleven corners
+(22 runs for two faults of one row, 66 for two of two rows) would add 7.4 to 22 minutes at 20.1 s
+a run, and the extracted netlist about 9 percent, so the full count reads 63 to 82 minutes and
+does not fit. That is a listed miss of the bench cost unit.
