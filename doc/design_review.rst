@@ -281,7 +281,7 @@ This table is the project's record of the design review of the plan. It has one 
      - The budget table assumed 20 s a transient and about 130 transients, while the benches measure 40 to 47 s and CI took 43.6 minutes on 2 cores. Two to four crossing corners add about 150 core-seconds each and the two spec faults at seven corners add 14 to 28 runs, so CI would reach 59 to 76 minutes at schematic speed before extraction.
      - high
      - The bench cost unit comes before the crossing corners and projects the full count, and the budget table carries the measured figures. A unit that adds runs closes with .ci/run timed on 2 cores, and no corner, sample or row is dropped to fit.
-     - bench cost unit (issue 19): the cheapest solver setting that holds the ten-case accuracy check, merged varactor fingers in every writer, and the time budget page's projection of every transient against 60 minutes on 2 cores, with .ci/run timed under taskset. The crossing study (issue 20), Sizing IV (issue 23) and the pulser layout (issue 26) each record .ci/run held to 2 cores. At 269f23f, with the eight corners of the crossing study, CI took 51.2 minutes on 2 cores, and the spec faults and the extracted netlist would bring it to 63 to 82 minutes (the time budget page, section Margin)
+     - bench cost unit (issue 19): the cheapest solver setting that holds the ten-case accuracy check, merged varactor fingers in every writer, and the time budget page's projection of every transient against 60 minutes on 2 cores, with .ci/run timed under taskset. The crossing study (issue 20), Sizing IV (issue 23) and the pulser layout (issue 26) each record .ci/run held to 2 cores. At 269f23f, with the eight corners of the crossing study, CI took 51.2 minutes on 2 cores, and the spec faults and the extracted netlist would bring it to 63 to 80 minutes (the time budget page, section Margin)
      - open
    * - V2, oxide aim out of reach of the tank re-sizing
      - The largest \|VGS\| is vdd plus the swing per side minus vtune at code 0, and code 0 is vss, so at fast it is 1.32 + 0.48 - 0 = 1.75 V. Even 1.65 V needs a swing under 0.33 V. Every route changes a signed-off part (tune_dac's range, a new thick-oxide primitive or an added bias).

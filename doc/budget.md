@@ -256,5 +256,5 @@ corners bring the pulser run to about 140.7 transient equivalents, 20.1 s each o
 
 CI took 51.2 minutes on 2 cores at 269f23f, against 60 minutes. The spec faults at eleven corners
 (22 runs for two faults of one row, 66 for two of two rows) would add 7.4 to 22 minutes at 20.1 s
-a run, and the extracted netlist about 9 percent, so the full count reads 63 to 82 minutes and
+a run, and the extracted netlist about 9 percent, so the full count reads 63 to 80 minutes and
 does not fit. That is a listed miss of the bench cost unit.
