@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table is the project's record of the design review of the plan. It has one row for each finding in its sections Ordinary operation (O1 to O5), Limits, errors and mode changes (L1 to L5), Budgets (B1 to B4) and Also noted (N1 to N6), one row for each of the two cases of the second review in issue 6 (R1 and R2), and one row for each finding of the Review at the primitives' landing (P1 to P8), the Review of the unit plan (U1 to U5), the Review of the sized pulser (S1 to S5, M1, M2, Q1 and Q2) the Review of the plan for the layout (V1 to V5) the Review at the landing of the repairs and the EM check (H1, Q3 and Q4), and the findings of our own crossing study (C1 to C3). Every row names the unit of the Howspark architecture's Order of work, or the run, that will cover it. A row stays open until that unit or run exists and passes, so a fix that is only written into the plan still counts as open. The rows O1 to R2 use the unit numbers of the plan as it stood when they were written; the later rows name each unit and its issue.
+This table is the project's record of the design review of the plan. It has one row for each finding in its sections Ordinary operation (O1 to O5), Limits, errors and mode changes (L1 to L5), Budgets (B1 to B4) and Also noted (N1 to N6), one row for each of the two cases of the second review in issue 6 (R1 and R2), and one row for each finding of the Review at the primitives' landing (P1 to P8), the Review of the unit plan (U1 to U5), the Review of the sized pulser (S1 to S5, M1, M2, Q1 and Q2) the Review of the plan for the layout (V1 to V5) the Review at the landing of the repairs and the EM check (H1, Q3 and Q4), the findings of our own crossing study (C1 to C3), and one row for issue 35 (T1). Every row names the unit of the Howspark architecture's Order of work, or the run, that will cover it. A row stays open until that unit or run exists and passes, so a fix that is only written into the plan still counts as open. The rows O1 to R2 use the unit numbers of the plan as it stood when they were written; the later rows name each unit and its issue.
 
 .. list-table::
    :header-rows: 1
@@ -343,3 +343,9 @@ This table is the project's record of the design review of the plan. It has one 
      - The npn probes are taken by net, as the varactor probes are, and the probed-net list is labelled in the layout.
      - Pulser layout (issue 26): every pulse bench run on the extracted uwb_pulser at every sign-off corner
      - open
+   * - T1, tune_dac and long documented wrongly
+     - Mid-scale paths exceed 50 kohm at slow, settling exceeds tens of nanoseconds, and raising long while trig is high adds a burst.
+     - low
+     - The tune_dac page and README corrected.
+     - issue 35
+     - closed

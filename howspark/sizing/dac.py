@@ -37,9 +37,9 @@ SWITCH = (1.0, 0.13)
 INVERTER_NMOS = (0.5, 0.13)
 INVERTER_PMOS = (1.0, 0.13)
 
-# A switch alone must stay under this on-resistance at every corner at every voltage it passes.
-# Five in series then add at most 50 kohm to the string's own 21 kohm at mid-scale, which with
-# the vtune filter's 0.3 pF settles in tens of nanoseconds.
+# A single device is used only where it stays under this on-resistance at every corner at every
+# voltage it passes. The transmission gates of the middle taps are not held to it, and at the slow
+# corner they are far above it.
 R_MAX = 10e3
 # Highest tap an nmos alone passes and lowest a pmos alone passes, from `choose` over the
 # on-resistances at the three corners (doc/tune_dac.md); a test runs the characterisation again.

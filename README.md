@@ -26,12 +26,14 @@ Each cell has a schematic in `xschem/` that the build netlists to SPICE with the
 
 The sizing of the pulser (`howspark.sizing`) writes the Schmitt trigger with its step driver
 (`schmitt`), the spike circuit (`spike`) and the whole pulser (`uwb_pulser`, written flat from the
-two with the oscillator, its tank and the output coupling) into `xschem/` from one jinja2
-template, with the spike bench `benches/spike.sp`. `python3 -m howspark.sizing.pulse CASE --corner
-tt` runs one pulse case of the written pulser through `python3 -m howspark.analysis`. They are committed,
-and a test writes them again and compares. `python3 -m howspark.sizing report` runs the studies
-behind the chosen values at the three corners and writes `doc/sizing.md`. It needs a clean tree,
-because the page names the commit it ran on.
+two with the oscillator, its tank and the output coupling) into `xschem/` from one jinja2 template,
+with the spike bench `benches/spike.sp`. `long` is a static mode input of uwb_pulser. Change it
+only while `trig` is low, because raising it while `trig` is high gives one extra burst in that
+period. `python3 -m howspark.sizing.pulse CASE --corner tt` runs one pulse case of the written
+pulser through `python3 -m howspark.analysis`. They are committed, and a test writes them again and
+compares. `python3 -m howspark.sizing report` runs the studies behind the chosen values at the
+three corners and writes `doc/sizing.md`. It needs a clean tree, because the page names the commit
+it ran on.
 The open items of the specification are listed in `signoff/pending`.
 
 `doc/primitives.md` describes each cell's drawing and gives its figures at the three corners.

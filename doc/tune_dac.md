@@ -39,22 +39,24 @@ where it stays under 10 kohm at every corner:
 |---|---|---|
 | nmos alone | 0 to 13 (up to 0.41 of vdd) | 7.26 at tap 13, slow; 10.3 at tap 14 |
 | pmos alone | 21 to 31 (from 0.66 of vdd) | 8.65 at tap 21, slow; 10.7 at tap 20 |
-| transmission gate | the rest | |
+| transmission gate | the rest | not run |
 
 The slow corner (ss, 1.08 V, 125 C) is the worst on both sides. A switch that can pass taps in
 both single-device ranges, or in the middle, is a transmission gate. So level 1 has 14 nmos, 7
 transmission gates and 11 pmos; level 2 has 7, 4 and 5; level 3 has 3, 3 and 2; level 4 has 1, 2
 and 1; level 5 is two transmission gates. That is 80 devices against 124 with transmission gates
-everywhere, and every path has five switches, each under 10 kohm at the voltage it carries. Five
-inverters of 0.5 um nmos and 1 um pmos give each bit's complement cb0 to cb4.
+everywhere, and every path has five switches. The single devices stay under 10 kohm at the taps
+they pass, but the transmission gates of the middle taps do not at the slow corner, where a
+mid-scale path is well above 50 kohm. Five inverters of 0.5 um nmos and 1 um pmos give each bit's
+complement cb0 to cb4.
 
 **Why 10 kohm.** The output feeds the vtune filter, an rppd of 1 um by 40 um into a 40 um2 gate
-capacitor, a node with no DC load, so the switches' resistance only sets settling and the
-Thevenin resistance that the pulse benches feed vtune through. Five switches of at most 10 kohm
-add at most 50 kohm to the string's own 21 kohm at mid-scale; with the filter's capacitor near
-0.3 pF that settles in tens of nanoseconds, and a static code does not ask for more. Leakage of
-the off switches at 125 C is a few nA against these resistances, under a millivolt, 3 percent of
-an LSB.
+capacitor, a node with no DC load, so the switches' resistance only sets settling and the Thevenin
+resistance that the pulse benches feed vtune through. A code change does not settle in tens of
+nanoseconds, because the varactors' gates load the filtered node (vtf) beside the filter capacitor,
+and the mid-scale path is slowest at the slow and cold corners. A static code does not ask for
+more. Leakage of the off switches at 125 C is a few nA against these resistances, under a
+millivolt, 3 percent of an LSB.
 
 ## Figures
 
@@ -142,6 +144,7 @@ netlist's operating point.
 - Wire resistance is not extracted (signoff's parasitics "c"), and density and antenna rules
   were not run.
 - No LEF of tune_dac yet.
-- The output resistance at mid-scale, the largest, is not printed; by hand it is about 8 x 2.64
-  = 21 kohm of string plus five switches, near 40 kohm at tt.
-- Settling is estimated above, not simulated.
+- The output resistance at mid-scale, the largest, is not printed. The string alone gives 8 x 2.64
+  = 21 kohm there, and with the five switches the whole is well above 40 kohm at tt.
+- Settling after a code change is not simulated. An estimate from the filter capacitor alone
+  gives tens of nanoseconds, and it fails for the reasons given in Why 10 kohm.
