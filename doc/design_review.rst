@@ -343,7 +343,7 @@ This table is the project's record of the design review of the plan. It has one 
      - The npn probes are taken by net, as the varactor probes are, and the probed-net list is labelled in the layout.
      - Pulser layout (issue 26): every pulse bench run on the extracted uwb_pulser at every sign-off corner
      - open
-   * - T1, tune_dac and long documented wrongly
+   * - T1, tune_dac overstated, long's timing unstated
      - Mid-scale paths exceed 50 kohm at slow, settling exceeds tens of nanoseconds, and raising long while trig is high adds a burst.
      - low
      - The tune_dac page and README corrected.
